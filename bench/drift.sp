@@ -1,0 +1,25 @@
+derelax fixed-code drift over temperature
+
+.include ../netlist/derelax.sp
+.include stimulus.inc
+.include load.inc
+.include code.inc
+.param vdd=3.3 vddd=1.2 code=64 enable0=0 enable=1 ten=100n
+
+xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+
+.save v(CLK)
+
+.control
+* run each temperature and print its frequency for the box method
+foreach celsius -40 -15 10 35 60 85
+  option temp=$celsius
+  tran 20n 16u 0 20n
+  meas tran tfirst when v(CLK)=0.5 rise=4
+  meas tran tlast when v(CLK)=0.5 rise=14
+  let hertz = 10/(tlast - tfirst)
+  echo drift_point $celsius $&hertz
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,97 @@
+derelax oscillator at mid-code
+
+.include ../netlist/derelax.sp
+.include stimulus.inc
+.include load.inc
+.include code.inc
+.param vdd=3.3 vddd=1.2 code=64 enable0=0 enable=1 ten=100n
+
+xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+
+* sink knee replica at the top code's current, its drain ramped slowly
+vkneesupply kneevdda 0 {vdd}
+ikneeim 0 kneeim 6.31u
+vkneesa kneesa 0 pwl(0 0.05 1u 0.05 23u 1.0)
+vkneesb kneesb 0 1
+vkneeba kneeba 0 1.5
+vkneebb kneebb 0 1.5
+vkneexa kneexa 0 {vdd-0.6}
+vkneexb kneexb 0 {vdd-0.6}
+vkneeya kneeya 0 0.45
+vkneeyb kneeyb 0 0.45
+vkneelt kneeltop 0 {vdd-0.3}
+vkneerq kneerq 0 1.8
+vkneeyr kneeyr 0 0.45
+xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb kneeya kneeyb
++ kneeltop kneerq kneeyr kneegq kneegp core_bias
+
+.save v(CLK) i(vdda) v(VREFH) v(VREFL) v(kneesa) i(vkneesa)
+.save v(xdut.ea) v(xdut.eb) v(xdut.outp) v(xdut.outn) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.yr)
+.save v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cfa) v(xdut.xcore.cfb) v(xdut.xcore.c13a)
+.save v(xdut.xcore.c18b) v(xdut.xcore.c21) v(xdut.xcore.c22) v(xdut.xcore.cr)
+
+.control
+tran 20n 24u 0 20n
+meas tran tstart when v(CLK)=0.5 rise=4
+meas tran tstop when v(CLK)=0.5 rise=16
+let f_mhz = 12/(tstop - tstart)/1e6
+print f_mhz
+meas tran iddavg avg i(vdda) from=tstart to=tstop
+let idd_ua = -iddavg*1e6
+print idd_ua
+
+* replica sink current against its drain ramp
+let isink = -i(vkneesa)
+meas tran isink_top find isink at=23u
+let knee_level = 0.99*isink_top
+meas tran knee_v find v(kneesa) when isink=knee_level cross=1
+
+* collector-emitter voltages over the window
+let vce_qa = v(xdut.xcore.ca) - v(xdut.ea)
+let vce_qb = v(xdut.xcore.cb) - v(xdut.eb)
+let vce_fa = v(xdut.xcore.cfa) - v(xdut.outn)
+let vce_fb = v(xdut.xcore.cfb) - v(xdut.outp)
+let vce_t13 = v(xdut.xcore.c13a) - v(xdut.ya)
+let vce_t18 = v(xdut.xcore.c18b) - v(xdut.yb)
+let vce_t21 = v(xdut.xcore.c21) - v(xdut.xa)
+let vce_t22 = v(xdut.xcore.c22) - v(xdut.xb)
+let vce_tr = v(xdut.xcore.cr) - v(xdut.yr)
+meas tran vce_qa_max max vce_qa from=tstart to=tstop
+meas tran vce_qb_max max vce_qb from=tstart to=tstop
+meas tran vce_fa_max max vce_fa from=tstart to=tstop
+meas tran vce_fb_max max vce_fb from=tstart to=tstop
+meas tran vce_t13_max max vce_t13 from=tstart to=tstop
+meas tran vce_t18_max max vce_t18 from=tstart to=tstop
+meas tran vce_t21_max max vce_t21 from=tstart to=tstop
+meas tran vce_t22_max max vce_t22 from=tstart to=tstop
+meas tran vce_tr_max max vce_tr from=tstart to=tstop
+compose vce_peaks values $&vce_qa_max $&vce_qb_max $&vce_fa_max $&vce_fb_max $&vce_t13_max $&vce_t18_max $&vce_t21_max $&vce_t22_max $&vce_tr_max
+let vce_max_v = vecmax(vce_peaks)
+print vce_max_v
+
+* least VCE of the followers and the clamps
+meas tran vce_fa_min min vce_fa from=tstart to=tstop
+meas tran vce_fb_min min vce_fb from=tstart to=tstop
+meas tran vce_t21_min min vce_t21 from=tstart to=tstop
+meas tran vce_t22_min min vce_t22 from=tstart to=tstop
+
+* emitter sinks against the replica knee
+meas tran ea_min min v(xdut.ea) from=tstart to=tstop
+meas tran eb_min min v(xdut.eb) from=tstart to=tstop
+compose emitter_lows values $&ea_min $&eb_min
+let sink_margin_mv = (vecmin(emitter_lows) - knee_v)*1000
+print sink_margin_mv
+
+* low emitters and the capacitor swing at regeneration against the references
+let vcap = v(xdut.ea) - v(xdut.eb)
+meas tran vcap_max max vcap from=tstart to=tstop
+meas tran vcap_min min vcap from=tstart to=tstop
+meas tran refh avg v(VREFH) from=tstart to=tstop
+meas tran refl avg v(VREFL) from=tstart to=tstop
+let regen_low_a_mv = (ea_min - refl)*1000
+let regen_low_b_mv = (eb_min - refl)*1000
+let regen_swing_pos_mv = (vcap_max - (refh - refl))*1000
+let regen_swing_neg_mv = (-vcap_min - (refh - refl))*1000
+print regen_low_a_mv regen_low_b_mv regen_swing_pos_mv regen_swing_neg_mv
+.endc
+.end

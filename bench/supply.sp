@@ -1,0 +1,33 @@
+derelax frequency at both ends of the analog supply
+
+.include ../netlist/derelax.sp
+.include stimulus.inc
+.include load.inc
+.include code.inc
+.param vdd=3.3 vddd=1.2 code=64 enable0=0 enable=1 ten=100n
+
+xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+
+.save v(CLK)
+
+.control
+* low end of the range
+alter vdda dc=3.0
+tran 20n 16u 0 20n
+meas tran tlowfirst when v(CLK)=0.5 rise=4
+meas tran tlowlast when v(CLK)=0.5 rise=14
+let f_low_mhz = 10/(tlowlast - tlowfirst)/1e6
+print f_low_mhz
+destroy all
+
+* high end of the range
+alter vdda dc=3.6
+tran 20n 16u 0 20n
+meas tran thighfirst when v(CLK)=0.5 rise=4
+meas tran thighlast when v(CLK)=0.5 rise=14
+let f_high_mhz = 10/(thighlast - thighfirst)/1e6
+print f_high_mhz
+let sens_pct_per_v = abs(f_high_mhz - f_low_mhz)/((f_high_mhz + f_low_mhz)/2)/0.6*100
+print sens_pct_per_v
+.endc
+.end

@@ -1,0 +1,52 @@
+derelax one full search with the trim logic co-simulated
+
+.include ../netlist/derelax.sp
+.include stimulus.inc
+.include load.inc
+.param vdd=3.3 vddd=1.2 tcal=6u
+
+xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+
+* enable, reset and calibrate, each through 1 kOhm
+ven ensource 0 pwl(0 0 100n 0 101n {vddd})
+ren ensource EN 1k
+vrst rstsource 0 pwl(0 0 1u 0 1.001u {vddd})
+rrst rstsource RST_N 1k
+vcal calsource 0 pwl(0 0 {tcal} 0 {tcal+1n} {vddd})
+rcal calsource CAL 1k
+
+* The crystal clock reaches only the co-simulated logic, so it is a digital clock here.
+* An analog 32 MHz source adds four breakpoints a cycle and makes the run a third longer.
+vxtalcontrol xtalcontrol 0 0
+axtal xtalcontrol xtal_d crystal
+.model crystal d_osc cntl_array=[0 1] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0
++ rise_delay=100p fall_delay=100p
+
+* trim logic
+* Outputs leave the logic 50 ns late, longer than a time step, so that a code change never
+* cuts a step that the logic has already simulated past.
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_ctrl.vvp"] delay=50n
+.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+.model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+abridgein [EN RST_N CAL CLK] [en_d rst_n_d cal_d clk_d] to_logic
+atrim [en_d rst_n_d cal_d clk_d xtal_d] [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] trim_logic
+abridgeout [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [done code6 code5 code4 code3 code2 code1 code0] to_pins
+
+* logic outputs through 1 kOhm into the code pins
+rcode0 code0 D0 1k
+rcode1 code1 D1 1k
+rcode2 code2 D2 1k
+rcode3 code3 D3 1k
+rcode4 code4 D4 1k
+rcode5 code5 D5 1k
+rcode6 code6 D6 1k
+rdone done DONE 1k
+cdone DONE 0 50f
+
+.save v(CLK) v(DONE) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6)
+
+.control
+tran 20n 180u 0 20n
+wrdata trim.dat v(CLK) v(DONE) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6)
+.endc
+.end

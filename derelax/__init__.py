@@ -1,0 +1,1 @@
+"""derelax measurement and model helpers."""

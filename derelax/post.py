@@ -1,0 +1,97 @@
+"""Figures from the files that a bench deck writes into its run folder."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
+
+
+def drift(folder, temperatures=6):
+    points = measure.tagged(folder / "run.log", "drift_point", 2)
+    if len(points) != temperatures:
+        raise measure.MeasureError(f"{len(points)} drift points in run.log, {temperatures} wanted")
+    celsius, frequencies = points[:, 0], points[:, 1]
+    print(f"drift: {len(celsius)} temperatures from {celsius.min():g} to {celsius.max():g} C")
+    return {"drift_ppm_per_c": measure.box_drift(celsius, frequencies)}
+
+
+def drift_dc(folder, temperatures=(-40, 27, 85)):
+    frequencies = []
+    for celsius in temperatures:
+        rising = measure.table(folder / f"fold_up_{celsius}", 8)
+        falling = measure.table(folder / f"fold_down_{celsius}", 8)
+        # wrdata gives the sweep variable before each vector
+        upper = measure.fold(rising[:, 1], rising[:, 3])
+        lower = -measure.fold(-falling[:, 1], -falling[:, 3])
+        current = 0.5 * (abs(rising[0, 5]) + abs(rising[0, 7]))
+        print(f"drift_dc: {celsius} C thresholds {upper * 1e3:.2f} and {lower * 1e3:.2f} mV, sink current {current * 1e6:.4f} uA")
+        frequencies.append(current / (upper - lower))
+    return {"drift_ppm_per_c": measure.box_drift(temperatures, frequencies)}
+
+
+def trim(folder):
+    data = measure.table(folder / "trim.dat", 18)
+    time, clock, done = data[:, 0], data[:, 1], data[:, 3]
+    bits = data[:, 5::2]
+    level = 0.5 * clock.max()
+    result = measure.search_result(time, clock, done, bits, level)
+    print(f"trim: DONE at {result['t_done_us']:.2f} us, code {result['code']}")
+    return result
+
+
+def startup(folder, level, start):
+    data = measure.table(folder / "startup.dat", 2)
+    edges = measure.rising_edges(data[:, 0], data[:, 1], level)
+    print(f"startup: {len(edges)} rising edges of CLK")
+    return {"t_settle_us": measure.settle_time(edges, start) * 1e6}
+
+
+def dac(folder, hold=0.5e-6, codes=128):
+    data = measure.table(folder / "dac.dat", 2)
+    if data[-1, 0] < codes * hold * 0.999:
+        raise measure.MeasureError(f"the DAC run ends at {data[-1, 0] * 1e6:.2f} us, before its last code")
+    # sample each code near the end of its hold time
+    currents = measure.samples(data[:, 0], data[:, 1], (np.arange(codes) + 0.9) * hold)
+    print(f"dac: {codes} codes from {currents[0] * 1e6:.4f} to {currents[-1] * 1e6:.4f} uA")
+    return measure.dac_figures(currents)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["drift", "drift_dc", "startup", "dac", "trim"])
+    parser.add_argument("--level", type=float, default=0.6, help="edge level of CLK in volts")
+    parser.add_argument("--start", type=float, default=0.0, help="enable edge in seconds")
+    options = parser.parse_args(argv)
+    folder = run_folder()
+    try:
+        if options.bench == "drift":
+            figures = drift(folder)
+        elif options.bench == "drift_dc":
+            figures = drift_dc(folder)
+        elif options.bench == "trim":
+            figures = trim(folder)
+        elif options.bench == "startup":
+            figures = startup(folder, options.level, options.start)
+        else:
+            figures = dac(folder)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and its fix.
+The runs named are scratch simulations of the block alone unless a bench is named.
+
+Core
+----
+
+Switching-delay drift
+   The first core, with its loop area products near 4.07 and 6.47, drifted by -195 ppm/C.
+   Regeneration completes 12 to 15 ns after the loop gain reaches one, and in that time the
+   emitter ramp overshoots the threshold by 20 to 37 mV, more at high temperature. Cutting the
+   capacitance on the loop nodes (unit npn13G2 of Nx 4 instead of 8, smaller PMOS sources and
+   tails) brought it to about -118 ppm/C. The pair cascode source was the most sensitive node,
+   where 100 fF moved f by -3.7%. Deliberate offsets in both loops (products 3.00 and 4.50,
+   recorded beside the devices) then brought the drift to +11 ppm/C at tt with I0 held fixed.
+
+Pair cascode voltage
+   QA reached a VCE of 1.23 V at -40 C while its cascode shared the gate line GQ of the follower
+   and clamp cascodes. The pair, T13, T18 and the replica cascodes moved to their own line GP,
+   taken from a bulk-on-source replica diode stacked on RQ.
+
+Time step too small at QA
+   The transient stopped at the switching pair with the HBT thermal node on, and again with a
+   0.5 um pair cascode. Every npn13G2 has selft=0 (each dissipates under 10 uW), and the
+   cascode is 1 um long.
+
+PMOS source ratio
+   Shrinking the XA and XB sources without the PM diode made them I0/4, so f rose to 1.22 MHz
+   and EB regenerated at 0.96 V. Every PMOS source on PM now has the diode's W/L.
+
+Simulator tolerance
+   With ngspice's default charge tolerance, f moved by 0.25% with the time step, more than the
+   drift being measured. Every bench runs with ``chgtol=1e-16``, ``reltol=1e-4`` and gear
+   integration. Looser settings stopped the full circuit with 'timestep too small' at QA.
+
+Node name LT
+   ngspice reads ``lt`` as an operator in control expressions, which broke ``print`` and
+   ``wrdata``. The stack top is LTOP.
+
+Start-up from the balance point
+   With EN high at the operating point, the full circuit at the slow corner stayed at its
+   balance point for the whole 24 us of the ``osc`` bench, because the netlist was exactly
+   symmetric and a simulation has no noise. XB carries 2 fF more wire load than XA, so the
+   power-up transient is asymmetric, and every bench starts from power-down with an EN edge.
+
+Bias chain
+----------
+
+IREF cut switch
+   A PMOS series cut between PC and CGDRAIN, with its well on VDDA, lost its gate drive to the
+   body effect, and at VDDA 3.0 V the bench's sink pulled IREF to -0.5 V. The cut is an NMOS
+   gated by ENA, which drops 41 to 55 mV.
+
+DAC steering drop
+   The body effect leaves about 0.38 V across a PMOS steering switch at 1.3 uA, more than a
+   triode drop. The cascode still keeps 0.5 V of margin at V(IM) = VDDA - 1.2 V, so it was kept.
+
+DAC sweep as DC
+   A DC sweep over 128 codes took 7.5 minutes at tt (about 1,500 Newton iterations an operating
+   point over 270 PSP devices). The ``dac`` bench holds each code for 1 us in a transient.
+
+Output stage and logic
+----------------------
+
+Bridge unknown band
+   With ``in_low=0.4 in_high=0.8``, each edge into the co-simulated logic passed through an
+   unknown state, and Icarus took both 0 to x and x to 1 as rising edges. The watchdog probe
+   then toggled twice a period and a healthy search aborted at 14 us. Every adc_bridge that
+   feeds d_cosim has ``in_low`` equal to ``in_high``.
+
+Reset without an edge
+   The testbench declared ``rst_n`` with an initial value of 0, which gives no negative edge,
+   so the flip-flops with asynchronous reset stayed unknown. The testbench drives rst_n and en
+   from unknown to 0 at time 0.
+
+Watchdog round trip
+   A request and acknowledge probe needs three clk_osc edges a round trip, so a two-period limit
+   would abort a healthy search. It was replaced by a free-running probe in the clk_osc domain
+   with a change detector, found while tracing the reset failure.
+
+One-sided hysteresis
+   The comparator first tripped at +24 and +6 mV at tt. A quarter-size switched NMOS copy on the
+   sink side gives +25 and -14 mV.
+
+Benches
+-------
+
+DC folds lost their branch
+   The core is a latch when its emitters are driven by a voltage, so each fold must be reached
+   by a sweep that starts outside the hysteresis. A second sweep started inside it landed on
+   the other branch. ``drift_dc`` maps its sweep variable so that one sweep reaches the window
+   in a few steps and crosses it at 1 mV a step, and fits the last three points before the jump.
+
+Co-simulation cost
+   The whole circuit needs about 1,000 time points a microsecond, and the co-simulated logic
+   adds half again. An analog 32 MHz crystal source added four breakpoints a cycle on top, so
+   the crystal is a digital clock in ``trim``, since it reaches only the logic.

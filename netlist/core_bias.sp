@@ -1,0 +1,56 @@
+* derelax core bias
+
+.subckt core_bias VDDA VSS IM NM PM SA SB BA BB XA XB YA YB LTOP RQ YR GQ GP
+
+* input diode
+* the resistor keeps NM a separate line, so that power-down can clamp it while IM floats
+XRIM IM NM VSS rppd w=1u l=20u
+* 220 um2, Vov 0.5 V for matching
+XN0 NM NM VSS VSS sg13_hv_nmos w=10u l=22u
+
+* emitter sinks
+* knee 0.34 V at ss and -40 C, below VREFL
+XNSA SA NM VSS VSS sg13_hv_nmos w=10u l=22u
+XNSB SB NM VSS VSS sg13_hv_nmos w=10u l=22u
+
+* follower sinks
+XNFA BA NM VSS VSS sg13_hv_nmos w=10u l=22u
+XNFB BB NM VSS VSS sg13_hv_nmos w=10u l=22u
+
+* PMOS reference
+XNP PM NM VSS VSS sg13_hv_nmos w=10u l=22u
+XP0 PM PM VDDA VDDA sg13_hv_pmos w=25u l=1u
+
+* collector and stack sources
+* short for little capacitance on XA and XB; the stack top source runs 2% low at 3.0 V and -40 C
+XPXA XA PM VDDA VDDA sg13_hv_pmos w=25u l=1u
+XPXB XB PM VDDA VDDA sg13_hv_pmos w=25u l=1u
+XPLT LTOP PM VDDA VDDA sg13_hv_pmos w=25u l=1u
+
+* tail line
+XPNT NT PM VDDA VDDA sg13_hv_pmos w=25u l=1u
+* weak inversion, YA falls to 0.35 V at 3.0 V and -40 C
+XNT NT NT VSS VSS sg13_hv_nmos w=25u l=2u
+
+* cell tails, 2 I0 each
+XNTA1 YA NT VSS VSS sg13_hv_nmos w=25u l=2u
+XNTA2 YA NT VSS VSS sg13_hv_nmos w=25u l=2u
+XNTB1 YB NT VSS VSS sg13_hv_nmos w=25u l=2u
+XNTB2 YB NT VSS VSS sg13_hv_nmos w=25u l=2u
+
+* replica tail
+XNTR YR NT VSS VSS sg13_hv_nmos w=25u l=2u
+
+* follower and clamp cascode gates
+* GQ runs into VDDA at 3.0 V and -40 C, which is expected
+XPGQ GQ PM VDDA VDDA sg13_hv_pmos w=12.5u l=1u
+* moderate inversion puts the follower and clamp collectors about 0.5 V above RQ
+XNQ GQ GQ RQ VSS sg13_hv_nmos w=5u l=2u
+
+* pair and T13 cascode gates
+* the diode has no body effect, so the substrate-bulk cascodes hold CA and CB 0.35 V below RQ
+XPGP GP PM VDDA VDDA sg13_hv_pmos w=6.25u l=1u
+XNGP GP GP RQ RQ sg13_hv_nmos w=4u l=4u
+XWGP RQ VDDA VSS isolbox l=10u w=10u
+
+.ends core_bias

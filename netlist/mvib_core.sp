@@ -1,0 +1,112 @@
+* derelax multivibrator core
+
+.subckt mvib_core VDDA VSS VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP
+
+* Every npn13G2 is a unit of Nx=4 in its own instance, so that area mismatch averages.
+* selft=0 on all of them: they dissipate under 10 uW (below 0.05 K of self-heating),
+* and the thermal node stalls the transient at zero current and in the cold.
+
+* switching pair QA QB
+XQA1 CA OUTP EA VSS npn13G2 Nx=4 selft=0
+XQA2 CA OUTP EA VSS npn13G2 Nx=4 selft=0
+XQB1 CB OUTN EB VSS npn13G2 Nx=4 selft=0
+XQB2 CB OUTN EB VSS npn13G2 Nx=4 selft=0
+
+* pair cascodes, substrate bulk
+* wide and short for little capacitance on CA; L=0.5u stalled the transient at the fast corner
+XMCA XA GP CA VSS sg13_hv_nmos w=10u l=1u
+XMCB XB GP CB VSS sg13_hv_nmos w=10u l=1u
+
+* followers FA FB
+XFA1 CFA XA OUTN VSS npn13G2 Nx=4 selft=0
+XFA2 CFA XA OUTN VSS npn13G2 Nx=4 selft=0
+XFB1 CFB XB OUTP VSS npn13G2 Nx=4 selft=0
+XFB2 CFB XB OUTP VSS npn13G2 Nx=4 selft=0
+
+* follower cascodes in isolated wells, bulk on source
+XMFA VDDA GQ CFA CFA sg13_hv_nmos w=40u l=2u ng=4
+XWFA CFA VDDA VSS isolbox l=16u w=16u
+XMFB VDDA GQ CFB CFB sg13_hv_nmos w=40u l=2u ng=4
+XWFB CFB VDDA VSS isolbox l=16u w=16u
+
+* V_HI cell A
+* loop product A13 AFA AQB / (A10 A11 A12) = 6*2*2 / (2*2*2) = 3.00 against 4.0714 (-26.3%)
+* EB regenerates V_T ln(3.00/4.0714) = -7.9 mV from VREFH at 27 C (-26 uV/C), worth +53 ppm/C of f.
+* The offset is deliberate. With the V_LO offset it cancels the switching-delay residue,
+* which takes f down by about 120 ppm/C when the products sit near 4.07 and 6.47.
+XT13A1 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
+XT13A2 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
+XT13A3 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
+XT13A4 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
+XT13A5 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
+XT13A6 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
+XT10A1 XA XA HA1 VSS npn13G2 Nx=4 selft=0
+XT10A2 XA XA HA1 VSS npn13G2 Nx=4 selft=0
+XT11A1 HA1 HA1 HA2 VSS npn13G2 Nx=4 selft=0
+XT11A2 HA1 HA1 HA2 VSS npn13G2 Nx=4 selft=0
+XT12A1 HA2 HA2 YA VSS npn13G2 Nx=4 selft=0
+XT12A2 HA2 HA2 YA VSS npn13G2 Nx=4 selft=0
+* strong inversion puts C13A near VREFH
+XM13A VDDA GP C13A VSS sg13_hv_nmos w=4u l=4u
+
+* V_HI cell B
+* loop product A18 AFB AQA / (A15 A16 A17) = 3.00, as cell A
+XT18B1 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
+XT18B2 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
+XT18B3 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
+XT18B4 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
+XT18B5 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
+XT18B6 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
+XT15B1 XB XB HB1 VSS npn13G2 Nx=4 selft=0
+XT15B2 XB XB HB1 VSS npn13G2 Nx=4 selft=0
+XT16B1 HB1 HB1 HB2 VSS npn13G2 Nx=4 selft=0
+XT16B2 HB1 HB1 HB2 VSS npn13G2 Nx=4 selft=0
+XT17B1 HB2 HB2 YB VSS npn13G2 Nx=4 selft=0
+XT17B2 HB2 HB2 YB VSS npn13G2 Nx=4 selft=0
+XM18B VDDA GP C18B VSS sg13_hv_nmos w=4u l=4u
+
+* V_LO cell: stack on VREFL, clamps T21 T22
+* loop product AD1 AD2 AD3 / (A22 AFB AQA) = 3*3*2 / (1*2*2) = 4.50 against 6.4681 (-30.4%)
+* EA regenerates V_T ln(6.4681/4.50) = +9.4 mV from VREFL at 27 C (+31 uV/C), worth +63 ppm/C of f.
+* The same holds for T21 with FA and QB.
+XD1_1 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
+XD1_2 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
+XD1_3 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
+XD2_1 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
+XD2_2 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
+XD2_3 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
+XD3_1 LTOP LTOP L2 VSS npn13G2 Nx=4 selft=0
+XD3_2 LTOP LTOP L2 VSS npn13G2 Nx=4 selft=0
+XT21 C21 LTOP XA VSS npn13G2 Nx=4 selft=0
+XT22 C22 LTOP XB VSS npn13G2 Nx=4 selft=0
+
+* clamp cascodes in isolated wells, bulk on source
+XM21 VDDA GQ C21 C21 sg13_hv_nmos w=40u l=2u ng=4
+XW21 C21 VDDA VSS isolbox l=16u w=16u
+XM22 VDDA GQ C22 C22 sg13_hv_nmos w=40u l=2u ng=4
+XW22 C22 VDDA VSS isolbox l=16u w=16u
+
+* cascode replica
+* RQ sits at VREFH + V_BE, the level of a follower emitter, and core_bias stacks the gate lines on it
+XTR1 CR VREFH YR VSS npn13G2 Nx=4 selft=0
+XDR1 R1 R1 YR VSS npn13G2 Nx=4 selft=0
+XDR2 RQ RQ R1 VSS npn13G2 Nx=4 selft=0
+XMCR VDDA GP CR VSS sg13_hv_nmos w=2u l=4u
+
+* timing capacitor
+* 2.51 pF for 0.99 MHz at typical with I0 = 5 uA
+XC EA EB cap_cmim w=40.9u l=40.9u
+
+* wire loads
+XPEA EA VSS cparasitic c=20f
+XPEB EB VSS cparasitic c=20f
+XPXA XA VSS cparasitic c=10f
+* 2 fF more on XB, so that the power-up transient is not symmetric and the core
+* leaves its balance point, where a simulation with no noise would otherwise stay
+XPXB XB VSS cparasitic c=12f
+XPCA CA VSS cparasitic c=5f
+XPCB CB VSS cparasitic c=5f
+XPBA OUTP VSS cparasitic c=10f
+XPBB OUTN VSS cparasitic c=10f
+
+.ends mvib_core

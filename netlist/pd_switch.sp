@@ -1,0 +1,21 @@
+* derelax power-down switches
+
+.subckt pd_switch ENA ENAB VDDA VSS PB PC NM PM IREF CGDRAIN
+
+* lift the PMOS gate lines
+XPB PB ENA VDDA VDDA sg13_hv_pmos w=1u l=1u
+XPC PC ENA VDDA VDDA sg13_hv_pmos w=1u l=1u
+XPM PM ENA VDDA VDDA sg13_hv_pmos w=1u l=1u
+
+* ground the NMOS gate line
+XNM NM ENAB VSS VSS sg13_hv_nmos w=1u l=1u
+
+* break the reference path
+* Place the cut above the common-gate device, where its drain has about 1 V to spare, so the pin keeps its headroom.
+* Use an NMOS here because a PMOS with its well at VDDA loses its gate drive to body effect at 3.0 V.
+XCUT PC ENA CGDRAIN VSS sg13_hv_nmos w=2u l=1u       ; long to cut leakage at 3.6 V
+
+* hold IREF at ground
+XCLAMP IREF ENAB VSS VSS sg13_hv_nmos w=4u l=0.5u     ; takes the 10 uA sink within a few mV
+
+.ends pd_switch

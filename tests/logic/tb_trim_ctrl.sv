@@ -1,0 +1,334 @@
+// trim_ctrl testbench
+
+`timescale 1ns/1fs
+
+module tb_trim_ctrl;
+
+    localparam real XTAL_PERIOD = 31.25;
+    localparam int  SEARCH_PERIODS = 8 + 7 * 18;
+
+    logic       xtal = 1'b0;
+    logic       clk_osc = 1'b0;
+    logic       cal = 1'b0;
+    logic       rst_n;
+    logic       en;
+    logic [6:0] code;
+    logic       done;
+
+    trim_ctrl dut (.*);
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit condition, input string message);
+        if (condition) begin
+            passed++;
+            $display("  pass  %s", message);
+        end else begin
+            failed++;
+            $display("  FAIL  %s (code %0d, done %b, t %0.3f us)", message, code, done, $realtime / 1e3);
+        end
+    endtask
+
+    // Run the crystal while xtal_run is high
+    bit xtal_run = 1'b1;
+
+    initial begin
+        #7.0;
+        forever begin
+            if (xtal_run) begin
+                xtal = 1'b1;
+                #(XTAL_PERIOD / 2);
+                xtal = 1'b0;
+                #(XTAL_PERIOD / 2);
+            end else begin
+                xtal = 1'b0;
+                wait (xtal_run);
+                #3.3;
+            end
+        end
+    end
+
+    // Model the oscillator
+    //   linear:    f(code) = f_mid (0.733 + code/240) / (0.733 + 64/240)
+    //   staircase: 16 periods last exactly (stair_base + stair_code - code)
+    //              xtal periods, so the count at stair_code is stair_base
+    bit  staircase = 1'b0;
+    real f_mid = 1.0e6;
+    int  stair_base = 511;
+    int  stair_code = 64;
+
+    function automatic real frequency(input int value);
+        return f_mid * (0.733 + value / 240.0) / (0.733 + 64 / 240.0);
+    endfunction
+
+    function automatic real osc_period(input int value);
+        if (staircase) return (stair_base + stair_code - value) * XTAL_PERIOD / 16.0;
+        return 1.0e9 / frequency(value);
+    endfunction
+
+    function automatic int best_code();
+        int  best = 0;
+        real error;
+        real best_error = 1.0e9;
+        for (int value = 0; value < 128; value++) begin
+            error = frequency(value) - 1.0e6;
+            if (error < 0) error = -error;
+            if (error < best_error) begin
+                best_error = error;
+                best = value;
+            end
+        end
+        return best;
+    endfunction
+
+    // Run the oscillator while en is high, one half period at a time from the
+    // code at its start. Sixteen staircase periods span a whole number of xtal
+    // periods, so the count comes out exact at any phase.
+    initial begin
+        real half;
+        forever begin
+            if (en !== 1'b1) begin
+                clk_osc = 1'b0;
+                wait (en);
+                #1000.0;
+            end else begin
+                half = osc_period(code) / 2;
+                clk_osc = 1'b1;
+                #(half);
+                clk_osc = 1'b0;
+                #(half);
+            end
+        end
+    end
+
+    // Watch for unknown outputs after the first reset
+    bit watch_unknown = 1'b0;
+    int unknown_seen = 0;
+
+    always @(posedge xtal or posedge clk_osc)
+        if (watch_unknown && ($isunknown(code) || $isunknown(done))) unknown_seen++;
+
+    // Watch done and the held code while a case expects them fixed
+    bit         watch_idle = 1'b0;
+    logic [6:0] idle_code;
+    int         idle_errors = 0;
+
+    always @(posedge xtal)
+        if (watch_idle && (done !== 1'b0 || code !== idle_code)) idle_errors++;
+
+    task automatic wait_us(input real microseconds);
+        #(microseconds * 1000.0);
+    endtask
+
+    task automatic raise_cal();
+        cal = 1'b1;
+        wait_us(0.5);
+        cal = 1'b0;
+    endtask
+
+    // Start a search and wait for done, false on time-out
+    task automatic search(output bit finished, output real duration);
+        real start;
+        start = $realtime;
+        fork
+            raise_cal();
+        join_none
+        #1;
+        finished = 1'b0;
+        fork : wait_done
+            begin
+                wait (done === 1'b0);
+                wait (done === 1'b1);
+                finished = 1'b1;
+                disable wait_done;
+            end
+            begin
+                wait_us(400.0);
+                disable wait_done;
+            end
+        join
+        duration = $realtime - start;
+        wait_us(2.0);
+    endtask
+
+    // Count xtal edges from the next cal until done falls
+    task automatic cal_to_done_low(output int cycles);
+        cycles = 0;
+        fork
+            raise_cal();
+        join_none
+        while (done !== 1'b0 && cycles < 100) begin
+            @(posedge xtal);
+            cycles++;
+            #1;
+        end
+    endtask
+
+    // List the staircase cases as count, code and expected result
+    int  stair_bases[5]   = '{511, 512, 511, 511, 510};
+    int  stair_codes[5]   = '{37, 90, 64, 127, 0};
+    int  stair_answers[5] = '{37, 91, 64, 127, 0};
+    real centres[5]       = '{0.85e6, 0.92e6, 1.0e6, 1.08e6, 1.15e6};
+
+    bit  finished;
+    real duration;
+    int  expected;
+    int  cycles;
+    logic [6:0] saved;
+    real        stop_time;
+    real        restore_periods;
+
+    initial begin
+        $display("trim_ctrl testbench");
+
+        // Check reset
+        $display("reset");
+        rst_n = 1'b0;
+        en = 1'b0;
+        #1;
+        check(code === 7'd64 && done === 1'b0, "reset drives code 64 and done low before any clock");
+        wait_us(1.0);
+        en = 1'b1;
+        rst_n = 1'b1;
+        watch_unknown = 1'b1;
+        wait_us(20.0);
+        check(code === 7'd64 && done === 1'b0, "idle after reset keeps code 64 and done low");
+
+        // Search with known counts on both sides of 511 and 512
+        $display("staircase oscillator, counts around 511");
+        staircase = 1'b1;
+        foreach (stair_bases[case_index]) begin
+            stair_base = stair_bases[case_index];
+            stair_code = stair_codes[case_index];
+            search(finished, duration);
+            check(finished && code === 7'(stair_answers[case_index]),
+                  $sformatf("count %0d at code %0d lands on code %0d", stair_base, stair_code, stair_answers[case_index]));
+        end
+        staircase = 1'b0;
+
+        // Search across the untrimmed spread
+        $display("linear oscillator model");
+        foreach (centres[case_index]) begin
+            f_mid = centres[case_index];
+            expected = best_code();
+            search(finished, duration);
+            check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+                  $sformatf("f_mid %0.2f MHz lands on code %0d, best %0d, f %0.4f MHz",
+                            f_mid / 1e6, code, expected, frequency(code) / 1e6));
+            check(duration > SEARCH_PERIODS * 1.0e9 / frequency(127) && duration < 220.0e3,
+                  $sformatf("search took %0.1f us", duration / 1e3));
+        end
+
+        // Run two searches in a row
+        $display("two searches in a row");
+        f_mid = 0.95e6;
+        expected = best_code();
+        cal_to_done_low(cycles);
+        check(cycles <= 4, $sformatf("done falls %0d xtal cycles after cal", cycles));
+        fork : second_search
+            begin
+                wait (done === 1'b1);
+                disable second_search;
+            end
+            begin
+                wait_us(400.0);
+                disable second_search;
+            end
+        join
+        check(done === 1'b1 && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("second search lands on code %0d, best %0d", code, expected));
+
+        // Restart the search with a second cal
+        $display("repeated cal");
+        f_mid = 1.1e6;
+        expected = best_code();
+        fork
+            raise_cal();
+        join_none
+        wait_us(40.0);
+        check(done === 1'b0, "done low during the first attempt");
+        search(finished, duration);
+        check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("restarted search lands on code %0d, best %0d", code, expected));
+        check(duration > SEARCH_PERIODS * 1.0e9 / frequency(127),
+              $sformatf("restarted search took %0.1f us from the second cal", duration / 1e3));
+
+        // Stop the crystal during the bit-4 step
+        $display("crystal stops mid-search");
+        saved = code;
+        f_mid = 0.88e6;
+        fork
+            raise_cal();
+        join_none
+        wait_us(60.0);
+        check(code !== saved, $sformatf("trial code %0d differs from the held code %0d", code, saved));
+        xtal_run = 1'b0;
+        stop_time = $realtime;
+        fork : wait_restore
+            begin
+                wait (code === saved);
+                disable wait_restore;
+            end
+            begin
+                wait_us(20.0);
+                disable wait_restore;
+            end
+        join
+        restore_periods = ($realtime - stop_time) * frequency(code) / 1.0e9;
+        check(code === saved && done === 1'b0 && restore_periods <= 6.0,
+              $sformatf("held code restored and done low %0.1f periods after the stop", restore_periods));
+        wait_us(20.0);
+        check(code === saved && done === 1'b0, "held code kept while the crystal is stopped");
+        xtal_run = 1'b1;
+        wait_us(20.0);
+        check(code === saved && done === 1'b0, "held code kept after the crystal restarts");
+        expected = best_code();
+        search(finished, duration);
+        check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("search after the restart lands on code %0d, best %0d", code, expected));
+
+        // Drop en during the bit-6 count
+        $display("power-down during the bit-6 count");
+        saved = code;
+        f_mid = 1.12e6;
+        fork
+            raise_cal();
+        join_none
+        wait_us(14.0);
+        check(code === 7'd64 && done === 1'b0, "bit-6 trial running");
+        en = 1'b0;
+        #5;
+        check(code === saved && done === 1'b0, "en low restores the held code at once");
+        idle_code = saved;
+        watch_idle = 1'b1;
+        wait_us(50.0);
+        en = 1'b1;
+        wait_us(250.0);
+        watch_idle = 1'b0;
+        check(idle_errors == 0, $sformatf("held code %0d and done low throughout, %0d errors", saved, idle_errors));
+        expected = best_code();
+        search(finished, duration);
+        check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("search after power-down lands on code %0d, best %0d", code, expected));
+
+        // Reset during a search
+        $display("reset during a search");
+        fork
+            raise_cal();
+        join_none
+        wait_us(50.0);
+        rst_n = 1'b0;
+        #5;
+        check(code === 7'd64 && done === 1'b0, "reset mid-search drives code 64 and done low");
+        wait_us(2.0);
+        rst_n = 1'b1;
+        wait_us(200.0);
+        check(code === 7'd64 && done === 1'b0, "no search runs after reset without cal");
+        check(unknown_seen == 0, $sformatf("%0d unknown outputs after the first reset", unknown_seen));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish_and_return(failed != 0);
+    end
+
+endmodule

@@ -1,0 +1,263 @@
+"""Measurement tests"""
+
+import numpy as np
+import pytest
+
+from derelax import measure, post
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def square(frequency, duration, start=0.0, step=2e-9, high=1.2):
+    time = np.arange(0.0, duration, step)
+    phase = ((time - start) * frequency) % 1.0
+    volts = np.where((time >= start) & (phase < 0.5), high, 0.0)
+    return time, volts
+
+
+# Edges and frequency
+
+def test_frequency_of_a_known_square():
+    time, volts = square(1.0e6, 20e-6)
+    edges = measure.rising_edges(time, volts, 0.6)
+    assert measure.frequency(edges) == pytest.approx(1.0e6, rel=1e-3)
+
+
+def test_rising_edges_ignore_falling_ones():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.rising_edges(time, volts, 0.5) == pytest.approx([0.5, 2.5])
+
+
+def test_rising_edges_refuse_unequal_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges([0.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+
+def test_frequency_needs_enough_periods():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([0.0, 1e-6, 2e-6])
+
+
+# Box drift
+
+def test_box_drift_known_value():
+    # 1000 ppm of spread over 125 C is 8 ppm/C
+    drift = measure.box_drift([-40, 27, 85], [1.0005e6, 1.0e6, 0.9995e6], nominal=1.0e6)
+    assert drift == pytest.approx(8.0, rel=1e-9)
+
+
+def test_box_drift_takes_the_spread_in_either_order():
+    rising = measure.box_drift([-40, 85], [0.999e6, 1.001e6], nominal=1e6)
+    falling = measure.box_drift([-40, 85], [1.001e6, 0.999e6], nominal=1e6)
+    assert rising == falling == pytest.approx(16.0)
+
+
+def test_box_drift_refuses_a_zero_frequency():
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift([-40, 85], [0.0, 1e6])
+
+
+def test_box_drift_refuses_one_temperature():
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift([27, 27], [1e6, 1e6])
+
+
+# Settling
+
+def test_settle_time_of_a_clean_start():
+    time, volts = square(1.0e6, 30e-6, start=1e-6)
+    edges = measure.rising_edges(time, volts, 0.6)
+    # first edge at 1 us, first whole period ends at 2 us, enable at 0.5 us
+    assert measure.settle_time(edges, 0.5e-6) * 1e6 == pytest.approx(1.5, abs=0.01)
+
+
+def test_settle_time_waits_for_a_slow_first_period():
+    edges = np.concatenate([[1e-6, 3e-6], 3e-6 + 1e-6 * np.arange(1, 20)])
+    assert measure.settle_time(edges, 0.0) == pytest.approx(4e-6)
+
+
+def test_settle_time_sees_a_late_excursion():
+    edges = list(1e-6 * np.arange(1, 8)) + [7.95e-6] + list(7.95e-6 + 1e-6 * np.arange(1, 12))
+    assert measure.settle_time(edges, 0.0) == pytest.approx(8.95e-6)
+
+
+def test_settle_time_refuses_a_run_that_never_settles():
+    edges = np.cumsum(1e-6 * (1 + 0.05 * np.arange(20)))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(edges, 0.0)
+
+
+# DAC
+
+def test_dac_figures_of_an_ideal_dac():
+    currents = 5e-6 * (0.733 + np.arange(128) / 240) / (0.733 + 64 / 240)
+    figures = measure.dac_figures(currents)
+    assert figures["nonmonotonic_steps"] == 0
+    assert figures["span_low_pct"] == pytest.approx(-26.7, abs=0.05)
+    assert figures["span_high_pct"] == pytest.approx(26.3, abs=0.1)
+
+
+def test_dac_figures_count_a_flat_and_a_falling_step():
+    currents = np.linspace(1.0, 2.0, 16)
+    currents[5] = currents[4]
+    currents[9] = currents[8] - 0.01
+    assert measure.dac_figures(currents)["nonmonotonic_steps"] == 2
+
+
+def test_dac_figures_refuse_a_short_table():
+    with pytest.raises(measure.MeasureError):
+        measure.dac_figures([1.0, 2.0, 3.0])
+
+
+# Folds
+
+def branch(fold_at, step=1e-3, start=0.40):
+    """A branch that ends in a fold at fold_at, sampled up to it, then the jump."""
+    volts = np.arange(start, fold_at, step)
+    amps = 5e-6 - 2e-6 * np.sqrt(fold_at - volts)
+    return np.append(volts, volts[-1] + step), np.append(amps, -5e-6)
+
+
+def test_fold_of_a_square_root_branch():
+    volts, amps = branch(0.4763)
+    assert measure.fold(volts, amps) == pytest.approx(0.4763, abs=1e-5)
+
+
+def test_fold_of_a_falling_sweep_by_mirroring():
+    volts, amps = branch(0.4712)
+    falling_volts, falling_amps = -volts, -amps
+    assert -measure.fold(-falling_volts, -falling_amps) == pytest.approx(-0.4712, abs=1e-5)
+
+
+def test_fold_refuses_a_falling_sweep_given_as_is():
+    volts, amps = branch(0.4712)
+    with pytest.raises(measure.MeasureError):
+        measure.fold(-volts, -amps)
+
+
+def test_fold_refuses_a_sweep_with_no_jump():
+    volts = np.linspace(0.4, 0.5, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.fold(volts, 5e-6 - volts * 1e-6)
+
+
+def test_fold_refuses_a_jump_between_coarse_steps():
+    volts, amps = branch(0.4763, step=20e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.fold(volts, amps)
+
+
+def test_fold_refuses_unequal_columns():
+    with pytest.raises(measure.MeasureError):
+        measure.fold(np.linspace(0.4, 0.5, 10), np.ones(9))
+
+
+# Post scripts on files
+
+def test_post_drift_reads_a_run_log(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text((CASES / "drift_six.log").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 0
+    printed = capsys.readouterr().out
+    value = float(printed.split("drift_ppm_per_c = ")[1].split()[0])
+    assert value == pytest.approx(9000 / 1.0027583e6 / 125 * 1e6, rel=1e-4)
+
+
+def test_post_drift_fails_on_a_garbled_table(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text((CASES / "drift_garbled.log").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+def test_post_drift_fails_on_a_missing_point(tmp_path, monkeypatch):
+    lines = (CASES / "drift_six.log").read_text().splitlines()
+    (tmp_path / "run.log").write_text("\n".join(lines[:-2]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+def test_post_drift_fails_on_a_missing_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+# Search result
+
+def search_waveforms(code, done_at=20e-6, frequency=1.0e6):
+    time, clock = square(frequency, 40e-6)
+    done = np.where(time >= done_at, 1.2, 0.0)
+    bits = np.zeros((time.size, 7))
+    for bit in range(7):
+        if code >> bit & 1:
+            bits[time >= done_at - 1e-6, bit] = 1.2
+    return time, clock, done, bits
+
+
+def test_search_result_reads_code_and_frequency():
+    result = measure.search_result(*search_waveforms(69, frequency=0.98e6), 0.6)
+    assert result["code"] == 69
+    assert result["f_mhz"] == pytest.approx(0.98, rel=1e-3)
+    assert result["t_done_us"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_search_result_keeps_bit_order():
+    # 0b0000011 read backwards would be 96
+    assert measure.search_result(*search_waveforms(3), 0.6)["code"] == 3
+
+
+def test_search_result_refuses_a_search_that_never_ends():
+    time, clock, done, bits = search_waveforms(69)
+    with pytest.raises(measure.MeasureError):
+        measure.search_result(time, clock, np.zeros_like(done), bits, 0.6)
+
+
+def test_search_result_refuses_too_few_periods_after_done():
+    with pytest.raises(measure.MeasureError):
+        measure.search_result(*search_waveforms(69, done_at=36e-6), 0.6)
+
+
+# Tagged lines
+
+def test_tagged_reads_drift_points(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\ndrift_point -40 9.9e5\nf = 3\ndrift_point 85 1.0e6\n")
+    assert measure.tagged(log, "drift_point", 2).tolist() == [[-40.0, 9.9e5], [85.0, 1.0e6]]
+
+
+def test_tagged_refuses_a_garbled_point(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("drift_point -40 9.9e5x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.tagged(log, "drift_point", 2)
+
+
+# DAC post script
+
+def write_dac(folder, currents, hold=0.5e-6, step=0.05e-6):
+    time = np.arange(0.0, len(currents) * hold + step / 2, step)
+    code = np.minimum((time / hold).astype(int), len(currents) - 1)
+    np.savetxt(folder / "dac.dat", np.column_stack([time, np.asarray(currents)[code]]))
+
+
+def test_post_dac_samples_each_code(tmp_path, monkeypatch, capsys):
+    currents = 5e-6 * (0.733 + np.arange(128) / 240) / (0.733 + 64 / 240)
+    currents[100] = currents[99]
+    write_dac(tmp_path, currents)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["dac"]) == 0
+    printed = capsys.readouterr().out
+    assert "nonmonotonic_steps = 1" in printed
+    assert float(printed.split("span_low_pct = ")[1].split()[0]) == pytest.approx(-26.7, abs=0.05)
+
+
+def test_post_dac_fails_on_a_run_that_stopped_early(tmp_path, monkeypatch):
+    currents = np.linspace(3.7e-6, 6.3e-6, 128)
+    write_dac(tmp_path, currents[:100])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["dac"]) == 1
+
+
+def test_samples_refuse_an_instant_outside_the_run():
+    with pytest.raises(measure.MeasureError):
+        measure.samples([0.0, 1.0], [0.0, 1.0], [0.5, 1.5])

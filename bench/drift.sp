@@ -17,8 +17,9 @@ foreach celsius -40 -15 10 35 60 85
   tran 20n 16u 0 20n
   meas tran tfirst when v(CLK)=0.5 rise=4
   meas tran tlast when v(CLK)=0.5 rise=14
-  let hertz = 10/(tlast - tfirst)
-  echo drift_point $celsius $&hertz
+  * echo keeps six digits, so print the offset from 1 MHz in Hz
+  let offset = 10/(tlast - tfirst) - 1e6
+  echo drift_point $celsius $&offset
   destroy all
 end
 .endc

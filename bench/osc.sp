@@ -25,7 +25,7 @@ vkneeyr kneeyr 0 0.45
 xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb kneeya kneeyb
 + kneeltop kneerq kneeyr kneegq kneegp core_bias
 
-.save v(CLK) i(vdda) v(VREFH) v(VREFL) v(kneesa) i(vkneesa)
+.save v(CLK) i(vdda) v(VDDA) v(VREFH) v(VREFL) v(kneesa) i(vkneesa) v(xdut.ltop)
 .save v(xdut.ea) v(xdut.eb) v(xdut.outp) v(xdut.outn) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.yr)
 .save v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cfa) v(xdut.xcore.cfb) v(xdut.xcore.c13a)
 .save v(xdut.xcore.c18b) v(xdut.xcore.c21) v(xdut.xcore.c22) v(xdut.xcore.cr)
@@ -81,6 +81,12 @@ meas tran eb_min min v(xdut.eb) from=tstart to=tstop
 compose emitter_lows values $&ea_min $&eb_min
 let sink_margin_mv = (vecmin(emitter_lows) - knee_v)*1000
 print sink_margin_mv
+
+* stack top against the analog rail
+meas tran ltop_max max v(xdut.ltop) from=tstart to=tstop
+meas tran rail avg v(VDDA) from=tstart to=tstop
+let stack_top_margin_mv = (rail - ltop_max)*1000
+print stack_top_margin_mv
 
 * low emitters and the capacitor swing at regeneration against the references
 let vcap = v(xdut.ea) - v(xdut.eb)

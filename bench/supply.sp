@@ -18,6 +18,7 @@ meas tran tlowfirst when v(CLK)=0.5 rise=4
 meas tran tlowlast when v(CLK)=0.5 rise=14
 let f_low_mhz = 10/(tlowlast - tlowfirst)/1e6
 print f_low_mhz
+set low_frequency = $&f_low_mhz
 destroy all
 
 * high end of the range
@@ -27,7 +28,8 @@ meas tran thighfirst when v(CLK)=0.5 rise=4
 meas tran thighlast when v(CLK)=0.5 rise=14
 let f_high_mhz = 10/(thighlast - thighfirst)/1e6
 print f_high_mhz
-let sens_pct_per_v = abs(f_high_mhz - f_low_mhz)/((f_high_mhz + f_low_mhz)/2)/0.6*100
+let f_low_again = $low_frequency
+let sens_pct_per_v = abs(f_high_mhz - f_low_again)/((f_high_mhz + f_low_again)/2)/0.6*100
 print sens_pct_per_v
 .endc
 .end

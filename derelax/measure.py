@@ -47,7 +47,7 @@ def samples(time, values, instants):
     if time.size < 2 or np.any(np.diff(time) < 0) or time.shape != values.shape:
         raise MeasureError("a waveform needs matching, rising time stamps")
     if instants.min() < time[0] or instants.max() > time[-1]:
-        raise MeasureError("a sampling instant lies outside the run")
+        raise MeasureError(f"a sampling instant lies outside the run, which ends at {time[-1] * 1e6:.3f} us")
     return np.interp(instants, time, values)
 
 

@@ -57,10 +57,6 @@ DAC steering drop
    The body effect leaves about 0.38 V across a PMOS steering switch at 1.3 uA, more than a
    triode drop. The cascode still keeps 0.5 V of margin at V(IM) = VDDA - 1.2 V, so it was kept.
 
-DAC sweep as DC
-   A DC sweep over 128 codes took 7.5 minutes at tt (about 1,500 Newton iterations an operating
-   point over 270 PSP devices). The ``dac`` bench holds each code for 1 us in a transient.
-
 Output stage and logic
 ----------------------
 
@@ -97,3 +93,27 @@ Co-simulation cost
    The whole circuit needs about 1,000 time points a microsecond, and the co-simulated logic
    adds half again. An analog 32 MHz crystal source added four breakpoints a cycle on top, so
    the crystal is a digital clock in ``trim``, since it reaches only the logic.
+
+Co-simulation time reversal
+   With the default output delay of 1 ns, a code change from the logic cut the analog time
+   step back to the logic's output time, after the logic had already been run to the end of the
+   step. Icarus cannot step back, and ngspice printed 'time reversal' errors, which void the run.
+   The logic's outputs leave d_cosim 50 ns late, longer than a time step, so no step is cut.
+
+DAC bench at bit edges
+   With the level shifters in the ``dac`` bench, the transient stopped with 'timestep too
+   small' at some edges of bit 0 (at the IREF node), whatever the edge times or the Newton
+   limits. Backward Euler ran it through but took over 20 minutes, and a DC sweep over the codes
+   needed gmin stepping at every code, about 5 s a point. The bench now drives the DAC's
+   VDDA-level bit lines directly, as the level shifters do, and its transient takes about a
+   minute. The ``trim`` bench still runs the level shifters, which the same failure could stop.
+
+DAC sweep as DC
+   A DC sweep over 128 codes took 7.5 minutes at tt in a scratch bench of the DAC alone (about
+   1,500 Newton iterations an operating point over 270 PSP devices).
+
+Power-down operating point
+   At -40 C the operating point in power-down failed, and so did ngspice's transient fallback,
+   at the floating isolated well of a clamp cascode. Every node with no DC path in power-down
+   now sees ``rshunt=1e15`` (1 fA/V, a few pA over the whole circuit), which the sign-off
+   configuration sets for every bench.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write netlist/trim_dac.sp from the unit plan below."""
 
+import sys
 from pathlib import Path
 
 UNIT = "w=0.55u l=7.5u"
@@ -72,6 +73,7 @@ lines.append("XWIM IM VSS cparasitic c=20f")
 lines.append("")
 lines.append(".ends trim_dac")
 
-target = Path(__file__).resolve().parent.parent / "netlist" / "trim_dac.sp"
+default = Path(__file__).resolve().parent.parent / "netlist" / "trim_dac.sp"
+target = Path(sys.argv[1]) if len(sys.argv) > 1 else default
 target.write_text("\n".join(lines) + "\n")
-print("wrote trim_dac.sp,", sum(1 for l in lines if l.startswith("X")), "instances")
+print(f"wrote {target},", sum(1 for l in lines if l.startswith("X")), "instances")

@@ -240,7 +240,7 @@ def write_dac(folder, currents, hold=0.5e-6, step=0.05e-6):
     np.savetxt(folder / "dac.dat", np.column_stack([time, np.asarray(currents)[code]]))
 
 
-def test_post_dac_samples_each_code(tmp_path, monkeypatch, capsys):
+def test_post_dac_reads_each_code(tmp_path, monkeypatch, capsys):
     currents = 5e-6 * (0.733 + np.arange(128) / 240) / (0.733 + 64 / 240)
     currents[100] = currents[99]
     write_dac(tmp_path, currents)
@@ -252,8 +252,7 @@ def test_post_dac_samples_each_code(tmp_path, monkeypatch, capsys):
 
 
 def test_post_dac_fails_on_a_run_that_stopped_early(tmp_path, monkeypatch):
-    currents = np.linspace(3.7e-6, 6.3e-6, 128)
-    write_dac(tmp_path, currents[:100])
+    write_dac(tmp_path, np.linspace(3.7e-6, 6.3e-6, 128)[:100])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["dac"]) == 1
 

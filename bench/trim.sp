@@ -27,7 +27,9 @@ axtal xtalcontrol xtal_d crystal
 * cuts a step that the logic has already simulated past.
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_ctrl.vvp"] delay=50n
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-.model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+* The code lines change only between counts. With 1 ns edges from the bridge, the level
+* shifters' first flip stopped the slow and fast corners with 'timestep too small'.
+.model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 abridgein [EN RST_N CAL CLK] [en_d rst_n_d cal_d clk_d] to_logic
 atrim [en_d rst_n_d cal_d clk_d xtal_d] [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] trim_logic
 abridgeout [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [done code6 code5 code4 code3 code2 code1 code0] to_pins

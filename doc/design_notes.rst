@@ -106,7 +106,9 @@ DAC bench at bit edges
    limits. Backward Euler ran it through but took over 20 minutes, and a DC sweep over the codes
    needed gmin stepping at every code, about 5 s a point. The bench now drives the DAC's
    VDDA-level bit lines directly, as the level shifters do, and its transient takes about a
-   minute. The ``trim`` bench still runs the level shifters, which the same failure could stop.
+   minute. In the ``trim`` bench the same failure stopped the slow and fast corners at the first
+   code edge from the logic, so the bridge that drives the code pins has 5 ns edges. The code
+   lines change only between counts, so the edge rate does not touch the search.
 
 DAC sweep as DC
    A DC sweep over 128 codes took 7.5 minutes at tt in a scratch bench of the DAC alone (about

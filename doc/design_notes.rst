@@ -116,6 +116,7 @@ DAC sweep as DC
 
 Power-down operating point
    At -40 C the operating point in power-down failed, and so did ngspice's transient fallback,
-   at the floating isolated well of a clamp cascode. Every node with no DC path in power-down
-   now sees ``rshunt=1e15`` (1 fA/V, a few pA over the whole circuit), which the sign-off
-   configuration sets for every bench.
+   at the floating isolated well of a clamp cascode, and at 27 C it still failed with a shunt of
+   1 fA/V. Every node with no DC path in power-down now sees ``rshunt=1e13`` (0.1 pA/V, well
+   under a nanoampere over the whole circuit), which the sign-off configuration sets for every
+   bench.

@@ -1,7 +1,9 @@
 * derelax static code and enable
 
-* enable through 1 kOhm, from enable0 to enable at ten with a 1 ns edge
-ven ensource 0 pwl(0 {vddd*enable0} {ten} {vddd*enable0} {ten+1n} {vddd*enable})
+* enable through 1 kOhm: high at the operating point, low from 50 ns, then enable at ten
+* The operating point is taken running, where every node has a DC path. In power-down some
+* nodes float, and that operating point failed at some corners.
+ven ensource 0 pwl(0 {vddd} 50n {vddd} 51n 0 {ten} 0 {ten+1n} {vddd*enable})
 ren ensource EN 1k
 
 * trim code bits through 1 kOhm

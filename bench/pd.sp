@@ -4,17 +4,17 @@ derelax power-down current
 .include stimulus.inc
 .include load.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable0=0 enable=0 ten=100n
+.param vdd=3.3 vddd=1.2 code=64 enable=0 ten=100n
 
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 .save i(vdda) v(CLK)
 
 .control
-tran 20n 4u 0 20n
-meas tran iddavg avg i(vdda) from=3u to=4u
+tran 20n 10u 0 20n
+meas tran iddavg avg i(vdda) from=8u to=10u
 let idd_na = -iddavg*1e9
 print idd_na
-meas tran clk_high max v(CLK) from=3u to=4u
+meas tran clk_high max v(CLK) from=8u to=10u
 .endc
 .end

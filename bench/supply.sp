@@ -4,7 +4,7 @@ derelax frequency at both ends of the analog supply
 .include stimulus.inc
 .include load.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable0=0 enable=1 ten=100n
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n
 
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 

@@ -43,7 +43,8 @@ Start-up from the balance point
    With EN high at the operating point, the full circuit at the slow corner stayed at its
    balance point for the whole 24 us of the ``osc`` bench, because the netlist was exactly
    symmetric and a simulation has no noise. XB carries 2 fF more wire load than XA, so the
-   power-up transient is asymmetric, and every bench starts from power-down with an EN edge.
+   power-up transient is asymmetric, and every oscillating bench takes its operating point
+   running, powers down at 50 ns and starts from an EN edge.
 
 Bias chain
 ----------
@@ -119,4 +120,5 @@ Power-down operating point
    at the floating isolated well of a clamp cascode, and at 27 C it still failed with a shunt of
    1 fA/V. Every node with no DC path in power-down now sees ``rshunt=1e13`` (0.1 pA/V, well
    under a nanoampere over the whole circuit), which the sign-off configuration sets for every
-   bench.
+   bench. Even so the operating point in power-down then failed at the fast corner, so the
+   benches take it running, where every node has a DC path (see the start-up note).

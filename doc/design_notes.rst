@@ -122,3 +122,18 @@ Power-down operating point
    under a nanoampere over the whole circuit), which the sign-off configuration sets for every
    bench. Even so the operating point in power-down then failed at the fast corner, so the
    benches take it running, where every node has a DC path (see the start-up note).
+
+Drift run too short at the slow corner
+   At 0.90 MHz the 16 us run of each temperature in ``drift`` ends before the 14th CLK edge, so
+   the slow corner gives no drift. The run must be 20 us long. This is open, and the row stands
+   on the pending list.
+
+Trim runs past their time limit
+   The whole circuit with the co-simulated logic needs about 1,300 time points a microsecond at
+   some 15 ms each, so the 180 us search takes most of an hour of one core. With a 40-minute limit
+   every corner of ``trim`` timed out in the sign-off run, so the limit is 150 minutes.
+
+Fold sweep of one mismatch sample
+   In ``drift_dc`` sample 9, the operating point at the start of the falling sweep at -40 C did
+   not converge, so that sample gives no value. This is open, and the row stands on the pending
+   list with the sigma of the other 19 samples.

@@ -22,7 +22,51 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 
 ## Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of the sign-off run in CI on 2026-12-20 (commit 5702daa),
+every figure on the schematic. Rows that say "not measured" stand on the pending list
+`signoff/pending` with their reasons. The trim rows come from a separate run of the `trim` bench
+at all three corners, given below the table, because in that sign-off run every trim run ran
+past its 40-minute limit. The drift row was measured at tt (18.6 ppm/C) and fast (17.3 ppm/C),
+but its run at the slow corner is too short to give a value. The drift sigma is 36.8 ppm/C over
+19 of its 20 samples, because one sample's fold sweep did not converge.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| mid-code frequency before trim | at least 0.85, at most 1.15 | 1.1055 | MHz | fast | 0.89955 | 1.1055 | met on the schematic |
+| frequency after one full search at the corner's temperature, logic co-simulated | at least 0.99, at most 1.01 |  | MHz |  |  |  | not measured |
+| fixed mid-code, box method over -40 to 85 C | at most 150 |  | ppm/C |  |  |  | not measured |
+| sigma of the drift over mismatch at typical, from DC sweeps of charging current and switching threshold | at most 40 |  | ppm/C |  |  |  | not measured |
+| idd_enabled | at most 300 | 89.662 | uA | tt | 89.662 | 89.662 | met on the schematic |
+| enable edge to the first period within 1% of the settled period | at most 5 | 3.4855 | us | slow | 3.0062 | 3.4855 | met on the schematic |
+| analog-rail current in power-down | at most 100 | 21.958 | nA | fast temp=85 | 17.785 | 21.958 | met on the schematic |
+| main_typical | at least 0.99, at most 1.01 |  | MHz |  |  |  | not measured |
+| largest collector-emitter voltage of any npn13G2 over a period | at most 1.2 | 1.1661 | V | fast vdd=3.6 | 1.1358 | 1.1661 | met on the schematic |
+| sink_saturation | at least 0 | 231.77 | mV | slow | 231.77 | 231.77 | met on the schematic |
+| code steps whose charging current does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| the same over mismatch at typical | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| code 0 against mid-code | at most -25 | -26.636 | % | fast | -26.649 | -26.636 | met on the schematic |
+| code 127 against mid-code | at least 25 | 26.218 | % | fast | 26.218 | 26.241 | met on the schematic |
+| largest frequency error of the model against the transistors over code, temperature and supply | at most 1 |  | % |  |  |  | not measured |
+| logic_code_error | at most 1 |  | codes |  |  |  | not measured |
+| logic_cases | at least 100 |  |  |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  |  |  | not measured |
+| flow_slack_slow | at least 0 |  | ns |  |  |  | not measured |
+| flow_slack_fast | at least 0 |  | ns |  |  |  | not measured |
+| flow_violations | at most 0 |  |  |  |  |  | not measured |
+| drift_stretch | at most 60 | 18.605 | ppm/C | tt | 18.605 | 18.605 | met on the schematic (stretch) |
+| supply_sensitivity | at most 0.3 | 0.23193 | %/V | tt | 0.23193 | 0.23193 | met on the schematic (stretch) |
+
+The `trim` bench, run on 2026-12-20 at commit 5702daa with a 150-minute limit (`signoff sim
+signoff/derelax.toml trim`), runs one whole search from reset with the logic co-simulated:
+
+| Corner | Final code | DONE after CAL | Trimmed frequency | Status |
+|---|---|---|---|---|
+| tt | 66 | 130.6 us | 1.0011 MHz | met (f_trimmed and main_typical) |
+| slow | 91 | 136.7 us | 1.0008 MHz | met |
+| fast | 41 | 131.5 us | 0.9989 MHz | met |
+
+f_trimmed and drift bind on the extracted core, which is not drawn yet, so they stay open on the
+pending list whatever the schematic gives.
 
 ## Use
 
@@ -77,4 +121,8 @@ leaves DONE low.
 
 ## Sign-off time
 
-CI_TIME
+The sign-off run in CI on 2026-12-20 (commit 5702daa) took 45 minutes of wall time on 8 cores,
+40 of them in the spec check, with its trim runs stopped at 40 minutes. The three trim runs alone
+took 39 minutes side by side (37.5 minutes of one core each), so a whole run with the 150-minute
+trim limit takes about an hour, above the 30 minutes that the plan aimed at. The trim bench is
+the longest because the whole circuit needs about 1,300 time points a microsecond.

@@ -104,7 +104,7 @@ Co-simulation time reversal
 DAC bench at bit edges
    With the level shifters in the ``dac`` bench, the transient stopped with 'timestep too
    small' at some edges of bit 0 (at the IREF node), whatever the edge times or the Newton
-   limits. Backward Euler ran it through but took over 20 minutes, and a DC sweep over the codes
+   limits. Backward Euler passed those edges but had not finished after 17 minutes, and a DC sweep over the codes
    needed gmin stepping at every code, about 5 s a point. The bench now drives the DAC's
    VDDA-level bit lines directly, as the level shifters do, and its transient takes about a
    minute. In the ``trim`` bench the same failure stopped the slow and fast corners at the first
@@ -129,8 +129,8 @@ Drift run too short at the slow corner
    on the pending list.
 
 Trim runs past their time limit
-   The whole circuit with the co-simulated logic needs about 1,300 time points a microsecond at
-   some 15 ms each, so the 180 us search takes most of an hour of one core. With a 40-minute limit
+   The whole circuit with the co-simulated logic needs 1,000 to 1,500 time points a microsecond at
+   10 to 18 ms each, so the 180 us search takes most of an hour of one core. With a 40-minute limit
    every corner of ``trim`` timed out in the sign-off run, so the limit is 150 minutes.
 
 Fold sweep of one mismatch sample

@@ -125,4 +125,4 @@ The sign-off run in CI on 2026-12-20 (commit 5702daa) took 45 minutes of wall ti
 40 of them in the spec check, with its trim runs stopped at 40 minutes. The three trim runs alone
 took 39 minutes side by side (37.5 minutes of one core each), so a whole run with the 150-minute
 trim limit takes about an hour, above the 30 minutes that the plan aimed at. The trim bench is
-the longest because the whole circuit needs about 1,300 time points a microsecond.
+the longest because the whole circuit needs 1,000 to 1,500 time points a microsecond.

@@ -137,3 +137,9 @@ Fold sweep of one mismatch sample
    In ``drift_dc`` sample 9, the operating point at the start of the falling sweep at -40 C did
    not converge, so that sample gives no value. This is open, and the row stands on the pending
    list with the sigma of the other 19 samples.
+
+Power-down current after the operating-point change
+   With the operating point in power-down, a scratch run of ``pd`` at tt and 85 C gave 5.5 nA.
+   Taken running and powered down at 50 ns, the CI run of 2026-12-20 (commit 5702daa) gives
+   18.4 nA at tt, measured from 8 to 10 us. Whether the difference is residual discharge of
+   floating nodes or the node shunts was not run down, so the figure is taken as the bound.

@@ -14,7 +14,7 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 * run each temperature and print its frequency for the box method
 foreach celsius -40 -15 10 35 60 85
   option temp=$celsius
-  tran 20n 16u 0 20n
+  tran 20n 20u 0 20n
   meas tran tfirst when v(CLK)=0.5 rise=4
   meas tran tlast when v(CLK)=0.5 rise=14
   * echo keeps six digits, so print the offset from 1 MHz in Hz

@@ -3,7 +3,7 @@ derelax drift from DC sweeps of the charging current and both switching threshol
 .include ../netlist/derelax.sp
 .include stimulus.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=100n direction=1
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=100n
 
 * bias chain and core, the emitter sinks reached through ammeters
 xbias VDDA VDDD 0 IREF VREFH EN D0 D1 D2 D3 D4 D5 D6 IBO SA SB OUTP OUTN
@@ -13,27 +13,30 @@ vibo IBO 0 0.8
 vsinka EA SA 0
 vsinkb EB SB 0
 
-* Drive the emitters apart from outside the hysteresis to past a fold. A plain sweep
-* cannot start inside the hysteresis on the right branch, so the sweep variable is
-* mapped to spend a quarter of its steps reaching 0.42 V and the rest at 1 mV a step.
-vfold EA EDRIVE 0
-bdrive EDRIVE EB v = {direction}*pwl(v(sweep), 0,-0.55, 0.25,0.42, 1,0.53)
+* Drive a current across the emitters instead of a voltage. The sweep then passes both
+* folds without the jump to the other branch that stopped voltage-driven sweeps in the cold.
+* Each switching threshold is an extremum of v(EA) - v(EB), reached near 0.8 I0 either way,
+* where the steps are 5 nA.
+bdrive EB ED i = pwl(v(sweep), 0,-4.6u, 0.04,-4.5u, 0.4,-3.6u, 0.6,3.6u, 0.96,4.5u, 1,4.6u)
+vdrive ED EA 0
 vsweep sweep 0 0
+
+* Start on the branch where QB is nearly off. Each collector node has two operating points
+* (held high by its V_HI cell, or low by its clamp), and without a hint the first point
+* failed to converge in some mismatch samples. The levels follow the temperature.
+.param celsius=27
+.nodeset v(XA)={1.877 - 0.0030*(celsius - 27)} v(XB)={2.431 - 0.0028*(celsius - 27)}
++ v(OUTP)={1.780 - 0.0014*(celsius - 27)} v(OUTN)={1.224 - 0.0016*(celsius - 27)}
++ v(LTOP)={2.543 - 0.0044*(celsius - 27)} v(EA)=1.11 v(EB)=0.64
 
 .control
 foreach celsius -40 27 85
-  alterparam direction=1
+  alterparam celsius=$celsius
   reset
   option temp=$celsius
-  dc vsweep 0 1 0.0068
-  let vdrive = v(EA) - v(EB)
-  wrdata fold_up_$celsius vdrive i(vfold) i(vsinka) i(vsinkb)
-  alterparam direction=-1
-  reset
-  option temp=$celsius
-  dc vsweep 0 1 0.0068
-  let vdrive = v(EA) - v(EB)
-  wrdata fold_down_$celsius vdrive i(vfold) i(vsinka) i(vsinkb)
+  dc vsweep 0 1 0.002
+  let vcap = v(EA) - v(EB)
+  wrdata fold_$celsius i(vdrive) vcap i(vsinka) i(vsinkb)
 end
 .endc
 .end

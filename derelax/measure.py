@@ -152,31 +152,30 @@ def dac_figures(currents):
     }
 
 
-def fold(volts, amps, points=3, largest_step=2e-3):
-    """The voltage at which a DC sweep leaves its branch.
+def fold(amps, volts, points=3, largest_step=10e-9):
+    """The switching threshold: the largest voltage of a current-driven DC sweep.
 
-    Driven by a voltage across the timing capacitor, the core is a latch, and a sweep
-    from outside the hysteresis follows one branch until it ends in a fold, where the
-    current jumps to the other side. Near the fold the sweep voltage is a parabola in
-    the current, so the last points before the jump are fitted and the vertex returned.
+    Driven by a current across the timing capacitor, the core has one operating point at
+    every step, and its voltage peaks at the fold where the voltage-driven latch would jump.
+    The points on either side of the peak are fitted with a parabola and its vertex returned.
     """
-    volts, amps = np.asarray(volts, float), np.asarray(amps, float)
-    if volts.size < points + 2 or volts.shape != amps.shape or not np.all(np.isfinite(amps)):
-        raise MeasureError("a fold sweep needs matching voltages and currents")
-    if np.any(np.diff(volts[: np.argmax(volts)]) <= 0):
-        raise MeasureError("the sweep voltage must rise up to the fold")
-    flipped = np.nonzero(np.sign(amps) != np.sign(amps[0]))[0]
-    if flipped.size == 0:
-        raise MeasureError("the current never changes sign, so the sweep never reached the fold")
-    jump = flipped[0]
-    if jump < points:
-        raise MeasureError("the sweep jumped before it had points on its branch")
-    if volts[jump] - volts[jump - points] > points * largest_step:
-        raise MeasureError(f"the branch ended between coarse steps near {volts[jump]:.3f} V, so its fold is not resolved")
-    square, linear, constant = np.polyfit(amps[jump - points:jump], volts[jump - points:jump], 2)
-    if square == 0:
-        raise MeasureError("the branch shows no fold")
-    vertex = constant - linear * linear / (4 * square)
-    if not volts[jump - points] <= vertex <= volts[jump]:
-        raise MeasureError(f"the fitted fold {vertex:.4f} V lies outside the last steps of the branch")
-    return float(vertex)
+    amps, volts = np.asarray(amps, float), np.asarray(volts, float)
+    if amps.ndim != 1 or amps.size < 2 * points + 1 or amps.shape != volts.shape:
+        raise MeasureError("a fold sweep needs matching currents and voltages")
+    if not (np.all(np.isfinite(amps)) and np.all(np.isfinite(volts))):
+        raise MeasureError("a fold sweep holds a value that is not a number")
+    if np.any(np.diff(amps) <= 0):
+        raise MeasureError("the drive current must rise through the sweep")
+    peak = int(np.argmax(volts))
+    if peak < points or peak >= amps.size - points:
+        raise MeasureError(f"the peak at {amps[peak] * 1e6:.3f} uA is at the end of the sweep, so the fold lies outside it")
+    near = slice(peak - points, peak + points + 1)
+    if np.diff(amps[near]).max() > largest_step:
+        raise MeasureError(f"the peak at {amps[peak] * 1e6:.3f} uA lies between coarse steps, so its fold is not resolved")
+    square, linear, constant = np.polyfit(amps[near], volts[near], 2)
+    if square >= 0:
+        raise MeasureError("the sweep shows no fold at its peak")
+    vertex = -linear / (2 * square)
+    if not amps[near][0] <= vertex <= amps[near][-1]:
+        raise MeasureError(f"the fitted fold at {vertex * 1e6:.3f} uA lies outside the steps around the peak")
+    return float(constant - linear * linear / (4 * square))

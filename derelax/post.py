@@ -30,12 +30,13 @@ def drift(folder, temperatures=6):
 def drift_dc(folder, temperatures=(-40, 27, 85)):
     frequencies = []
     for celsius in temperatures:
-        rising = measure.table(folder / f"fold_up_{celsius}", 8)
-        falling = measure.table(folder / f"fold_down_{celsius}", 8)
         # wrdata gives the sweep variable before each vector
-        upper = measure.fold(rising[:, 1], rising[:, 3])
-        lower = -measure.fold(-falling[:, 1], -falling[:, 3])
-        current = 0.5 * (abs(rising[0, 5]) + abs(rising[0, 7]))
+        data = measure.table(folder / f"fold_{celsius}", 8)
+        amps, volts, sinks = data[:, 1], data[:, 3], np.abs(data[:, 5]) + np.abs(data[:, 7])
+        upper = measure.fold(amps, volts)
+        lower = -measure.fold(amps, -volts)
+        # charging current at the two folds, the mean of both sinks
+        current = 0.25 * (sinks[np.argmax(volts)] + sinks[np.argmin(volts)])
         print(f"drift_dc: {celsius} C thresholds {upper * 1e3:.2f} and {lower * 1e3:.2f} mV, sink current {current * 1e6:.4f} uA")
         frequencies.append(current / (upper - lower))
     return {"drift_ppm_per_c": measure.box_drift(temperatures, frequencies)}

@@ -87,8 +87,9 @@ Benches
 DC folds lost their branch
    The core is a latch when its emitters are driven by a voltage, so each fold must be reached
    by a sweep that starts outside the hysteresis. A second sweep started inside it landed on
-   the other branch. ``drift_dc`` maps its sweep variable so that one sweep reaches the window
-   in a few steps and crosses it at 1 mV a step, and fits the last three points before the jump.
+   the other branch. The first ``drift_dc`` mapped its sweep variable so that one sweep reached
+   the window in a few steps and crossed it at 1 mV a step, and fitted the last three points
+   before the jump. That bench was replaced by the current-driven sweep of the next note.
 
 Co-simulation cost
    The whole circuit needs about 1,000 time points a microsecond, and the co-simulated logic
@@ -124,9 +125,10 @@ Power-down operating point
    benches take it running, where every node has a DC path (see the start-up note).
 
 Drift run too short at the slow corner
-   At 0.90 MHz the 16 us run of each temperature in ``drift`` ends before the 14th CLK edge, so
-   the slow corner gives no drift. The run must be 20 us long. This is open, and the row stands
-   on the pending list.
+   At 0.90 MHz the 16 us run of each temperature in ``drift`` ended before the 14th CLK edge, so
+   the slow corner gave no drift. Each temperature now runs 20 us. A run of the bench alone at
+   the slow corner on 2026-12-21 (``signoff sim signoff/derelax.toml drift --corner slow``) put
+   the 14th edge at 16.1 us and gave 31.6 ppm/C in 9.4 minutes of one core.
 
 Trim runs past their time limit
    The whole circuit with the co-simulated logic needs 1,000 to 1,500 time points a microsecond at
@@ -134,9 +136,26 @@ Trim runs past their time limit
    every corner of ``trim`` timed out in the sign-off run, so the limit is 150 minutes.
 
 Fold sweep of one mismatch sample
-   In ``drift_dc`` sample 9, the operating point at the start of the falling sweep at -40 C did
-   not converge, so that sample gives no value. This is open, and the row stands on the pending
-   list with the sigma of the other 19 samples.
+   In ``drift_dc`` sample 9, the operating point at the start of the falling voltage sweep at
+   -40 C did not converge, so that sample gave no value. A rerun of the 20 samples showed that
+   sample 3 also needed the transient fallback at -40 C, inside its sweeps. A sweep that went
+   up and back down at -40 C failed at the jump past the first fold, because the solver must
+   find the far branch of the latch there. The bench now drives a current across the emitters
+   in place of the timing capacitor and sweeps it from -0.92 I0 to +0.92 I0. With its emitter
+   currents set the sweep is smooth, and each switching threshold is the peak or the dip of
+   v(EA) - v(EB), fitted over seven 5 nA steps. On sample 1 the thresholds agree with the
+   voltage sweep's folds within 0.4 mV at each temperature, and their sum moves by 0.04 mV
+   over the range. The charging current is now read at the folds rather than at the start of
+   the sweep, and sample 1's drift moves from 192.4 to 193.3 ppm/C.
+
+   The first point of a current-driven sweep still failed in one sample, at -0.92 I0 (sample
+   19) or at zero current (sample 9), at every temperature. Each collector node has two
+   operating points under a fixed current, held high by its V_HI cell or low by its clamp, so
+   the solver can wander between them. A ``.nodeset`` on the collector, follower and stack
+   nodes, with levels that follow the temperature, starts the sweep on the branch where QB is
+   nearly off. With it all 20 samples converge at all three temperatures, with no failed
+   stepping, and the sweep takes under a minute a sample instead of two to three. Every
+   operating point still needs ngspice's dynamic gmin stepping, which completes.
 
 Power-down current after the operating-point change
    With the operating point in power-down, a scratch run of ``pd`` at tt and 85 C gave 5.5 nA.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification and working
-concrete cases through it by hand. A second reading of the plan added the cases R1 to R3. Each case
+The plan was reviewed before any design work. It was read against the specification, and concrete
+cases were worked through its equations step by step. A second reading of the plan added the cases R1 to R3. Each case
 below held for the plan as written, and the plan was fixed before the circuits were drawn. The last
 column names the run that covers the case and its result, where that run exists.
 
@@ -46,10 +46,11 @@ column names the run that covers the case and its result, where that run exists.
      - Sweeping one fold keeps the mismatch of the switching pair and the followers, which cancels
        only over a whole period, and gives a drift sigma of about 42 ppm/C.
      - misses drift_sigma
-     - ``drift_dc`` sweeps both folds and both emitter sink currents for each seed and takes f from
+     - ``drift_dc`` drives a current across the emitters of each seed, finds both folds in one
+       sweep at each temperature, reads both emitter sink currents, and takes f from
        I / (V_sw1 + V_sw2).
-     - ``drift_dc``: a sigma of 36.8 ppm/C over 19 samples in the CI run of 2026-12-20
-       (commit 5702daa). Sample 9 gave no value, so the row stays open.
+     - ``drift_dc``: a sigma of 36.7 ppm/C over all 20 samples in a run of the bench alone on
+       2026-12-21 (``signoff sim signoff/derelax.toml drift_dc --samples 20``).
    * - DR5
      - With the IREF pin at VDDA - 1.1 V, the bench's 10 MOhm draws a current that moves by
        0.1 uA/V, about 1%/V of f.

@@ -112,45 +112,57 @@ def test_dac_figures_refuse_a_short_table():
 
 # Folds
 
-def branch(fold_at, step=1e-3, start=0.40):
-    """A branch that ends in a fold at fold_at, sampled up to it, then the jump."""
-    volts = np.arange(start, fold_at, step)
-    amps = 5e-6 - 2e-6 * np.sqrt(fold_at - volts)
-    return np.append(volts, volts[-1] + step), np.append(amps, -5e-6)
+def s_curve(offset=0.006, knee=4e-6, height=0.48, fine=5e-9, coarse=72e-9):
+    """A current-driven sweep whose peak and dip stand at -knee and +knee, on the bench's grid."""
+    amps = np.concatenate([
+        np.arange(-4.6e-6, -3.6e-6, fine),
+        np.arange(-3.6e-6, 3.6e-6, coarse),
+        np.arange(3.6e-6, 4.6e-6 + fine / 2, fine),
+    ])
+    scale = height / (2 / 3 * knee**3)
+    volts = offset - scale * (knee**2 * amps - amps**3 / 3)
+    return amps, volts
 
 
-def test_fold_of_a_square_root_branch():
-    volts, amps = branch(0.4763)
-    assert measure.fold(volts, amps) == pytest.approx(0.4763, abs=1e-5)
+def test_fold_of_a_cubic_s_curve():
+    amps, volts = s_curve()
+    assert measure.fold(amps, volts) == pytest.approx(0.486, abs=1e-6)
+    assert -measure.fold(amps, -volts) == pytest.approx(-0.474, abs=1e-6)
 
 
-def test_fold_of_a_falling_sweep_by_mirroring():
-    volts, amps = branch(0.4712)
-    falling_volts, falling_amps = -volts, -amps
-    assert -measure.fold(-falling_volts, -falling_amps) == pytest.approx(-0.4712, abs=1e-5)
+def test_fold_finds_the_peak_in_either_orientation():
+    amps, volts = s_curve()
+    assert measure.fold(-amps[::-1], volts[::-1]) == pytest.approx(0.486, abs=1e-6)
 
 
-def test_fold_refuses_a_falling_sweep_given_as_is():
-    volts, amps = branch(0.4712)
+def test_fold_refuses_a_falling_current():
+    amps, volts = s_curve()
     with pytest.raises(measure.MeasureError):
-        measure.fold(-volts, -amps)
+        measure.fold(amps[::-1], volts[::-1])
 
 
-def test_fold_refuses_a_sweep_with_no_jump():
-    volts = np.linspace(0.4, 0.5, 50)
+def test_fold_refuses_a_peak_at_the_end_of_the_sweep():
+    amps, volts = s_curve()
+    inside = amps > -3.9e-6
     with pytest.raises(measure.MeasureError):
-        measure.fold(volts, 5e-6 - volts * 1e-6)
+        measure.fold(amps[inside], volts[inside])
 
 
-def test_fold_refuses_a_jump_between_coarse_steps():
-    volts, amps = branch(0.4763, step=20e-3)
+def test_fold_refuses_a_peak_between_coarse_steps():
+    amps, volts = s_curve(fine=100e-9, coarse=100e-9)
     with pytest.raises(measure.MeasureError):
-        measure.fold(volts, amps)
+        measure.fold(amps, volts)
+
+
+def test_fold_refuses_a_sweep_with_no_peak():
+    amps = np.linspace(-4.6e-6, 4.6e-6, 500)
+    with pytest.raises(measure.MeasureError):
+        measure.fold(amps, 0.1 - amps * 1e4)
 
 
 def test_fold_refuses_unequal_columns():
     with pytest.raises(measure.MeasureError):
-        measure.fold(np.linspace(0.4, 0.5, 10), np.ones(9))
+        measure.fold(np.linspace(-4e-6, 4e-6, 10), np.ones(9))
 
 
 # Post scripts on files
@@ -180,6 +192,42 @@ def test_post_drift_fails_on_a_missing_point(tmp_path, monkeypatch):
 def test_post_drift_fails_on_a_missing_log(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
+
+
+def write_folds(folder, heights, current=5e-6):
+    for celsius, height in heights.items():
+        amps, volts = s_curve(height=height)
+        sweep = np.arange(amps.size)
+        sinks = np.full(amps.size, current)
+        np.savetxt(folder / f"fold_{celsius}", np.column_stack([sweep, amps, sweep, volts, sweep, sinks, sweep, -sinks]))
+
+
+def test_post_drift_dc_reads_three_sweeps(tmp_path, monkeypatch, capsys):
+    heights = {-40: 0.4816, 27: 0.48, 85: 0.4784}
+    write_folds(tmp_path, heights)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift_dc"]) == 0
+    printed = capsys.readouterr().out
+    value = float(printed.split("drift_ppm_per_c = ")[1].split()[0])
+    frequencies = [5e-6 / (2 * height) for height in heights.values()]
+    expected = (max(frequencies) - min(frequencies)) / np.mean(frequencies) / 125 * 1e6
+    assert value == pytest.approx(expected, rel=1e-3)
+    assert value == pytest.approx(53.3, rel=0.01)
+
+
+def test_post_drift_dc_fails_on_a_missing_sweep(tmp_path, monkeypatch):
+    write_folds(tmp_path, {-40: 0.48, 27: 0.48})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift_dc"]) == 1
+
+
+def test_post_drift_dc_fails_on_a_garbled_sweep(tmp_path, monkeypatch):
+    write_folds(tmp_path, {-40: 0.48, 27: 0.48, 85: 0.48})
+    lines = (tmp_path / "fold_27").read_text().splitlines()
+    lines[300] = lines[300].replace("e-", "x-", 1)
+    (tmp_path / "fold_27").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift_dc"]) == 1
 
 
 # Search result

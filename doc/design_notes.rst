@@ -89,7 +89,8 @@ DC folds lost their branch
    by a sweep that starts outside the hysteresis. A second sweep started inside it landed on
    the other branch. The first ``drift_dc`` mapped its sweep variable so that one sweep reached
    the window in a few steps and crossed it at 1 mV a step, and fitted the last three points
-   before the jump. That bench was replaced by the current-driven sweep of the next note.
+   before the jump. That bench was replaced by the current-driven sweep described under
+   "Fold sweep of one mismatch sample".
 
 Co-simulation cost
    The whole circuit needs about 1,000 time points a microsecond, and the co-simulated logic
@@ -132,8 +133,18 @@ Drift run too short at the slow corner
 
 Trim runs past their time limit
    The whole circuit with the co-simulated logic needs 1,000 to 1,500 time points a microsecond at
-   10 to 18 ms each, so the 180 us search takes most of an hour of one core. With a 40-minute limit
-   every corner of ``trim`` timed out in the sign-off run, so the limit is 150 minutes.
+   10 to 18 ms each, so the 180 us search took 37 to 40 minutes of one core in the CI run of
+   2026-12-20. With a 40-minute limit every corner of ``trim`` timed out in the sign-off run, so
+   the limit is 150 minutes. In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the same
+   runs took 24.6 to 27.4 minutes, so the default 30-minute limit would be met only narrowly.
+   The run time itself is still to be cut.
+
+Operating point of the whole circuit
+   In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the operating point of ``trim`` at
+   the fast corner failed both gmin and source stepping and converged through ngspice's
+   transient fallback. Every operating point of ``drift_dc`` also needs dynamic gmin stepping.
+   The cause is not run down yet. The bistable collector nodes of the core (see the next note)
+   are one candidate.
 
 Fold sweep of one mismatch sample
    In ``drift_dc`` sample 9, the operating point at the start of the falling voltage sweep at

@@ -49,8 +49,8 @@ column names the run that covers the case and its result, where that run exists.
      - ``drift_dc`` drives a current across the emitters of each seed, finds both folds in one
        sweep at each temperature, reads both emitter sink currents, and takes f from
        I / (V_sw1 + V_sw2).
-     - ``drift_dc``: a sigma of 36.7 ppm/C over all 20 samples in a run of the bench alone on
-       2026-12-21 (``signoff sim signoff/derelax.toml drift_dc --samples 20``).
+     - ``drift_dc``: a sigma of 36.7 ppm/C over all 20 samples in the run of ``.ci/run`` of
+       2026-12-21 (commit 5fd2072).
    * - DR5
      - With the IREF pin at VDDA - 1.1 V, the bench's 10 MOhm draws a current that moves by
        0.1 uA/V, about 1%/V of f.
@@ -91,16 +91,17 @@ column names the run that covers the case and its result, where that run exists.
      - At 0.85 MHz the search takes 139 us after CAL, which leaves under 6 us to measure in 150 us.
      - margin
      - The trim bench runs 180 us.
-     - ``trim`` at the slow corner: DONE 136.7 us after CAL, within the 180 us run, in the
-       run of the ``trim`` bench of 2026-12-20 (commit 5702daa)
+     - ``trim`` at the slow corner: DONE at 142.7 us, 136.7 us after CAL, within the 180 us run,
+       in the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072)
    * - DR11
      - A whole sign-off run with planted faults could pass 30 minutes if the benches ran one after
        another.
      - margin
      - signoff runs the benches and corners side by side, and the README records the wall time of
        the CI run.
-     - the CI run of 2026-12-20 (commit 5702daa): 45 minutes with the trim runs stopped at 40,
-       about an hour with them finished. The 30-minute aim is missed, and the README records it.
+     - the CI run of 2026-12-20 (commit 5702daa): 45 minutes with the trim runs stopped at 40.
+       The run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) took 28 minutes with every trim run
+       finished, before any planted fault. The README records both.
    * - R1
      - A power-down during a count stops CLK, so the window stays open and the CLK-clocked watchdog
        cannot act while XTAL counts on. Bit 6 is then kept on a count of over 3000, and a wrong code

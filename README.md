@@ -22,24 +22,21 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 
 ## Results
 
-The table below is `spec/table.md` of the sign-off run in CI on 2026-12-20 (commit 5702daa),
-every figure on the schematic. Rows that say "not measured" stand on the pending list
-`signoff/pending` with their reasons. The trim rows come from a separate run of the `trim` bench
-at all three corners, given below the table, because in that sign-off run every trim run ran
-past its 40-minute limit. The drift row was measured at tt (18.6 ppm/C) and fast (17.3 ppm/C),
-but its run at the slow corner is too short to give a value. The drift sigma is 36.8 ppm/C over
-19 of its 20 samples, because one sample's fold sweep did not converge.
+The table below is `spec/table.md` of the sign-off run made by `.ci/run` on a clean clone of
+commit 5fd2072 on 2026-12-21, every figure on the schematic. Rows that say "not measured" stand
+on the pending list `signoff/pending` with their reasons. The drift sigma is taken over all 20
+samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | mid-code frequency before trim | at least 0.85, at most 1.15 | 1.1055 | MHz | fast | 0.89955 | 1.1055 | met on the schematic |
-| frequency after one full search at the corner's temperature, logic co-simulated | at least 0.99, at most 1.01 |  | MHz |  |  |  | not measured |
-| fixed mid-code, box method over -40 to 85 C | at most 150 |  | ppm/C |  |  |  | not measured |
-| sigma of the drift over mismatch at typical, from DC sweeps of charging current and switching threshold | at most 40 |  | ppm/C |  |  |  | not measured |
+| frequency after one full search at the corner's temperature, logic co-simulated | at least 0.99, at most 1.01 | 1.0011 | MHz | tt | 0.99894 | 1.0011 | met on the schematic |
+| fixed mid-code, box method over -40 to 85 C | at most 150 | 31.551 | ppm/C | slow | 17.334 | 31.551 | met on the schematic |
+| sigma of the drift over mismatch at typical, from DC sweeps of charging current and switching threshold | at most 40 | 36.67 | ppm/C | tt, sigma of 20 samples | 36.67 | 36.67 | met on the schematic |
 | idd_enabled | at most 300 | 89.662 | uA | tt | 89.662 | 89.662 | met on the schematic |
 | enable edge to the first period within 1% of the settled period | at most 5 | 3.4855 | us | slow | 3.0062 | 3.4855 | met on the schematic |
 | analog-rail current in power-down | at most 100 | 21.958 | nA | fast temp=85 | 17.785 | 21.958 | met on the schematic |
-| main_typical | at least 0.99, at most 1.01 |  | MHz |  |  |  | not measured |
+| main_typical | at least 0.99, at most 1.01 | 1.0011 | MHz | tt | 1.0011 | 1.0011 | met on the schematic |
 | largest collector-emitter voltage of any npn13G2 over a period | at most 1.2 | 1.1661 | V | fast vdd=3.6 | 1.1358 | 1.1661 | met on the schematic |
 | sink_saturation | at least 0 | 231.77 | mV | slow | 231.77 | 231.77 | met on the schematic |
 | code steps whose charging current does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -56,17 +53,30 @@ but its run at the slow corner is too short to give a value. The drift sigma is 
 | drift_stretch | at most 60 | 18.605 | ppm/C | tt | 18.605 | 18.605 | met on the schematic (stretch) |
 | supply_sensitivity | at most 0.3 | 0.23193 | %/V | tt | 0.23193 | 0.23193 | met on the schematic (stretch) |
 
-The `trim` bench, run on 2026-12-20 at commit 5702daa with a 150-minute limit (`signoff sim
-signoff/derelax.toml trim`), runs one whole search from reset with the logic co-simulated:
+In the same run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
+raised at 6 us, gave:
 
-| Corner | Final code | DONE after CAL | Trimmed frequency | Status |
-|---|---|---|---|---|
-| tt | 66 | 130.6 us | 1.0011 MHz | met (f_trimmed and main_typical) |
-| slow | 91 | 136.7 us | 1.0008 MHz | met |
-| fast | 41 | 131.5 us | 0.9989 MHz | met |
+| Corner | Final code | DONE at | Trimmed frequency |
+|---|---|---|---|
+| tt | 66 | 136.6 us | 1.0011 MHz |
+| slow | 91 | 142.7 us | 1.0008 MHz |
+| fast | 41 | 137.5 us | 0.9989 MHz |
+
+At the slow corner (ss, 3.0 V, -40 C) the `osc` bench of that run gives these headroom figures.
+The clamps' least VCE is reached in the half period in which they are off and their collectors
+float, so it does not show whether a clamp saturates while it conducts.
+
+| Figure | Value |
+|---|---|
+| least VCE of the followers FA and FB | 0.359 V |
+| least and largest VCE of the clamps T21 and T22 | -0.290 V and 0.384 V |
+| emitter-sink margin above the replica's knee | 231.8 mV |
+| stack-top margin (VDDA - LTOP) | 149.6 mV |
 
 f_trimmed and drift bind on the extracted core, which is not drawn yet, so they stay open on the
-pending list whatever the schematic gives.
+pending list whatever the schematic gives. The sign-off run also notes that the operating point
+of the `trim` bench at the fast corner converged only through ngspice's transient fallback, after
+gmin and source stepping failed. That run still trims to 0.9989 MHz, and the cause is open.
 
 ## Use
 
@@ -121,8 +131,9 @@ leaves DONE low.
 
 ## Sign-off time
 
-The sign-off run in CI on 2026-12-20 (commit 5702daa) took 45 minutes of wall time on 8 cores,
-40 of them in the spec check, with its trim runs stopped at 40 minutes. The three trim runs alone
-took 39 minutes side by side (37.5 minutes of one core each), so a whole run with the 150-minute
-trim limit takes about an hour, above the 30 minutes that the plan aimed at. The trim bench is
-the longest because the whole circuit needs 1,000 to 1,500 time points a microsecond.
+The run of `.ci/run` on a clean clone of commit 5fd2072 on 2026-12-21 took 28 minutes of wall
+time on 8 cores, 27.5 of them in the spec check. The three `trim` runs set that time, at 24.6 to
+27.4 minutes of one core each side by side. In the CI run of 2026-12-20 (commit 5702daa) the same
+runs took 37 to 40 minutes, so `signoff/derelax.toml` still gives the bench a 150-minute limit.
+The trim bench is the longest because the whole circuit needs 1,000 to 1,500 time points a
+microsecond. The next longest are the `drift` runs at 10 to 12 minutes each.

@@ -155,8 +155,8 @@ def dac_figures(currents):
 def fold(amps, volts, points=3, largest_step=10e-9):
     """The switching threshold: the largest voltage of a current-driven DC sweep.
 
-    Driven by a current across the timing capacitor, the core has one operating point at
-    every step, and its voltage peaks at the fold where the voltage-driven latch would jump.
+    Driven by a current across the timing capacitor, the sweep follows its branch through
+    both folds, and its voltage peaks at the fold where the voltage-driven latch would jump.
     The points on either side of the peak are fitted with a parabola and its vertex returned.
     """
     amps, volts = np.asarray(amps, float), np.asarray(volts, float)

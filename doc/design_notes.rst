@@ -154,7 +154,8 @@ Fold sweep of one mismatch sample
    find the far branch of the latch there. The bench now drives a current across the emitters
    in place of the timing capacitor and sweeps it from -0.92 I0 to +0.92 I0. With its emitter
    currents set the sweep is smooth, and each switching threshold is the peak or the dip of
-   v(EA) - v(EB), fitted over seven 5 nA steps. On sample 1 the thresholds agree with the
+   v(EA) - v(EB), fitted over seven 5 nA steps. In scratch runs of 2026-12-21 on sample 1,
+   the thresholds agree with the
    voltage sweep's folds within 0.4 mV at each temperature, and their sum moves by 0.04 mV
    over the range. The charging current is now read at the folds rather than at the start of
    the sweep, and sample 1's drift moves from 192.4 to 193.3 ppm/C.

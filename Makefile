@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_ctrl.sv rtl/trim_ctrl_cosim.sv
 
-.PHONY: all test pytest logic pending signoff trim clean
+.PHONY: all test pytest logic pending signoff trim crossings clean
 
 all: build/trim_ctrl.vvp
 
@@ -17,6 +17,31 @@ build/trim_ctrl.vvp: $(RTL)
 build/tb_trim_ctrl.vvp: rtl/trim_ctrl.sv tests/logic/tb_trim_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -s tb_trim_ctrl -o $@ $^
+
+# Draw the multivibrator core
+# The kit's PCells need the klayout module, which the CI venv does not carry.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout
+all: layout
+layout: build/layout/mvib_core.gds
+
+build/layout/mvib_core.gds: layout/mvib_core.py
+	$(LAYOUT_PYTHON) layout/mvib_core.py --gds $@
+
+doc/mvib_core_layout.png: layout/mvib_core.py
+	$(LAYOUT_PYTHON) layout/mvib_core.py --gds build/layout/mvib_core.gds --png $@
+
+# Check the drawn core with the kit's KLayout LVS deck, then extract it
+.PHONY: lvs extract
+all: extract
+lvs: build/lvs/mvib_core.match
+extract: build/extracted/mvib_core.spice
+
+build/lvs/mvib_core.match: build/layout/mvib_core.gds netlist/mvib_core.sp layout/lvs.py
+	$(LAYOUT_PYTHON) layout/lvs.py --gds $< --schematic netlist/mvib_core.sp --folder build/lvs
+
+build/extracted/mvib_core.spice: build/lvs/mvib_core.match layout/extract.py
+	$(LAYOUT_PYTHON) layout/extract.py --gds build/layout/mvib_core.gds --lvsdb build/lvs/mvib_core.lvsdb --out $@
 
 # Run every test, then sign off
 test: all pytest logic pending signoff
@@ -43,3 +68,7 @@ trim: all
 
 clean:
 	rm -rf build spec
+
+# Each block's shortest bench at the crossings, outside CI
+crossings: all
+	signoff run bench/crossings.toml -j 4 --out build/crossings

@@ -4,7 +4,9 @@ derelax fixed-code drift over temperature
 .include stimulus.inc
 .include load.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n tight=0
+* tight=1 reruns the bench with reltol 1e-5 and half the maximum step
+.csparam tight={tight}
 
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
@@ -12,14 +14,24 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 .control
 * run each temperature and print its frequency for the box method
+* The window starts 9 us in, after start-up and the bias settling that lengthens the
+* first periods by up to 500 ppm, and holds 10 periods even at 0.9 MHz.
+set maxstep = 20n
+if tight > 0
+  option reltol=1e-5
+  set maxstep = 10n
+end
 foreach celsius -40 -15 10 35 60 85
   option temp=$celsius
-  tran 20n 20u 0 20n
-  meas tran tfirst when v(CLK)=0.5 rise=4
-  meas tran tlast when v(CLK)=0.5 rise=14
-  * echo keeps six digits, so print the offset from 1 MHz in Hz
+  tran 20n 22u 0 $maxstep
+  meas tran tfirst when v(CLK)=0.5 rise=1 td=9u
+  meas tran tlast when v(CLK)=0.5 rise=11 td=9u
+  meas tran pfirst trig v(CLK) val=0.5 rise=1 td=9u targ v(CLK) val=0.5 rise=2 td=9u
+  meas tran plast trig v(CLK) val=0.5 rise=10 td=9u targ v(CLK) val=0.5 rise=11 td=9u
+  * echo keeps six digits, so print the offset from 1 MHz in Hz and the period change in ppm
   let offset = 10/(tlast - tfirst) - 1e6
-  echo drift_point $celsius $&offset
+  let change = (plast - pfirst)/pfirst*1e6
+  echo drift_point $celsius $&offset $&change
   destroy all
 end
 .endc

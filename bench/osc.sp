@@ -29,6 +29,8 @@ xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb 
 .save v(xdut.ea) v(xdut.eb) v(xdut.outp) v(xdut.outn) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.yr)
 .save v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cfa) v(xdut.xcore.cfb) v(xdut.xcore.c13a)
 .save v(xdut.xcore.c18b) v(xdut.xcore.c21) v(xdut.xcore.c22) v(xdut.xcore.cr)
+.save @q.xdut.xcore.xfa1.qnpn13g2[ic] @q.xdut.xcore.xfb1.qnpn13g2[ic]
+.save @q.xdut.xcore.xt21.qnpn13g2[ic] @q.xdut.xcore.xt22.qnpn13g2[ic]
 
 .control
 tran 20n 24u 0 20n
@@ -69,11 +71,28 @@ compose vce_peaks values $&vce_qa_max $&vce_qb_max $&vce_fa_max $&vce_fb_max $&v
 let vce_max_v = vecmax(vce_peaks)
 print vce_max_v
 
-* least VCE of the followers and the clamps
-meas tran vce_fa_min min vce_fa from=tstart to=tstop
-meas tran vce_fb_min min vce_fb from=tstart to=tstop
-meas tran vce_t21_min min vce_t21 from=tstart to=tstop
-meas tran vce_t22_min min vce_t22 from=tstart to=tstop
+* least VCE of the followers and the clamps while they conduct
+* A clamp's collector floats in the half period when it is off, so only the samples
+* with at least half of the device's largest collector current count.
+let ic_fa = @q.xdut.xcore.xfa1.qnpn13g2[ic]
+let ic_fb = @q.xdut.xcore.xfb1.qnpn13g2[ic]
+let ic_t21 = @q.xdut.xcore.xt21.qnpn13g2[ic]
+let ic_t22 = @q.xdut.xcore.xt22.qnpn13g2[ic]
+meas tran ic_fa_on max ic_fa from=tstart to=tstop
+meas tran ic_fb_on max ic_fb from=tstart to=tstop
+meas tran ic_t21_on max ic_t21 from=tstart to=tstop
+meas tran ic_t22_on max ic_t22 from=tstart to=tstop
+let conducting_fa = vce_fa + 10*(ic_fa lt 0.5*ic_fa_on)
+let conducting_fb = vce_fb + 10*(ic_fb lt 0.5*ic_fb_on)
+let conducting_t21 = vce_t21 + 10*(ic_t21 lt 0.5*ic_t21_on)
+let conducting_t22 = vce_t22 + 10*(ic_t22 lt 0.5*ic_t22_on)
+meas tran vce_fa_on_v min conducting_fa from=tstart to=tstop
+meas tran vce_fb_on_v min conducting_fb from=tstart to=tstop
+meas tran vce_t21_on_v min conducting_t21 from=tstart to=tstop
+meas tran vce_t22_on_v min conducting_t22 from=tstart to=tstop
+compose vce_on values $&vce_fa_on_v $&vce_fb_on_v $&vce_t21_on_v $&vce_t22_on_v
+let vce_on_min_v = vecmin(vce_on)
+print vce_fa_on_v vce_fb_on_v vce_t21_on_v vce_t22_on_v vce_on_min_v
 
 * emitter sinks against the replica knee
 meas tran ea_min min v(xdut.ea) from=tstart to=tstop

@@ -11,11 +11,12 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 .save v(CLK)
 
 .control
+* Each window starts 9 us in, after the bias settling that lengthens the first periods.
 * low end of the range
 alter vdda dc=3.0
-tran 20n 16u 0 20n
-meas tran tlowfirst when v(CLK)=0.5 rise=4
-meas tran tlowlast when v(CLK)=0.5 rise=14
+tran 20n 22u 0 20n
+meas tran tlowfirst when v(CLK)=0.5 rise=1 td=9u
+meas tran tlowlast when v(CLK)=0.5 rise=11 td=9u
 let f_low_mhz = 10/(tlowlast - tlowfirst)/1e6
 print f_low_mhz
 set low_frequency = $&f_low_mhz
@@ -23,9 +24,9 @@ destroy all
 
 * high end of the range
 alter vdda dc=3.6
-tran 20n 16u 0 20n
-meas tran thighfirst when v(CLK)=0.5 rise=4
-meas tran thighlast when v(CLK)=0.5 rise=14
+tran 20n 22u 0 20n
+meas tran thighfirst when v(CLK)=0.5 rise=1 td=9u
+meas tran thighlast when v(CLK)=0.5 rise=11 td=9u
 let f_high_mhz = 10/(thighlast - thighfirst)/1e6
 print f_high_mhz
 let f_low_again = $low_frequency

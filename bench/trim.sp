@@ -48,7 +48,11 @@ cdone DONE 0 50f
 .save v(CLK) v(DONE) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6)
 
 .control
-tran 20n 180u 0 20n
+* XSPICE cuts trtol to 1 in any deck with A devices, which doubles the time points of the
+* analog edges. Restore the truncation tolerance of every other bench.
+set xtrtol=7
+* The slowest corner raises DONE near 143 us, and the post needs 9 periods from 2 us later.
+tran 20n 160u 0 20n
 wrdata trim.dat v(CLK) v(DONE) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6)
 .endc
 .end

@@ -17,13 +17,18 @@ def run_folder():
     return Path(folder)
 
 
-def drift(folder, temperatures=6):
-    points = measure.tagged(folder / "run.log", "drift_point", 2)
+def drift(folder, temperatures=6, settled_ppm=20.0):
+    points = measure.tagged(folder / "run.log", "drift_point", 3)
     if len(points) != temperatures:
         raise measure.MeasureError(f"{len(points)} drift points in run.log, {temperatures} wanted")
     # the deck prints each frequency as its offset from 1 MHz
-    celsius, frequencies = points[:, 0], 1e6 + points[:, 1]
-    print(f"drift: {len(celsius)} temperatures from {celsius.min():g} to {celsius.max():g} C")
+    celsius, frequencies, change = points[:, 0], 1e6 + points[:, 1], points[:, 2]
+    worst = np.argmax(np.abs(change))
+    print(f"drift: {len(celsius)} temperatures from {celsius.min():g} to {celsius.max():g} C, "
+          f"period change across the window at most {change[worst]:+.1f} ppm ({celsius[worst]:g} C)")
+    if abs(change[worst]) >= settled_ppm:
+        raise measure.MeasureError(f"the window at {celsius[worst]:g} C has not settled: its period moves "
+                                   f"{change[worst]:+.1f} ppm, under {settled_ppm:g} wanted")
     return {"drift_ppm_per_c": measure.box_drift(celsius, frequencies)}
 
 

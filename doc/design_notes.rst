@@ -93,9 +93,10 @@ DC folds lost their branch
    "Fold sweep of one mismatch sample".
 
 Co-simulation cost
-   The whole circuit needs about 1,000 time points a microsecond, and the co-simulated logic
-   adds half again. An analog 32 MHz crystal source added four breakpoints a cycle on top, so
-   the crystal is a digital clock in ``trim``, since it reaches only the logic.
+   An analog 32 MHz crystal source added four breakpoints a cycle to the whole circuit's time
+   points, so the crystal is a digital clock in ``trim``, since it reaches only the logic. The
+   rest of the extra cost of ``trim`` was the truncation tolerance (see "Trim runs past their
+   time limit").
 
 Co-simulation time reversal
    With the default output delay of 1 ns, a code change from the logic cut the analog time
@@ -132,12 +133,24 @@ Drift run too short at the slow corner
    the 14th edge at 16.1 us and gave 31.6 ppm/C in 9.4 minutes of one core.
 
 Trim runs past their time limit
-   The whole circuit with the co-simulated logic needs 1,000 to 1,500 time points a microsecond at
-   10 to 18 ms each, so the 180 us search took 37 to 40 minutes of one core in the CI run of
-   2026-12-20. With a 40-minute limit every corner of ``trim`` timed out in the sign-off run, so
-   the limit is 150 minutes. In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the same
-   runs took 24.6 to 27.4 minutes, so the default 30-minute limit would be met only narrowly.
-   The run time itself is still to be cut.
+   The 180 us search took 37 to 40 minutes of one core in the CI run of 2026-12-20, and 24.6
+   to 27.4 minutes in that of 2026-12-21, so the bench carried a 150-minute limit. The cost
+   was not the logic. A scratch run of the first 26 us of ``trim`` at tt gave the same 23,476
+   accepted time points with the 32 MHz crystal as with a 1 kHz one, so the crystal's events
+   cut no analog step. The time points crowd the CLK edges instead (about 170 in the 2 ns of
+   each output edge and 200 more in the core's regeneration). ngspice cuts ``trtol`` from 7 to 1
+   in any deck with XSPICE devices ('Reducing trtol to 1 for xspice A devices'), so ``trim``
+   ran with a truncation tolerance seven times tighter than every other bench. The bench now
+   sets ``xtrtol=7``, which restores the usual tolerance, and ends at 160 us instead of 180 us.
+   In scratch runs of 14 us at tt the settled period moved by +376 ppm with the change, and
+   the accepted points fell from 851 to 467 a microsecond. A looser charge tolerance (1e-15)
+   roughly halved the cost again, but left 40 ppm of period-to-period scatter, so it was not
+   taken.
+
+   The whole search was run twice at tt from the same netlists (2026-12-21, the schematic
+   core). At the former settings it took 24.8 minutes of one core, found code 66 and gave
+   1.001099 MHz. With ``xtrtol=7`` and the 160 us run it took 12.1 minutes, found code 66 and
+   gave 1.001461 MHz, 0.036% higher.
 
 Operating point of the whole circuit
    In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the operating point of ``trim`` at

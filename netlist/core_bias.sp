@@ -1,24 +1,33 @@
 * derelax core bias
 
+* I0 mirror device
+* Three devices in series stand for one of w=10u l=22u, because the kit's models stop at L = 10 um.
+* The drain device is the longest of the three, which gives the lowest sink knee.
+.subckt core_bias_mirror D G S B
+XD D G upper B sg13_hv_nmos w=10u l=10u
+XM upper G lower B sg13_hv_nmos w=10u l=6u
+XS lower G S B sg13_hv_nmos w=10u l=6u
+.ends core_bias_mirror
+
 .subckt core_bias VDDA VSS IM NM PM SA SB BA BB XA XB YA YB LTOP RQ YR GQ GP
 
 * input diode
 * the resistor keeps NM a separate line, so that power-down can clamp it while IM floats
 XRIM IM NM VSS rppd w=1u l=20u
 * 220 um2, Vov 0.5 V for matching
-XN0 NM NM VSS VSS sg13_hv_nmos w=10u l=22u
+XN0 NM NM VSS VSS core_bias_mirror
 
 * emitter sinks
-* knee 0.34 V at ss and -40 C, below VREFL
-XNSA SA NM VSS VSS sg13_hv_nmos w=10u l=22u
-XNSB SB NM VSS VSS sg13_hv_nmos w=10u l=22u
+* knee 0.38 V at ss and -40 C, below VREFL
+XNSA SA NM VSS VSS core_bias_mirror
+XNSB SB NM VSS VSS core_bias_mirror
 
 * follower sinks
-XNFA BA NM VSS VSS sg13_hv_nmos w=10u l=22u
-XNFB BB NM VSS VSS sg13_hv_nmos w=10u l=22u
+XNFA BA NM VSS VSS core_bias_mirror
+XNFB BB NM VSS VSS core_bias_mirror
 
 * PMOS reference
-XNP PM NM VSS VSS sg13_hv_nmos w=10u l=22u
+XNP PM NM VSS VSS core_bias_mirror
 XP0 PM PM VDDA VDDA sg13_hv_pmos w=25u l=1u
 
 * collector and stack sources

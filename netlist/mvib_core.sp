@@ -97,16 +97,5 @@ XMCR VDDA GP CR VSS sg13_hv_nmos w=2u l=4u
 * 2.51 pF for 0.99 MHz at typical with I0 = 5 uA
 XC EA EB cap_cmim w=40.9u l=40.9u
 
-* wire loads
-XPEA EA VSS cparasitic c=20f
-XPEB EB VSS cparasitic c=20f
-XPXA XA VSS cparasitic c=10f
-* 2 fF more on XB, so that the power-up transient is not symmetric and the core
-* leaves its balance point, where a simulation with no noise would otherwise stay
-XPXB XB VSS cparasitic c=12f
-XPCA CA VSS cparasitic c=5f
-XPCB CB VSS cparasitic c=5f
-XPBA OUTP VSS cparasitic c=10f
-XPBB OUTN VSS cparasitic c=10f
 
 .ends mvib_core

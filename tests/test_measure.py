@@ -189,6 +189,20 @@ def test_post_drift_fails_on_a_missing_point(tmp_path, monkeypatch):
     assert post.main(["drift"]) == 1
 
 
+def test_post_drift_fails_on_a_window_that_has_not_settled(tmp_path, monkeypatch):
+    text = (CASES / "drift_six.log").read_text().replace("drift_point 60 1000 -19.5", "drift_point 60 1000 -20.5")
+    (tmp_path / "run.log").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+def test_post_drift_fails_on_a_point_without_its_change(tmp_path, monkeypatch):
+    text = (CASES / "drift_six.log").read_text().replace("drift_point 10 0 0", "drift_point 10 0")
+    (tmp_path / "run.log").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
 def test_post_drift_fails_on_a_missing_log(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1

@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_ctrl.sv rtl/trim_ctrl_cosim.sv
 
-.PHONY: all test pytest logic pending signoff trim crossings clean
+.PHONY: all test pytest logic pending signoff trim crossings drift-dc-check clean
 
 all: build/trim_ctrl.vvp
 
@@ -69,6 +69,16 @@ trim: all
 clean:
 	rm -rf build spec
 
+# Operating point over temperature at every corner, outside CI
+.PHONY: opsweep
+opsweep: all
+	$(PYTHON) -m derelax.op_sweep --jobs 2
+
 # Each block's shortest bench at the crossings, outside CI
 crossings: all
-	signoff run bench/crossings.toml -j 4 --out build/crossings
+	signoff sim bench/crossings.toml osc startup pd dac -j 4 --out build/crossings
+
+# DC drift against transient drift for the same mismatch samples, outside CI
+drift-dc-check: all
+	signoff sim bench/drift_check.toml drift drift_dc --corner tt -j 4 --out build/drift_dc_check
+	$(PYTHON) -m derelax.drift_check build/drift_dc_check --samples 8

@@ -2,13 +2,16 @@ derelax fixed-code drift over temperature
 
 .include ../netlist/derelax.sp
 .include stimulus.inc
-.include load.inc
 .include code.inc
 .param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n tight=0
 * tight=1 reruns the bench with reltol 1e-5 and half the maximum step
 .csparam tight={tight}
 
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+
+* The load comes after the circuit, so that a mismatch sample draws the same values for the
+* bias chain and the core as the same sample of drift_dc.
+.include load.inc
 
 .save v(CLK)
 

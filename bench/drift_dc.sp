@@ -21,9 +21,8 @@ bdrive EB ED i = pwl(v(sweep), 0,-4.6u, 0.04,-4.5u, 0.4,-3.6u, 0.6,3.6u, 0.96,4.
 vdrive ED EA 0
 vsweep sweep 0 0
 
-* Start on the branch where QB is nearly off. Each collector node has two operating points
-* (held high by its V_HI cell, or low by its clamp), and without a hint the first point
-* failed to converge in some mismatch samples. The levels follow the temperature.
+* Start near the solution where QB is nearly off. Without a hint the first point failed to
+* converge in some mismatch samples. The levels follow the temperature.
 .param celsius=27
 .nodeset v(XA)={1.877 - 0.0030*(celsius - 27)} v(XB)={2.431 - 0.0028*(celsius - 27)}
 + v(OUTP)={1.780 - 0.0014*(celsius - 27)} v(OUTN)={1.224 - 0.0016*(celsius - 27)}

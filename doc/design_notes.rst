@@ -42,9 +42,42 @@ Node name LT
 Start-up from the balance point
    With EN high at the operating point, the full circuit at the slow corner stayed at its
    balance point for the whole 24 us of the ``osc`` bench, because the netlist was exactly
-   symmetric and a simulation has no noise. XB carries 2 fF more wire load than XA, so the
-   power-up transient is asymmetric, and every oscillating bench takes its operating point
-   running, powers down at 50 ns and starts from an EN edge.
+   symmetric and a simulation has no noise. On the schematic XB carried 2 fF more wire load
+   than XA, so the power-up transient was asymmetric. The extracted core has its own
+   asymmetry (32.7 fF of wiring on XB against 30.9 fF on XA), which starts it as well. Every
+   oscillating bench takes its operating point running, powers down at 50 ns and starts from
+   an EN edge.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/mvib_core.py`` with the kit's PCells, checked by the kit's
+KLayout LVS deck (``make lvs``) and extracted by ``make extract``. Thermal gradients across the
+die lie outside what the extraction shows. The extracted netlist carries every device at one
+temperature, so a gradient between the V_HI cells, the V_LO stack and the pair adds drift that
+no figure here includes.
+
+Loop-node wiring
+   The first placement put the loop nodes on long lines at the array edges, and Magic gave 77
+   and 87 fF on XA and XB (10 and 12 fF estimated on the schematic) and 60 and 70 fF on EA and
+   EB. The switching delay sets the drift compensation, so the pair, the followers, the clamps
+   and the V_HI rows that hold T10A and T15B were placed around the pair cascodes, with the capacitor
+   beside the pair. XA and XB now carry 30.9 and 32.7 fF, EA and EB 18.2 and 16.4 fF besides
+   the capacitor's own plate capacitance. On the extracted core f at tt fell by 0.94% in
+   ``osc`` and the drift at tt fell from 18.6 to 7.0 ppm/C (scratch runs of 2026-12-21), because
+   the longer switching delay takes up part of the deliberate offset.
+
+Isolated wells in LVS and extraction
+   signoff's LVS does not read the isolbox of the schematic, and Magic cannot extract an
+   isolated well, so the four isolated-well cascodes fail both. The project's own check stands
+   in. ``layout/lvs.py`` runs the kit's KLayout deck against a copy of the schematic written in
+   the deck's element letters (the deck keeps X calls to kit subcircuits as unknown
+   subcircuits and read no devices from the first copy). The isolbox PCell covers its
+   contacted ring with the Recog diode layer, which the deck's ntap derivation leaves out, so
+   the tub landed on a net of its own. The runner adds three lines to a copy of the deck that
+   tie the ring's n+ to the tub. ``layout/extract.py`` takes the devices from that extraction
+   and the wiring capacitance from Magic, 285 capacitors and 908 fF, and signoff simulates the
+   result through the configuration's ``extracted`` key.
 
 Bias chain
 ----------
@@ -53,6 +86,26 @@ IREF cut switch
    A PMOS series cut between PC and CGDRAIN, with its well on VDDA, lost its gate drive to the
    body effect, and at VDDA 3.0 V the bench's sink pulled IREF to -0.5 V. The cut is an NMOS
    gated by ENA, which drops 41 to 55 mV.
+
+Stacked I0 mirrors
+   The I0-chain mirrors were single devices of L = 22 um, beyond the 10 um that the kit's models
+   cover. Each is now three devices in series (10, 6 and 6 um, the longest at the drain), with
+   the same W/L and area. Their bend from triode to saturation is softer, so the sink knee at
+   ss and -40 C rose from 0.36 to 0.38 V and the emitter-sink margin in ``osc`` at the slow
+   corner fell from 231.8 to 209.3 mV (scratch runs of 2026-12-21 on the schematic core).
+   Among the stacks tried, the one with the longest device at the drain had the lowest knee.
+
+Stack top source in the cold
+   The V_LO stack source ran 2.5% low at 0.15 V of V_DS (ss, 3.0 V, -40 C) and regained it at
+   3.6 V, which lifted the low threshold by 1.9 mV and gave 0.43 %/V in ``supply`` at the slow
+   corner, against 0.22 %/V at tt. In DC fold sweeps at the two supply ends, 1% more current in
+   the stack moved the swing by -0.14%, in the XA and XB sources by +0.14% and in the cell tails
+   by -0.07%, and the stack's +2.6% dominated. Neither four times wider clamp cascodes nor a
+   wider GQ source helped, and a W/L of 200 at L = 1 um still gained 2.1%, because the loss is
+   a short-channel effect. The stack now has its own line, an I0 mirror into a 100/4 um PMOS
+   diode copied by a 100/4 um source. ``supply`` then gave 0.054 %/V at slow and 0.0066 %/V at
+   tt, the enabled current rose by 5 uA and start-up at slow took 3.64 us instead of 2.94 us
+   (scratch runs of 2026-12-21 on the extracted core).
 
 DAC steering drop
    The body effect leaves about 0.38 V across a PMOS steering switch at 1.3 uA, more than a
@@ -79,7 +132,11 @@ Watchdog round trip
 
 One-sided hysteresis
    The comparator first tripped at +24 and +6 mV at tt. A quarter-size switched NMOS copy on the
-   sink side gives +25 and -14 mV.
+   sink side gave +25 and -14 mV. That window held the core's balance point (see "Operating
+   point of the whole circuit"), so a static half-size copy on the source side now puts both
+   trip points above zero, at +20 and +60 mV at tt (+17 mV at the least over the corners and
+   the range, from a slow input ramp in a scratch run). The hysteresis stays about 40 mV, and
+   the rising CLK edge comes 3.1 ns later.
 
 Benches
 -------
@@ -128,7 +185,93 @@ Power-down operating point
 
 Drift run too short at the slow corner
    At 0.90 MHz the 16 us run of each temperature in ``drift`` ended before the 14th CLK edge, so
-   the slow corner gave no drift. Each temperature now runs 20 us. A run of the bench alone at
+   the slow corner gave no drift. Each temperature then ran 20 us (22 us now, see "Drift window
+   before the bias settled"). A run of the bench alone at
+   the slow corner on 2026-12-21 (``signoff sim signoff/derelax.toml drift --corner slow``) put
+   the 14th edge at 16.1 us and gave 31.6 ppm/C in 9.4 minutes of one core.
+
+Trim runs past their time limit
+   The 180 us search took 37 to 40 minutes of one core in the CI run of 2026-12-20, and 24.6
+   to 27.4 minutes in that of 2026-12-21, so the bench carried a 150-minute limit. The cost
+   was not the logic. A scratch run of the first 26 us of ``trim`` at tt gave the same 23,476
+   accepted time points with the 32 MHz crystal as with a 1 kHz one, so the crystal's events
+   cut no analog step. The time points crowd the CLK edges instead (about 170 in the 2 ns of
+   each output edge and 200 more in the core's regeneration). ngspice cuts ``trtol`` from 7 to 1
+   in any deck with XSPICE devices ('Reducing trtol to 1 for xspice A devices'), so ``trim``
+   ran with a truncation tolerance seven times tighter than every other bench. The bench now
+   sets ``xtrtol=7``, which restores the usual tolerance, and ends at 160 us instead of 180 us.
+   In scratch runs of 14 us at tt the settled period moved by +376 ppm with the change, and
+   the accepted points fell from 851 to 467 a microsecond. A looser charge tolerance (1e-15)
+   roughly halved the cost again, but left 40 ppm of period-to-period scatter, so it was not
+   taken.
+
+   The whole search was run twice at tt from the same netlists (2026-12-21, the schematic
+   core). At the former settings it took 24.8 minutes of one core, found code 66 and gave
+   1.001099 MHz. With ``xtrtol=7`` and the 160 us run it took 12.1 minutes, found code 66 and
+   gave 1.001461 MHz, 0.036% higher.
+
+Operating point of the whole circuit
+   In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the operating point of ``trim`` at
+   the fast corner failed both gmin and source stepping and converged through ngspice's
+   transient fallback, and a run at tt on a finer temperature grid aborted. The running
+   operating point is solved with EN high, where the core sits at its balance point and OUTP -
+   OUTN is about 0.1 uV. The output-stage comparator's window then ran from -13 to +24 mV, so
+   the comparator, a latch inside its window, had two DC states, and the solver fell between
+   them at some temperatures. A scratch copy without the hysteresis switches, and one with
+   50 mV in series with OUTP, converged at every temperature. Nodesets on the comparator did not
+   help, because ngspice drops them during gmin stepping. The window now lies above zero (see
+   "One-sided hysteresis"), and ``make opsweep`` solves the operating point of the whole
+   circuit every 5 C from -40 to 85 C at each corner. On 2026-12-21 all 78 points converged
+   (run folder ``build/opsweep``, the extracted core), and COMPARE came out high at every
+   point.
+
+   None of them converges without ngspice's first fallback, dynamic gmin stepping. A single
+   sg13_hv_nmos source follower with its bulk on VSS (3.3 V drain, 2.5 V gate, 5 uA sink)
+   fails plain Newton on its own, which jumps to 11 V, while the same device with its bulk on
+   its source, an sg13_lv_nmos or an npn13G2 follower converges directly. The pair, T13, T18
+   and replica cascodes and the reference pin's common-gate device are such followers, so a
+   direct solution is out of reach without a change to the model or the simulator.
+
+Fold sweep of one mismatch sample".
+
+Co-simulation cost
+   An analog 32 MHz crystal source added four breakpoints a cycle to the whole circuit's time
+   points, so the crystal is a digital clock in ``trim``, since it reaches only the logic. The
+   rest of the extra cost of ``trim`` was the truncation tolerance (see "Trim runs past their
+   time limit").
+
+Co-simulation time reversal
+   With the default output delay of 1 ns, a code change from the logic cut the analog time
+   step back to the logic's output time, after the logic had already been run to the end of the
+   step. Icarus cannot step back, and ngspice printed 'time reversal' errors, which void the run.
+   The logic's outputs leave d_cosim 50 ns late, longer than a time step, so no step is cut.
+
+DAC bench at bit edges
+   With the level shifters in the ``dac`` bench, the transient stopped with 'timestep too
+   small' at some edges of bit 0 (at the IREF node), whatever the edge times or the Newton
+   limits. Backward Euler passed those edges but had not finished after 17 minutes, and a DC sweep over the codes
+   needed gmin stepping at every code, about 5 s a point. The bench now drives the DAC's
+   VDDA-level bit lines directly, as the level shifters do, and its transient takes about a
+   minute. In the ``trim`` bench the same failure stopped the slow and fast corners at the first
+   code edge from the logic, so the bridge that drives the code pins has 5 ns edges. The code
+   lines change only between counts, so the edge rate does not touch the search.
+
+DAC sweep as DC
+   A DC sweep over 128 codes took 7.5 minutes at tt in a scratch bench of the DAC alone (about
+   1,500 Newton iterations an operating point over 270 PSP devices).
+
+Power-down operating point
+   At -40 C the operating point in power-down failed, and so did ngspice's transient fallback,
+   at the floating isolated well of a clamp cascode, and at 27 C it still failed with a shunt of
+   1 fA/V. Every node with no DC path in power-down now sees ``rshunt=1e13`` (0.1 pA/V, well
+   under a nanoampere over the whole circuit), which the sign-off configuration sets for every
+   bench. Even so the operating point in power-down then failed at the fast corner, so the
+   benches take it running, where every node has a DC path (see the start-up note).
+
+Drift run too short at the slow corner
+   At 0.90 MHz the 16 us run of each temperature in ``drift`` ended before the 14th CLK edge, so
+   the slow corner gave no drift. Each temperature then ran 20 us (22 us now, see "Drift window
+   before the bias settled"). A run of the bench alone at
    the slow corner on 2026-12-21 (``signoff sim signoff/derelax.toml drift --corner slow``) put
    the 14th edge at 16.1 us and gave 31.6 ppm/C in 9.4 minutes of one core.
 
@@ -174,16 +317,43 @@ Fold sweep of one mismatch sample
    the sweep, and sample 1's drift moves from 192.4 to 193.3 ppm/C.
 
    The first point of a current-driven sweep still failed in one sample, at -0.92 I0 (sample
-   19) or at zero current (sample 9), at every temperature. Each collector node has two
-   operating points under a fixed current, held high by its V_HI cell or low by its clamp, so
-   the solver can wander between them. A ``.nodeset`` on the collector, follower and stack
-   nodes, with levels that follow the temperature, starts the sweep on the branch where QB is
-   nearly off. With it all 20 samples converge at all three temperatures, with no failed
+   19) or at zero current (sample 9), at every temperature. Why the solver lost its way there
+   was not run down. A ``.nodeset`` on the collector, follower and stack nodes, with levels
+   that follow the temperature, starts the sweep near the solution where QB is nearly off. With it all 20 samples converge at all three temperatures, with no failed
    stepping, and the sweep takes under a minute a sample instead of two to three. Every
    operating point still needs ngspice's dynamic gmin stepping, which completes.
 
+Drift window before the bias settled
+   ``drift`` took its ten periods from the 4th CLK edge after enable. At tt the first periods
+   after start-up run 450, 80 and 10 ppm long before they settle, so the window included the
+   settling, and whether the first short pulse of start-up crossed the edge level moved the
+   window by one period. Each temperature now runs 22 us, and the window holds the ten periods
+   from the first rising edge after 9 us. The deck also prints how far the window's last
+   period differs from its first, and the post script refuses a window that moves by 20 ppm or
+   more. ``supply`` takes its windows the same way.
+
+   To show that the figure is the circuit's and not the simulator's, ``drift`` at tt was run
+   twice on the extracted core from the same netlists (2026-12-21): with the sign-off settings
+   it gave 6.96 ppm/C, and with ``tight=1`` (reltol 1e-5 and a 10 ns maximum step) 8.05 ppm/C.
+   The tighter run's frequencies sit about 380 ppm lower at every temperature, and its box
+   drift differs by 1.09 ppm/C. In both runs the window's period moved by 6 ppm at most. The
+   tight run takes about 36 minutes of one core, beyond the tool's run limit, so it was run
+   from its deck by hand.
+
+Mismatch draws of two benches
+   The kit draws each device's mismatch in netlist order, so the clock load that ``drift``
+   instanced before the circuit shifted every draw of the circuit against ``drift_dc``, where
+   the same seed then gave other devices. The load now follows the circuit, so that a sample of
+   ``drift`` and the same sample of ``drift_dc`` hold the same bias chain and core.
+
 Power-down current after the operating-point change
-   With the operating point in power-down, a scratch run of ``pd`` at tt and 85 C gave 5.5 nA.
-   Taken running and powered down at 50 ns, the CI run of 2026-12-20 (commit 5702daa) gives
-   18.4 nA at tt, measured from 8 to 10 us. Whether the difference is residual discharge of
-   floating nodes or the node shunts was not run down, so the figure is taken as the bound.
+   With the operating point in power-down, a scratch run of ``pd`` at tt and 85 C gave 5.5 nA,
+   and taken running and powered down at 50 ns, the CI run of 2026-12-20 gave 18.4 nA from 8 to
+   10 us. Neither was settled. When EN falls, the cell tail line NT in core_bias drains only
+   through its own diode, so its five mirrors draw a VDDA current that falls about as 1/t, and
+   the floating core nodes discharge through their junctions. In a 2 ms scratch run at tt the
+   VDDA current was 174 nA 1 us after EN fell, 18.3 nA at 9 us, 3.8 nA at 100 us and 2.55 nA at
+   2 ms. ``pd`` now runs 20 ms with steps of up to 100 us and averages from 10 to 20 ms, and it
+   prints how far the second half of that window differs from the first. At 85 C that gave
+   2.55, 1.88 and 6.68 nA at tt, slow and fast, each flat within 0.4% (scratch runs of
+   2026-12-21, 12 to 16 s each).

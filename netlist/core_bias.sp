@@ -30,11 +30,19 @@ XNFB BB NM VSS VSS core_bias_mirror
 XNP PM NM VSS VSS core_bias_mirror
 XP0 PM PM VDDA VDDA sg13_hv_pmos w=25u l=1u
 
-* collector and stack sources
-* short for little capacitance on XA and XB; the stack top source runs 2% low at 3.0 V and -40 C
+* collector sources
+* short for little capacitance on XA and XB
 XPXA XA PM VDDA VDDA sg13_hv_pmos w=25u l=1u
 XPXB XB PM VDDA VDDA sg13_hv_pmos w=25u l=1u
-XPLT LTOP PM VDDA VDDA sg13_hv_pmos w=25u l=1u
+
+* stack top line
+* LTOP sits 0.15 V under VDDA at 3.0 V and -40 C. A 1 um source there ran 2.5% low and
+* regained it at 3.6 V, which lifted the low threshold and set the supply sensitivity at the
+* slow corner. The stack gets a 4 um pair on a line of its own, which moves by 0.9% over the
+* supply range there.
+XNL PL NM VSS VSS core_bias_mirror
+XPL0 PL PL VDDA VDDA sg13_hv_pmos w=100u l=4u
+XPLT LTOP PL VDDA VDDA sg13_hv_pmos w=100u l=4u
 
 * tail line
 XPNT NT PM VDDA VDDA sg13_hv_pmos w=25u l=1u

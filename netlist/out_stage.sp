@@ -30,9 +30,13 @@ XMIRROR MIRROR MIRROR VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
 XSOURCE COMPARE MIRROR VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
 
 * hysteresis
-* A quarter-size copy adds to whichever side is winning, which gives about
-* 40 mV of input hysteresis and keeps the slow input edge from chattering
-XHOLDUP HOLDUP MIRROR VDDD VDDD sg13_lv_pmos w=0.5u l=1u ng=1
+* A switched copy adds to whichever side is winning, which gives about 40 mV of input
+* hysteresis and keeps the slow input edge from chattering. The static half-size copy on the
+* source side puts both trip points above zero (+20 and +60 mV at tt), so the core's balance
+* point, where the operating point is solved, lies outside the window. Inside it the
+* comparator has two DC states, and the solver fell between them at some temperatures.
+XOFFSET COMPARE MIRROR VDDD VDDD sg13_lv_pmos w=1u l=1u ng=1
+XHOLDUP HOLDUP MIRROR VDDD VDDD sg13_lv_pmos w=1u l=1u ng=1
 XHOLDUPSW COMPARE INVERTED HOLDUP VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XHOLDDOWN HOLDDOWN SENSEP VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1
 XHOLDDOWNSW COMPARE INVERTED HOLDDOWN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

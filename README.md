@@ -81,17 +81,21 @@ gmin and source stepping failed. That run still trims to 0.9989 MHz, and the cau
 ## Use
 
 You need ngspice 45 with the XSPICE d_cosim model and its Icarus shim, Icarus Verilog 13, GNU
-make, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`,
-and the `signoff` command. `signoff` is the project's sign-off tool. It judges every row of the
+make, Python 3 with numpy, scipy, pytest and matplotlib, KLayout with its Python module (named by
+`$PYTHON_EXE`), Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. It judges every row of the
 specification at the typical, slow and fast corners, and only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures, every one of them on
 the pending list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the co-simulated trim logic that the `trim` bench loads |
+| `make` | builds the co-simulated trim logic, draws the core (`build/layout/mvib_core.gds`), checks it with the kit's LVS deck and extracts it (`build/extracted/mvib_core.spice`) |
+| `make lvs`, `make extract` | the LVS check and the extraction alone |
 | `make trim` | runs one whole search at the typical corner (`CORNER=slow` or `fast` for the others) and prints the final code and the trimmed frequency |
 | `make test` | runs the measurement tests, the logic testbench, prints the pending list and runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs each block's shortest bench at the four crossings of `bench/crossings.toml`, outside CI |
+| `make opsweep` | solves the whole circuit's operating point every 5 C from -40 to 85 C at each corner, outside CI |
+| `make drift-dc-check` | runs `drift` and `drift_dc` on the same eight mismatch samples and compares them, outside CI |
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 
@@ -121,13 +125,14 @@ leaves DONE low.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one hand-written ngspice subcircuit a block, and `derelax.sp`, the analog top level |
+| `netlist/` | one hand-written ngspice subcircuit a block, with its unit subcircuits, and `derelax.sp`, the analog top level |
+| `layout/` | the core's layout script, the LVS runner for the kit's deck and the extraction script |
 | `rtl/` | `trim_ctrl.sv`, the search logic, and its d_cosim wrapper |
 | `bench/` | the ngspice benches that `signoff` runs |
 | `derelax/` | the Python measurements that the benches' post scripts use |
-| `tests/` | measurement tests, the logic testbench, and test inputs in `tests/cases/` |
+| `tests/` | measurement tests, the logic testbench, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes, the crossings and a picture of the core's layout |
 
 ## Sign-off time
 

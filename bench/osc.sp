@@ -30,7 +30,7 @@ xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb 
 .save v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cfa) v(xdut.xcore.cfb) v(xdut.xcore.c13a)
 .save v(xdut.xcore.c18b) v(xdut.xcore.c21) v(xdut.xcore.c22) v(xdut.xcore.cr)
 .save @q.xdut.xcore.xfa1.qnpn13g2[ic] @q.xdut.xcore.xfb1.qnpn13g2[ic]
-.save @q.xdut.xcore.xt21.qnpn13g2[ic] @q.xdut.xcore.xt22.qnpn13g2[ic]
+.save @q.xdut.xcore.xt21_1.qnpn13g2[ic] @q.xdut.xcore.xt22_1.qnpn13g2[ic]
 
 .control
 tran 20n 24u 0 20n
@@ -76,8 +76,8 @@ print vce_max_v
 * with at least half of the device's largest collector current count.
 let ic_fa = @q.xdut.xcore.xfa1.qnpn13g2[ic]
 let ic_fb = @q.xdut.xcore.xfb1.qnpn13g2[ic]
-let ic_t21 = @q.xdut.xcore.xt21.qnpn13g2[ic]
-let ic_t22 = @q.xdut.xcore.xt22.qnpn13g2[ic]
+let ic_t21 = @q.xdut.xcore.xt21_1.qnpn13g2[ic]
+let ic_t22 = @q.xdut.xcore.xt22_1.qnpn13g2[ic]
 meas tran ic_fa_on max ic_fa from=tstart to=tstop
 meas tran ic_fb_on max ic_fb from=tstart to=tstop
 meas tran ic_t21_on max ic_t21 from=tstart to=tstop

@@ -44,9 +44,23 @@ Start-up from the balance point
    balance point for the whole 24 us of the ``osc`` bench, because the netlist was exactly
    symmetric and a simulation has no noise. On the schematic XB carried 2 fF more wire load
    than XA, so the power-up transient was asymmetric. The extracted core has its own
-   asymmetry (32.7 fF of wiring on XB against 30.9 fF on XA), which starts it as well. Every
+   asymmetry (36.5 fF of wiring on XA against 34.1 fF on XB), which starts it as well. Every
    oscillating bench takes its operating point running, powers down at 50 ns and starts from
    an EN edge.
+
+Drift sigma of the V_LO cell
+   With the project's fixed seeds 1 to 20, ``drift_dc`` on the first extracted core gave a drift
+   sigma of 41.3 ppm/C, over the 40 allowed, and seeds 10000001 to 10000020 gave 22.0 ppm/C.
+   Pooled over the 40 samples the sigma is 33.1 ppm/C, and a sigma over 20 samples spreads from
+   about 24 to 41 around that, so every change of netlist order redraws the figure. Runs with
+   the mismatch of one device group alone (scratch, 2026-12-21) gave 21.4 ppm/C for the V_HI
+   cells, 20.0 for the V_LO cell, 5.5 for the MOS of core_bias and 4.8 for the DAC and bias
+   bank. The pair and followers gave 0.06, because their errors cancel between the two
+   thresholds of a period. The V_LO stack enters both thresholds with the same sign, and the
+   clamps were single units, so the V_LO cell carried the largest share. Within the 16 units a
+   cell, the clamps now have two units each and the stack 4, 3 and 3 (loop product 4.50 as
+   before), which the same analysis estimates at 29.5 ppm/C. Another split of the V_HI cell's
+   16 units at product 3.00 was estimated to buy only 2%, so that cell stays.
 
 Drawn core
 ----------
@@ -62,10 +76,11 @@ Loop-node wiring
    and 87 fF on XA and XB (10 and 12 fF estimated on the schematic) and 60 and 70 fF on EA and
    EB. The switching delay sets the drift compensation, so the pair, the followers, the clamps
    and the V_HI rows that hold T10A and T15B were placed around the pair cascodes, with the capacitor
-   beside the pair. XA and XB now carry 30.9 and 32.7 fF, EA and EB 18.2 and 16.4 fF besides
+   beside the pair. XA and XB then carried 30.9 and 32.7 fF, EA and EB 18.2 and 16.4 fF besides
    the capacitor's own plate capacitance. On the extracted core f at tt fell by 0.94% in
    ``osc`` and the drift at tt fell from 18.6 to 7.0 ppm/C (scratch runs of 2026-12-21), because
-   the longer switching delay takes up part of the deliberate offset.
+   the longer switching delay takes up part of the deliberate offset. With two clamp units and
+   the 4, 3, 3 stack (see "Drift sigma of the V_LO cell") XA and XB carry 36.5 and 34.1 fF.
 
 Isolated wells in LVS and extraction
    signoff's LVS does not read the isolbox of the schematic, and Magic cannot extract an
@@ -76,7 +91,7 @@ Isolated wells in LVS and extraction
    contacted ring with the Recog diode layer, which the deck's ntap derivation leaves out, so
    the tub landed on a net of its own. The runner adds three lines to a copy of the deck that
    tie the ring's n+ to the tub. ``layout/extract.py`` takes the devices from that extraction
-   and the wiring capacitance from Magic, 285 capacitors and 908 fF, and signoff simulates the
+   and the wiring capacitance from Magic (294 capacitors and 984 fF), and signoff simulates the
    result through the configuration's ``extracted`` key.
 
 Bias chain
@@ -322,6 +337,12 @@ Fold sweep of one mismatch sample
    that follow the temperature, starts the sweep near the solution where QB is nearly off. With it all 20 samples converge at all three temperatures, with no failed
    stepping, and the sweep takes under a minute a sample instead of two to three. Every
    operating point still needs ngspice's dynamic gmin stepping, which completes.
+
+   With only the pair's mismatch on (a scratch run that split the drift sigma by device
+   group), sample 5 stopped at -40 C near zero current with 'timestep too small' at the
+   replica stack, after every stepping method had failed. With 200 Newton iterations a sweep
+   point instead of ngspice's 50 (``itl2``) the same deck ran through all three temperatures,
+   so the bench sets that.
 
 Drift window before the bias settled
    ``drift`` took its ten periods from the 4th CLK edge after enable. At tt the first periods

@@ -62,7 +62,9 @@ XNTR YR NT VSS VSS sg13_hv_nmos w=25u l=2u
 * GQ runs into VDDA at 3.0 V and -40 C, which is expected
 XPGQ GQ PM VDDA VDDA sg13_hv_pmos w=12.5u l=1u
 * moderate inversion puts the follower and clamp collectors about 0.5 V above RQ
-XNQ GQ GQ RQ VSS sg13_hv_nmos w=5u l=2u
+* At 5 um the follower reached a VCE of 1.214 V at ss, 3.6 V and 85 C. At 10 um it stays at 1.153 V,
+* and the clamps keep 0.144 V while conducting at ss, 3.0 V and -40 C.
+XNQ GQ GQ RQ VSS sg13_hv_nmos w=10u l=2u
 
 * pair and T13 cascode gates
 * the diode has no body effect, so the substrate-bulk cascodes hold CA and CB 0.35 V below RQ

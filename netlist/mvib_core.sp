@@ -70,19 +70,23 @@ XT17B2 HB2 HB2 YB VSS npn13G2 Nx=4 selft=0
 XM18B VDDA GP C18B VSS sg13_hv_nmos w=4u l=4u
 
 * V_LO cell: stack on VREFL, clamps T21 T22
-* loop product AD1 AD2 AD3 / (A22 AFB AQA) = 3*3*2 / (1*2*2) = 4.50 against 6.4681 (-30.4%)
+* loop product AD1 AD2 AD3 / (A22 AFB AQA) = 4*3*3 / (2*2*2) = 4.50 against 6.4681 (-30.4%)
 * EA regenerates V_T ln(6.4681/4.50) = +9.4 mV from VREFL at 27 C (+31 uV/C), worth +63 ppm/C of f.
 * The same holds for T21 with FA and QB.
 XD1_1 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
 XD1_2 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
 XD1_3 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
+XD1_4 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
 XD2_1 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
 XD2_2 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
 XD2_3 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
 XD3_1 LTOP LTOP L2 VSS npn13G2 Nx=4 selft=0
 XD3_2 LTOP LTOP L2 VSS npn13G2 Nx=4 selft=0
-XT21 C21 LTOP XA VSS npn13G2 Nx=4 selft=0
-XT22 C22 LTOP XB VSS npn13G2 Nx=4 selft=0
+XD3_3 LTOP LTOP L2 VSS npn13G2 Nx=4 selft=0
+XT21_1 C21 LTOP XA VSS npn13G2 Nx=4 selft=0
+XT21_2 C21 LTOP XA VSS npn13G2 Nx=4 selft=0
+XT22_1 C22 LTOP XB VSS npn13G2 Nx=4 selft=0
+XT22_2 C22 LTOP XB VSS npn13G2 Nx=4 selft=0
 
 * clamp cascodes in isolated wells, bulk on source
 XM21 VDDA GQ C21 C21 sg13_hv_nmos w=40u l=2u ng=4

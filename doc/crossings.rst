@@ -1,0 +1,112 @@
+Crossings
+=========
+
+The sign-off corners pair slow devices with slow passives, the low supply and the cold end, and
+fast devices with fast passives, the high supply and the hot end. The specification's ranges
+also allow the crossings below, where each block's shortest bench is run once outside CI with
+``make crossings``. The configuration ``bench/crossings.toml`` holds the corners and the rows,
+which are the project's own. Every run simulates the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Passives and npn13G2
+     - VDDA
+     - Temperature
+   * - slow_cold_bcs
+     - ss
+     - bcs
+     - 3.0 V
+     - -40 C
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 3.0 V
+     - 85 C
+   * - fast_cold_high
+     - ff
+     - bcs
+     - 3.6 V
+     - -40 C
+   * - slow_hot_high
+     - ss
+     - wcs
+     - 3.6 V
+     - 85 C
+
+Results
+-------
+
+``make crossings`` on commit 056f3c8 (2026-12-21) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold_bcs
+     - fast_hot_low
+     - fast_cold_high
+     - slow_hot_high
+   * - mid-code frequency (MHz)
+     - 0.80 to 1.33
+     - 1.0899
+     - 1.0898
+     - 1.0932
+     - 0.8946
+   * - largest VCE of any npn13G2 (V)
+     - at most 1.2
+     - 1.028
+     - 1.171
+     - 1.110
+     - 1.214 (missed)
+   * - least VCE of a follower or clamp while conducting (V)
+     - at least 0.1
+     - 0.171
+     - 0.473
+     - 0.263
+     - 0.503
+   * - emitter-sink margin (mV)
+     - at least 0
+     - 210.6
+     - 124.4
+     - 226.8
+     - 107.0
+   * - start-up (us)
+     - at most 5
+     - 3.18
+     - 3.61
+     - 3.06
+     - 3.11
+   * - power-down current (nA)
+     - at most 100
+     - 1.42
+     - 4.14
+     - 1.96
+     - 2.28
+   * - non-monotonic DAC steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DAC span at code 0 and 127 (%)
+     - beyond -25 and +25
+     - -26.64, +26.24
+     - -26.61, +26.22
+     - -26.64, +26.22
+     - -26.62, +26.22
+
+The mid-code frequency stays where the DAC can still reach 1 MHz. Slow devices with fast
+passives run as fast as fast devices at 3.0 V (1.090 MHz), because the timing capacitor and
+the npn13G2 set the frequency and the MOS devices only bias them.
+
+The follower FA reached a VCE of 1.214 V at slow_hot_high, over the 1.2 V that the specification
+allows at 3.6 V. The follower's collector sits one cascode VGS under the GQ line, which a diode
+in core_bias sets above RQ. That diode is now 10 um wide instead of 5 um, which lowers GQ. A run of ``osc`` at slow_hot_high with that change
+(scratch, 2026-12-21) gave 1.153 V, and ``osc`` at the slow corner gave a least conducting VCE
+of the clamps of 0.144 V at 3.0 V (0.157 V before). The case is kept as the row
+``vce_max_slow_hot`` of ``signoff/derelax.toml``, which runs ``osc`` at ss, 3.6 V and 85 C in
+every sign-off run.

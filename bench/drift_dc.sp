@@ -21,9 +21,9 @@ bdrive EB ED i = pwl(v(sweep), 0,-4.6u, 0.04,-4.5u, 0.4,-3.6u, 0.6,3.6u, 0.96,4.
 vdrive ED EA 0
 vsweep sweep 0 0
 
-* Allow 200 Newton iterations a sweep point instead of 50. With only the pair's mismatch on,
-* one sample stopped at -40 C near zero current ('timestep too small' at the replica stack).
-.option itl2=200
+* Allow 500 Newton iterations a sweep point instead of 50. With 50 and with 200, single
+* samples stopped at -40 C near zero current ('timestep too small' at the replica stack).
+.option itl2=500
 
 * Start near the solution where QB is nearly off. Without a hint the first point failed to
 * converge in some mismatch samples. The levels follow the temperature.

@@ -39,7 +39,7 @@ which are the project's own. Every run simulates the extracted core.
 Results
 -------
 
-``make crossings`` on commit 056f3c8 (2026-12-21) gave the figures below.
+``make crossings`` on commit 4c97eb2 (2026-12-21) gave the figures below, and every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -52,40 +52,40 @@ Results
      - slow_hot_high
    * - mid-code frequency (MHz)
      - 0.80 to 1.33
-     - 1.0899
-     - 1.0898
-     - 1.0932
-     - 0.8946
+     - 1.0891
+     - 1.0885
+     - 1.0925
+     - 0.8934
    * - largest VCE of any npn13G2 (V)
      - at most 1.2
-     - 1.028
-     - 1.171
-     - 1.110
-     - 1.214 (missed)
+     - 1.035
+     - 1.117
+     - 1.115
+     - 1.158
    * - least VCE of a follower or clamp while conducting (V)
      - at least 0.1
-     - 0.171
-     - 0.473
-     - 0.263
-     - 0.503
+     - 0.165
+     - 0.422
+     - 0.221
+     - 0.449
    * - emitter-sink margin (mV)
      - at least 0
-     - 210.6
-     - 124.4
-     - 226.8
-     - 107.0
+     - 210.5
+     - 124.2
+     - 226.9
+     - 106.9
    * - start-up (us)
      - at most 5
-     - 3.18
-     - 3.61
-     - 3.06
-     - 3.11
+     - 2.67
+     - 3.62
+     - 2.60
+     - 3.12
    * - power-down current (nA)
      - at most 100
-     - 1.42
-     - 4.14
-     - 1.96
-     - 2.28
+     - 1.48
+     - 4.20
+     - 2.01
+     - 2.40
    * - non-monotonic DAC steps
      - 0
      - 0
@@ -100,13 +100,13 @@ Results
      - -26.62, +26.22
 
 The mid-code frequency stays where the DAC can still reach 1 MHz. Slow devices with fast
-passives run as fast as fast devices at 3.0 V (1.090 MHz), because the timing capacitor and
+passives run as fast as fast devices at 3.0 V (1.089 MHz), because the timing capacitor and
 the npn13G2 set the frequency and the MOS devices only bias them.
 
-The follower FA reached a VCE of 1.214 V at slow_hot_high, over the 1.2 V that the specification
-allows at 3.6 V. The follower's collector sits one cascode VGS under the GQ line, which a diode
-in core_bias sets above RQ. That diode is now 10 um wide instead of 5 um, which lowers GQ. A run of ``osc`` at slow_hot_high with that change
-(scratch, 2026-12-21) gave 1.153 V, and ``osc`` at the slow corner gave a least conducting VCE
-of the clamps of 0.144 V at 3.0 V (0.157 V before). The case is kept as the row
-``vce_max_slow_hot`` of ``signoff/derelax.toml``, which runs ``osc`` at ss, 3.6 V and 85 C in
-every sign-off run.
+The first run of ``make crossings``, on commit 056f3c8, missed one row. The follower FA
+reached a VCE of 1.214 V at slow_hot_high, over the 1.2 V that the specification allows at
+3.6 V. The follower's collector sits one cascode VGS under the GQ line, which a diode in
+core_bias sets above RQ. That diode is now 10 um wide instead of 5 um, which lowers GQ, and
+the run above gives 1.158 V there. At the slow corner and 3.0 V the clamps then conduct with
+0.144 V instead of 0.157 V. The case is kept as the row ``vce_max_slow_hot`` of
+``signoff/derelax.toml``, which runs ``osc`` at ss, 3.6 V and 85 C in every sign-off run.

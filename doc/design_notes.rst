@@ -62,6 +62,16 @@ Drift sigma of the V_LO cell
    before), which the same analysis estimates at 29.5 ppm/C. Another split of the V_HI cell's
    16 units at product 3.00 was estimated to buy only 2%, so that cell stays.
 
+Drift after the stack-top line
+   On the first extracted core the offsets left 7.0, 10.1 and 12.1 ppm/C at tt, slow and fast.
+   The old 1 um stack-top source gained current as LTOP fell with rising temperature, which
+   raised f at the hot end, and its own long-channel line (see "Stack top source in the cold")
+   took that term away. With it, the two clamp units and the 4, 3, 3 stack, ``drift`` gave
+   23.6, 15.3 and 28.3 ppm/C, with f falling as temperature rises at every corner (scratch
+   runs of 2026-12-21 on the extracted core). The offsets now
+   undershoot. One unit less in T13 and T18 is estimated to add about 30 ppm/C, which needs a
+   redraw of the V_HI array and is still open.
+
 Drawn core
 ----------
 
@@ -341,8 +351,10 @@ Fold sweep of one mismatch sample
    With only the pair's mismatch on (a scratch run that split the drift sigma by device
    group), sample 5 stopped at -40 C near zero current with 'timestep too small' at the
    replica stack, after every stepping method had failed. With 200 Newton iterations a sweep
-   point instead of ngspice's 50 (``itl2``) the same deck ran through all three temperatures,
-   so the bench sets that.
+   point instead of ngspice's 50 (``itl2``) the same deck ran through all three temperatures.
+   On the final core sample 15 then stopped at the same place with 200. With 500 it ran
+   through, and so did a sweep with half the step, both giving 209.78 ppm/C, so the bench
+   allows 500.
 
 Drift window before the bias settled
    ``drift`` took its ten periods from the 4th CLK edge after enable. At tt the first periods

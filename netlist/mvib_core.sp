@@ -34,10 +34,10 @@ XWFB CFB VDDA VSS isolbox l=16u w=16u
 * EB regenerates V_T ln(3.00/4.0714) = -7.9 mV from VREFH at 27 C (-26 uV/C), worth +53 ppm/C of f.
 * The offset is deliberate. With the V_LO offset it cancels the switching-delay residue,
 * which takes f down by about 120 ppm/C when the products sit near 4.07 and 6.47.
-* On the extracted core the two offsets leave a box drift of 7.0, 10.1 and 12.1 ppm/C at
-* tt, slow and fast (f falling with temperature at tt and fast). One unit more or less in
-* T13 and T18 moves the drift by 27 to 32 ppm/C, and one in D3 by 70 ppm/C or more, so
-* these counts leave the least drift.
+* On the extracted core the two offsets leave a box drift of 23.6, 15.3 and 28.3 ppm/C at
+* tt, slow and fast, with f falling as temperature rises. One unit less in T13 and T18
+* (product 2.50) would add about 30 ppm/C, and one unit in the stack moves the drift by
+* 40 ppm/C or more.
 XT13A1 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A2 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A3 C13A VREFH YA VSS npn13G2 Nx=4 selft=0

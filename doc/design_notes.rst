@@ -102,7 +102,9 @@ Isolated wells in LVS and extraction
    the tub landed on a net of its own. The runner adds three lines to a copy of the deck that
    tie the ring's n+ to the tub. ``layout/extract.py`` takes the devices from that extraction
    and the wiring capacitance from Magic (294 capacitors and 984 fF), and signoff simulates the
-   result through the configuration's ``extracted`` key.
+   result through the configuration's ``extracted`` key. Magic lists the capacitors in a
+   different order from one run to the next, which reorders the circuit matrix, so the script
+   sorts them and the netlist repeats exactly.
 
 Bias chain
 ----------

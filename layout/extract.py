@@ -191,7 +191,8 @@ def main():
     for first, second, farads in capacitors:
         total[first] += farads
         total[second] += farads
-    body = [f"Cw{number} {first} {second} {farads:.6g}" for number, (first, second, farads) in enumerate(capacitors)]
+    # Magic lists the capacitors in no fixed order, so sort them for a netlist that repeats
+    body = [f"Cw{number} {first} {second} {farads:.6g}" for number, (first, second, farads) in enumerate(sorted(capacitors))]
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     with open(args.out, "w") as handle:
         handle.write(f"* {args.cell} extracted: devices from the kit's KLayout LVS deck, wiring capacitance from Magic\n")

@@ -337,6 +337,16 @@ class Core:
                 self.box("Metal4.pin", x - WIRE / 2, high - 0.6, x + WIRE / 2, high)
                 self.top.shapes(self.index["Metal4.label"]).insert(pya.DText(net, x, high - 0.3))
 
+    # Spine to Metal5 through a pad of four Via4
+    def spine_up(self, net, level):
+        x = self.spine_x[net]
+        self.reach[net].append(level)
+        self.box("Metal4", x - 0.5, level - 0.5, x + 0.5, level + 0.5)
+        for column in range(2):
+            for line in range(2):
+                self.via("Via4", x - 0.24 + column * 0.48, level - 0.24 + line * 0.48)
+        return x, level
+
     # Timing capacitor beside the pair, EA on the top plate and EB on the bottom plate
     def capacitor(self):
         side = 40.9
@@ -345,21 +355,11 @@ class Core:
         self.pcell("cmim", {"w": "40.9u", "l": "40.9u"}, x, y)
 
         # EB: Metal5 strap from its spine into the bottom plate
-        eb, level = self.spine_x["EB"], y + 28.0
-        self.reach["EB"].append(level)
-        self.box("Metal4", eb - 0.5, level - 0.5, eb + 0.5, level + 0.5)
-        for column in range(2):
-            for line in range(2):
-                self.via("Via4", eb - 0.24 + column * 0.48, level - 0.24 + line * 0.48)
+        eb, level = self.spine_up("EB", y + 28.0)
         self.box("Metal5", eb - 0.5, level - 0.5, x, level + 0.5)
 
         # EA: Metal5 strap to an island, TopVia1 up to a TopMetal1 tab on the top plate
-        ea, level = self.spine_x["EA"], y + 12.0
-        self.reach["EA"].append(level)
-        self.box("Metal4", ea - 0.5, level - 0.5, ea + 0.5, level + 0.5)
-        for column in range(2):
-            for line in range(2):
-                self.via("Via4", ea - 0.24 + column * 0.48, level - 0.24 + line * 0.48)
+        ea, level = self.spine_up("EA", y + 12.0)
         self.box("Metal5", ea - 0.5, level - 0.5, x - 4.0, level + 0.5)
         self.box("TopMetal1", x - 8.0, y + 10.0, x + 2.0, y + 14.0)
         self.box("Metal5", x - 8.0, y + 10.5, x - 4.0, y + 13.5)

@@ -29,11 +29,12 @@ foreach celsius -40 -15 10 35 60 85
   tran 20n 22u 0 $maxstep
   meas tran tfirst when v(CLK)=0.5 rise=1 td=9u
   meas tran tlast when v(CLK)=0.5 rise=11 td=9u
-  meas tran pfirst trig v(CLK) val=0.5 rise=1 td=9u targ v(CLK) val=0.5 rise=2 td=9u
-  meas tran plast trig v(CLK) val=0.5 rise=10 td=9u targ v(CLK) val=0.5 rise=11 td=9u
+  meas tran tmid when v(CLK)=0.5 rise=6 td=9u
   * echo keeps six digits, so print the offset from 1 MHz in Hz and the period change in ppm
+  * The change across the window is taken from the mean periods of its two halves, scaled by
+  * 9/5 from their centres to its ends. Single periods scatter by up to 20 ppm with the time steps.
   let offset = 10/(tlast - tfirst) - 1e6
-  let change = (plast - pfirst)/pfirst*1e6
+  let change = ((tlast - tmid) - (tmid - tfirst))/(tmid - tfirst)*1e6*9/5
   echo drift_point $celsius $&offset $&change
   destroy all
 end

@@ -8,7 +8,9 @@ derelax one full search with the trim logic co-simulated
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 * enable, reset and calibrate, each through 1 kOhm
-ven ensource 0 pwl(0 0 100n 0 101n {vddd})
+* EN is high at the operating point and low from 50 to 100 ns. The operating point in
+* power-down failed at the fast corner, where ngspice's transient fallback failed too.
+ven ensource 0 pwl(0 {vddd} 50n {vddd} 51n 0 100n 0 101n {vddd})
 ren ensource EN 1k
 vrst rstsource 0 pwl(0 0 1u 0 1.001u {vddd})
 rrst rstsource RST_N 1k

@@ -363,9 +363,14 @@ Drift window before the bias settled
    after start-up run 450, 80 and 10 ppm long before they settle, so the window included the
    settling, and whether the first short pulse of start-up crossed the edge level moved the
    window by one period. Each temperature now runs 22 us, and the window holds the ten periods
-   from the first rising edge after 9 us. The deck also prints how far the window's last
-   period differs from its first, and the post script refuses a window that moves by 20 ppm or
-   more. ``supply`` takes its windows the same way.
+   from the first rising edge after 9 us. The deck also prints how far the period moves across
+   the window, and the post script refuses a window that moves by 20 ppm or more. The first
+   deck took that from the window's first and last single periods, which scatter by up to
+   20 ppm with the time steps while they mostly agree exactly. In the run of ``.ci/run`` of
+   2026-12-21 (commit 1f9214e) that gave +21.6 ppm at the fast corner and -40 C, where a scratch
+   run before the extracted capacitors were sorted had given +0.9 ppm. The deck now takes the
+   mean periods of the window's two halves and scales their difference by 9/5 to the window's
+   ends. ``supply`` takes its windows the same way.
 
    To show that the figure is the circuit's and not the simulator's, ``drift`` at tt was run
    twice on the extracted core from the same netlists (2026-12-21): with the sign-off settings
@@ -374,6 +379,29 @@ Drift window before the bias settled
    drift differs by 1.09 ppm/C. In both runs the window's period moved by 6 ppm at most. The
    tight run takes about 36 minutes of one core, beyond the tool's run limit, so it was run
    from its deck by hand.
+
+DC drift against transient drift
+   ``make drift-dc-check`` runs ``drift`` and ``drift_dc`` on the same eight mismatch samples
+   (``bench/drift_check.toml``). On 2026-12-21 (commit 4c97eb2, the final core) it gave:
+
+   ======  =================  ==========
+   Sample  Transient (ppm/C)  DC (ppm/C)
+   ======  =================  ==========
+   1       8.0                190.5
+   2       21.9               157.8
+   3       6.9                176.0
+   4       54.9               127.6
+   5       46.2               134.1
+   6       13.6               168.8
+   7       5.1                188.6
+   8       15.6               165.6
+   ======  =================  ==========
+
+   The DC figure leaves out the switching delay, which takes f down by about 190 ppm/C, so in
+   the transient f falls with temperature and the box figure is about 190 ppm/C less the DC
+   figure. The two follow each other sample by sample (correlation -0.96 of the box figures),
+   and over these samples their sigmas are 23.1 ppm/C (DC) and 18.8 ppm/C (transient), so the
+   DC sigma that the specification's row judges is the larger of the two.
 
 Mismatch draws of two benches
    The kit draws each device's mismatch in netlist order, so the clock load that ``drift``

@@ -397,8 +397,8 @@ DC drift against transient drift
    8       15.6               165.6
    ======  =================  ==========
 
-   The DC figure leaves out the switching delay, which takes f down by about 190 ppm/C, so in
-   the transient f falls with temperature and the box figure is about 190 ppm/C less the DC
+   The DC figure leaves out the switching delay, which takes f down by about 185 ppm/C, so in
+   the transient f falls with temperature and the box figure is about 185 ppm/C less the DC
    figure. The two follow each other sample by sample (correlation -0.96 of the box figures),
    and over these samples their sigmas are 23.1 ppm/C (DC) and 18.8 ppm/C (transient), so the
    DC sigma that the specification's row judges is the larger of the two.

@@ -32,7 +32,9 @@ column names the run that covers the case and its result, where that run exists.
      - The cascodes of FA, FB, T21 and T22 are sg13_hv NMOS in isolated p-wells with the bulk on the
        source, gated from a replica of the collector stack.
      - ``osc.vce_max_v`` at 3.6 V and the least VCE that ``osc`` prints at the slow corner.
-       In the CI run of 2026-12-20 (commit 5702daa), the largest VCE is 1.166 V (fast) and the followers keep 0.359 V (slow).
+       In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b), the largest VCE is 1.123 V at
+       the fast corner and 1.158 V at ss, 3.6 V and 85 C, and the followers keep 0.352 V while
+       conducting at the slow corner.
    * - DR3
      - The loop area products were taken per device. T13 of 8 over lambda devices of 2 with unit
        FA and QB gives 1 instead of 4.07, so EB regenerates 36 mV low, the drift is about
@@ -49,8 +51,8 @@ column names the run that covers the case and its result, where that run exists.
      - ``drift_dc`` drives a current across the emitters of each seed, finds both folds in one
        sweep at each temperature, reads both emitter sink currents, and takes f from
        I / (V_sw1 + V_sw2).
-     - ``drift_dc``: a sigma of 36.7 ppm/C over all 20 samples in the run of ``.ci/run`` of
-       2026-12-21 (commit 5fd2072).
+     - ``drift_dc``: a sigma of 35.5 ppm/C over all 20 samples on the extracted core in the run
+       of ``.ci/run`` of 2026-12-21 (commit 4b87b2b).
    * - DR5
      - With the IREF pin at VDDA - 1.1 V, the bench's 10 MOhm draws a current that moves by
        0.1 uA/V, about 1%/V of f.
@@ -90,9 +92,9 @@ column names the run that covers the case and its result, where that run exists.
    * - DR10
      - At 0.85 MHz the search takes 139 us after CAL, which leaves under 6 us to measure in 150 us.
      - margin
-     - The trim bench runs 180 us.
-     - ``trim`` at the slow corner: DONE at 142.7 us, 136.7 us after CAL, within the 180 us run,
-       in the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072)
+     - The trim bench runs 160 us, which leaves 16 us after DONE at the slow corner.
+     - ``trim`` at the slow corner: DONE at 143.7 us, 137.7 us after CAL, within the 160 us run,
+       in the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b)
    * - DR11
      - A whole sign-off run with planted faults could pass 30 minutes if the benches ran one after
        another.
@@ -116,7 +118,9 @@ column names the run that covers the case and its result, where that run exists.
      - sign-off gap
      - The drawn core gets a configuration of kind analog with DRC, LVS and the extracted netlist.
        Both rows stay open on the pending list until it runs.
-     - not built yet (the drawn core), listed in ``signoff/pending``
+     - ``signoff/mvib_core.toml`` and the ``layout`` key of the core in ``signoff/derelax.toml``.
+       signoff's LVS cannot read the core's isolated wells, so that item stays open with a reason
+       that names the tool, and ``make lvs`` with the kit's deck stands in.
    * - R3
      - DONE had no defined fall. Read as a level it is still high from the last search at the next
        wake-up, and the system can stop the crystal before the new search has started.
@@ -124,3 +128,105 @@ column names the run that covers the case and its result, where that run exists.
      - DONE is a level that falls within four XTAL cycles of CAL rising, stays low through the search
        and after an abort, and rises when a search completes. Wait for its next rising edge.
      - the logic testbench's two-search case, which passes
+
+Review of the first cut
+-----------------------
+
+The netlists, benches, logic and documents of the first cut were read again, the whole CI run was
+repeated on a clean clone, and short runs were added where a figure needed a second look. The
+cases RV1 to RV9 below came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - ``trim`` took 37 to 40 minutes of one core at each corner, so its bench carried a 150-minute
+       limit and CI took about an hour. The extracted core and the planted faults add to it.
+     - blocks CI
+     - ngspice cuts ``trtol`` to 1 in any deck with XSPICE devices, so ``trim`` ran seven times
+       tighter than every other bench. The bench sets ``xtrtol=7`` and ends at 160 us. The crystal
+       was not the cost: its events cut no analog step.
+     - ``trim`` at every corner with no ``minutes`` key. At tt from the same netlists the search
+       took 12.1 minutes against 24.8, found the same code 66, and gave 1.001461 against
+       1.001099 MHz (0.036%), in scratch runs of 2026-12-21. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the three searches gave 0.9992, 1.0001 and 1.0024 MHz (codes 68, 92 and 45) at tt, slow and fast on the extracted core.
+   * - RV2
+     - ``drift`` took its periods from the 4th CLK edge, while the first periods after start-up
+       ran up to 450 ppm long, and one period moved by 400 ppm between reltol 1e-4 and 1e-5.
+     - could fake or hide drift
+     - The window holds the ten periods from the first rising edge after 9 us of a 22 us run, and
+       the post script refuses a window whose period moves by 20 ppm or more, taken from the mean
+       periods of the window's two halves.
+     - ``drift`` at tt on the first extracted core (scratch runs of 2026-12-21): 6.96 ppm/C with the
+       sign-off settings and 8.05 ppm/C with reltol 1e-5 and a 10 ns maximum step (1.09 ppm/C apart, against 3 allowed). The
+       window's period moved by at most 5.9 ppm. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) ``drift`` gave 23.6, 15.3 and 28.2 ppm/C at tt, slow and fast, and the window moved by at most 18.4 ppm (slow, 10 C).
+   * - RV3
+     - The least VCE of the clamps, -0.29 V at the slow corner, fell in the half period when they
+       are off, so it did not show whether a clamp saturates while it conducts.
+     - hides saturation
+     - ``osc`` prints the least VCE of each follower and clamp over the samples where it carries
+       at least half its largest collector current (``vce_on_min_v`` and one figure a device). At
+       the slow corner and 3.0 V a conducting clamp's base-collector junction is forward-biased by
+       about 0.57 V against 0.76 V across its base-emitter junction, a factor of e^-9.5 in the
+       forward current (DC fold sweeps, scratch, 2026-12-21), so it does not saturate.
+     - ``osc`` at every corner. At the slow corner and 3.0 V the clamps conduct with 0.157 V
+       (0.30 V at 3.6 V) and the followers with 0.359 V (scratch run of 2026-12-21, schematic
+       core). In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the least conducting VCE of the followers and clamps is 0.43 and 0.34 V at tt, 0.42 and 0.44 V at fast, and 0.35 and 0.144 V at the slow corner.
+   * - RV4
+     - The V_LO stack top sits 150 mV under VDDA at the slow corner, so its PMOS source is in
+       triode and its current follows VDDA.
+     - supply sensitivity at slow unknown
+     - The 1 um source lost 2.5% of its current at 0.15 V and regained it at 3.6 V, a
+       short-channel effect that a wider device at the same length keeps. The stack has its own
+       line, an I0 mirror into a 100/4 um PMOS diode copied by a 100/4 um source, which moves by
+       0.9% over the supply range there.
+     - ``supply`` at the slow corner, outside CI, on the extracted core (scratch runs of
+       2026-12-21): 0.430 %/V before and 0.054 %/V after, and 0.0066 %/V at tt.
+   * - RV5
+     - ``pd`` averaged 8 to 10 us after EN fell and gave 18.4 nA, against 5.5 nA from an operating
+       point in power-down.
+     - misreads leakage
+     - The cell tail line NT and the core nodes float when EN falls, and NT's mirrors draw a
+       current that falls as 1/t. ``pd`` runs 20 ms and averages from 10 to 20 ms, and prints the
+       change between the halves of that window.
+     - ``pd`` at every corner. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b): 2.66, 2.00 and 6.81 nA at 85 C at tt, slow and fast, flat within 0.3% over the window.
+   * - RV6
+     - ``netlist/trim_dac.sp`` was written by a script, while every other block is a hand-written
+       netlist.
+     - against the specification
+     - A hand-written netlist with a unit subcircuit instanced once a unit, so that each unit
+       draws its own mismatch. The generator and its test are gone.
+     - ``dac`` at every corner and over 20 samples gave the same currents at every code as the
+       generated netlist (largest difference 0 A, scratch runs of 2026-12-21). In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the DAC is monotonic at every corner and in every sample.
+   * - RV7
+     - The loop products 3.00 and 4.50 cancel a switching-delay residue that depends on the loop
+       nodes' capacitance, which extraction moves.
+     - risk to drift
+     - The loop nodes were kept short in the layout (XA 36.5 and XB 34.1 fF). On the first
+       extracted core the offsets left 7.0, 10.1 and 12.1 ppm/C at tt, slow and fast. The stack
+       top's own line then took away a term that rose with temperature, and the final core leaves
+       23.6, 15.3 and 28.3 ppm/C, with f falling as temperature rises. One unit less in T13 and
+       T18 (product 2.50) would add about 30 ppm/C. That redraw is still open and stands on the
+       pending list. The netlist records the figures beside the devices.
+     - ``drift`` at every corner on the extracted core: 23.6, 15.3 and 28.2 ppm/C in the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b).
+   * - RV8
+     - A document implied that a person reviewed the plan.
+     - wording
+     - The text says what was done.
+     - reading ``doc/design_review.rst``
+   * - RV9
+     - The whole circuit's operating point needed stepping, and at some temperatures gmin
+       stepping, source stepping and the transient operating point all failed.
+     - aborts runs
+     - The operating point is solved with the core at its balance point, where the output
+       comparator's hysteresis window held two DC states. The window now lies above zero. Plain
+       Newton still fails on any sg13_hv_nmos source follower with its bulk on VSS, which the
+       circuit needs, so every point converges through dynamic gmin stepping, ngspice's first
+       fallback, and none directly.
+     - ``make opsweep`` on 2026-12-21: all 78 points of -40 to 85 C in 5 C steps at tt, slow and
+       fast converged by dynamic gmin stepping alone. ``drift_dc`` over 20 samples. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) all 20 samples of ``drift_dc`` gave a value, sigma 35.5 ppm/C.

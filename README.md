@@ -23,26 +23,28 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 ## Results
 
 The table below is `spec/table.md` of the sign-off run made by `.ci/run` on a clean clone of
-commit 5fd2072 on 2026-12-21, every figure on the schematic. Rows that say "not measured" stand
-on the pending list `signoff/pending` with their reasons. The drift sigma is taken over all 20
-samples.
+commit 4b87b2b on 2026-12-21. The multivibrator core is simulated from its drawn and extracted
+netlist in every bench, and the other blocks from their schematics with estimated wire loads
+(signoff says "on the schematic" while any block of a bench is a schematic). Rows that say "not
+measured" stand on the pending list `signoff/pending` with their reasons. The
+drift sigma is taken over all 20 samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| mid-code frequency before trim | at least 0.85, at most 1.15 | 1.1055 | MHz | fast | 0.89955 | 1.1055 | met on the schematic |
-| frequency after one full search at the corner's temperature, logic co-simulated | at least 0.99, at most 1.01 | 1.0011 | MHz | tt | 0.99894 | 1.0011 | met on the schematic |
-| fixed mid-code, box method over -40 to 85 C | at most 150 | 31.551 | ppm/C | slow | 17.334 | 31.551 | met on the schematic |
-| sigma of the drift over mismatch at typical, from DC sweeps of charging current and switching threshold | at most 40 | 36.67 | ppm/C | tt, sigma of 20 samples | 36.67 | 36.67 | met on the schematic |
-| idd_enabled | at most 300 | 89.662 | uA | tt | 89.662 | 89.662 | met on the schematic |
-| enable edge to the first period within 1% of the settled period | at most 5 | 3.4855 | us | slow | 3.0062 | 3.4855 | met on the schematic |
-| analog-rail current in power-down | at most 100 | 21.958 | nA | fast temp=85 | 17.785 | 21.958 | met on the schematic |
-| main_typical | at least 0.99, at most 1.01 | 1.0011 | MHz | tt | 1.0011 | 1.0011 | met on the schematic |
-| largest collector-emitter voltage of any npn13G2 over a period | at most 1.2 | 1.1661 | V | fast vdd=3.6 | 1.1358 | 1.1661 | met on the schematic |
-| sink_saturation | at least 0 | 231.77 | mV | slow | 231.77 | 231.77 | met on the schematic |
+| mid-code frequency before trim | at least 0.85, at most 1.15 | 0.89507 | MHz | slow | 0.89507 | 1.0886 | met on the schematic |
+| frequency after one full search at the corner's temperature, logic co-simulated | at least 0.99, at most 1.01 | 1.0024 | MHz | fast | 0.99921 | 1.0024 | met on the schematic |
+| fixed mid-code, box method over -40 to 85 C | at most 150 | 28.227 | ppm/C | fast | 15.296 | 28.227 | met on the schematic |
+| sigma of the drift over mismatch at typical, from DC sweeps of charging current and switching threshold | at most 40 | 35.521 | ppm/C | tt, sigma of 20 samples | 35.521 | 35.521 | met on the schematic |
+| idd_enabled | at most 300 | 94.736 | uA | tt | 94.736 | 94.736 | met on the schematic |
+| enable edge to the first period within 1% of the settled period | at most 5 | 3.6115 | us | fast | 2.8564 | 3.6115 | met on the schematic |
+| analog-rail current in power-down | at most 100 | 6.8132 | nA | fast temp=85 | 1.9981 | 6.8132 | met on the schematic |
+| main_typical | at least 0.99, at most 1.01 | 0.99921 | MHz | tt | 0.99921 | 0.99921 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 over a period | at most 1.2 | 1.1232 | V | fast vdd=3.6 | 1.1127 | 1.1232 | met on the schematic |
+| sink_saturation | at least 0 | 210.3 | mV | slow | 210.3 | 210.3 | met on the schematic |
 | code steps whose charging current does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same over mismatch at typical | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| code 0 against mid-code | at most -25 | -26.636 | % | fast | -26.649 | -26.636 | met on the schematic |
-| code 127 against mid-code | at least 25 | 26.218 | % | fast | 26.218 | 26.241 | met on the schematic |
+| code 0 against mid-code | at most -25 | -26.617 | % | fast | -26.637 | -26.617 | met on the schematic |
+| code 127 against mid-code | at least 25 | 26.214 | % | fast | 26.214 | 26.235 | met on the schematic |
 | largest frequency error of the model against the transistors over code, temperature and supply | at most 1 |  | % |  |  |  | not measured |
 | logic_code_error | at most 1 |  | codes |  |  |  | not measured |
 | logic_cases | at least 100 |  |  |  |  |  | not measured |
@@ -50,33 +52,45 @@ samples.
 | flow_slack_slow | at least 0 |  | ns |  |  |  | not measured |
 | flow_slack_fast | at least 0 |  | ns |  |  |  | not measured |
 | flow_violations | at most 0 |  |  |  |  |  | not measured |
-| drift_stretch | at most 60 | 18.605 | ppm/C | tt | 18.605 | 18.605 | met on the schematic (stretch) |
-| supply_sensitivity | at most 0.3 | 0.23193 | %/V | tt | 0.23193 | 0.23193 | met on the schematic (stretch) |
+| drift_stretch | at most 60 | 23.564 | ppm/C | tt | 23.564 | 23.564 | met on the schematic (stretch) |
+| supply_sensitivity | at most 0.3 | 0.0036026 | %/V | tt | 0.0036026 | 0.0036026 | met on the schematic (stretch) |
+| largest collector-emitter voltage of any npn13G2 at ss, 3.6 V and 85 C | at most 1.2 | 1.1576 | V | slow temp=85 vdd=3.6 | 1.1576 | 1.1576 | met on the schematic |
 
 In the same run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
 raised at 6 us, gave:
 
 | Corner | Final code | DONE at | Trimmed frequency |
 |---|---|---|---|
-| tt | 66 | 136.6 us | 1.0011 MHz |
-| slow | 91 | 142.7 us | 1.0008 MHz |
-| fast | 41 | 137.5 us | 0.9989 MHz |
+| tt | 68 | 136.9 us | 0.9992 MHz |
+| slow | 92 | 143.7 us | 1.0001 MHz |
+| fast | 45 | 138.4 us | 1.0024 MHz |
 
-At the slow corner (ss, 3.0 V, -40 C) the `osc` bench of that run gives these headroom figures.
-The clamps' least VCE is reached in the half period in which they are off and their collectors
-float, so it does not show whether a clamp saturates while it conducts.
+The `osc` bench of that run gives these headroom figures. The least VCE is taken while the device
+carries at least half of its largest collector current, so a clamp's floating collector in its
+off half period does not count.
 
-| Figure | Value |
-|---|---|
-| least VCE of the followers FA and FB | 0.359 V |
-| least and largest VCE of the clamps T21 and T22 | -0.290 V and 0.384 V |
-| emitter-sink margin above the replica's knee | 231.8 mV |
-| stack-top margin (VDDA - LTOP) | 149.6 mV |
+| Figure | tt | slow (3.0 V, -40 C) | fast |
+|---|---|---|---|
+| least VCE of the followers FA and FB while conducting | 0.431 V | 0.352 V | 0.422 V |
+| least VCE of the clamps T21 and T22 while conducting | 0.341 V | 0.144 V | 0.440 V |
+| emitter-sink margin above the replica's knee | 166.4 mV | 210.3 mV | 125.6 mV |
+| stack-top margin (VDDA - LTOP) | 774 mV | 163.8 mV | 1362 mV |
 
-f_trimmed and drift bind on the extracted core, which is not drawn yet, so they stay open on the
-pending list whatever the schematic gives. The sign-off run also notes that the operating point
-of the `trim` bench at the fast corner converged only through ngspice's transient fallback, after
-gmin and source stepping failed. That run still trims to 0.9989 MHz, and the cause is open.
+At the slow corner the clamps' base-collector junction is forward-biased by about 0.57 V against
+0.76 V across the base-emitter junction, so they do not saturate. The supply sensitivity at the
+slow corner, which the specification does not bind, was 0.054 %/V in a scratch run of
+2026-12-21 (0.0036 %/V at tt in the table).
+
+The drawn core (`signoff/mvib_core.toml`, 43,976 um2) has no DRC error, and its own row, the
+frequency of the core with its bias and output stage, holds at every corner on the extracted
+netlist (0.925 to 1.139 MHz against 0.80 to 1.25 MHz).
+signoff's LVS cannot read the core's isolated wells, so that item stays open with its reason on
+the pending list, and `make lvs` runs the kit's KLayout deck in its place and reports a match.
+The crossings of the specification's ranges are in `doc/crossings.rst`, every row met.
+
+The drift that the extracted core leaves falls with temperature at every corner. One unit less
+in T13 and T18 is estimated to centre it, which needs a redraw of the V_HI array and stands on
+the pending list.
 
 ## Use
 
@@ -136,9 +150,8 @@ leaves DONE low.
 
 ## Sign-off time
 
-The run of `.ci/run` on a clean clone of commit 5fd2072 on 2026-12-21 took 28 minutes of wall
-time on 8 cores, 27.5 of them in the spec check. The three `trim` runs set that time, at 24.6 to
-27.4 minutes of one core each side by side. In the CI run of 2026-12-20 (commit 5702daa) the same
-runs took 37 to 40 minutes, so `signoff/derelax.toml` still gives the bench a 150-minute limit.
-The trim bench is the longest because the whole circuit needs 1,000 to 1,500 time points a
-microsecond. The next longest are the `drift` runs at 10 to 12 minutes each.
+The run of `.ci/run` on a clean clone of commit 4b87b2b on 2026-12-21 took 32 minutes (1,941 s)
+of wall time on 8 cores, 31.8 minutes of them in `make test`. The three `trim` runs (19.7 to 20.3
+minutes each) and the three `drift` runs (15.7 to 18.6 minutes) set that time, side by side on a
+fully loaded machine. `trim` no longer carries a time limit of its own and stays inside the tool's
+30 minutes (see the design notes, "Trim runs past their time limit").

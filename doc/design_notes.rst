@@ -235,7 +235,8 @@ Trim runs past their time limit
    The whole search was run twice at tt from the same netlists (2026-12-21, the schematic
    core). At the former settings it took 24.8 minutes of one core, found code 66 and gave
    1.001099 MHz. With ``xtrtol=7`` and the 160 us run it took 12.1 minutes, found code 66 and
-   gave 1.001461 MHz, 0.036% higher.
+   gave 1.001461 MHz, 0.036% higher. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b),
+   on the extracted core and with every core busy, each search took 19.7 to 20.3 minutes.
 
 Operating point of the whole circuit
    In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the operating point of ``trim`` at
@@ -320,7 +321,8 @@ Trim runs past their time limit
    The whole search was run twice at tt from the same netlists (2026-12-21, the schematic
    core). At the former settings it took 24.8 minutes of one core, found code 66 and gave
    1.001099 MHz. With ``xtrtol=7`` and the 160 us run it took 12.1 minutes, found code 66 and
-   gave 1.001461 MHz, 0.036% higher.
+   gave 1.001461 MHz, 0.036% higher. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b),
+   on the extracted core and with every core busy, each search took 19.7 to 20.3 minutes.
 
 Operating point of the whole circuit
    In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the operating point of ``trim`` at
@@ -370,7 +372,8 @@ Drift window before the bias settled
    2026-12-21 (commit 1f9214e) that gave +21.6 ppm at the fast corner and -40 C, where a scratch
    run before the extracted capacitors were sorted had given +0.9 ppm. The deck now takes the
    mean periods of the window's two halves and scales their difference by 9/5 to the window's
-   ends. ``supply`` takes its windows the same way.
+   ends. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the largest such change was
+   -18.4 ppm, at the slow corner and 10 C. ``supply`` takes its windows the same way.
 
    To show that the figure is the circuit's and not the simulator's, ``drift`` at tt was run
    twice on the extracted core from the same netlists (2026-12-21): with the sign-off settings

@@ -260,77 +260,6 @@ Operating point of the whole circuit
    and replica cascodes and the reference pin's common-gate device are such followers, so a
    direct solution is out of reach without a change to the model or the simulator.
 
-Fold sweep of one mismatch sample".
-
-Co-simulation cost
-   An analog 32 MHz crystal source added four breakpoints a cycle to the whole circuit's time
-   points, so the crystal is a digital clock in ``trim``, since it reaches only the logic. The
-   rest of the extra cost of ``trim`` was the truncation tolerance (see "Trim runs past their
-   time limit").
-
-Co-simulation time reversal
-   With the default output delay of 1 ns, a code change from the logic cut the analog time
-   step back to the logic's output time, after the logic had already been run to the end of the
-   step. Icarus cannot step back, and ngspice printed 'time reversal' errors, which void the run.
-   The logic's outputs leave d_cosim 50 ns late, longer than a time step, so no step is cut.
-
-DAC bench at bit edges
-   With the level shifters in the ``dac`` bench, the transient stopped with 'timestep too
-   small' at some edges of bit 0 (at the IREF node), whatever the edge times or the Newton
-   limits. Backward Euler passed those edges but had not finished after 17 minutes, and a DC sweep over the codes
-   needed gmin stepping at every code, about 5 s a point. The bench now drives the DAC's
-   VDDA-level bit lines directly, as the level shifters do, and its transient takes about a
-   minute. In the ``trim`` bench the same failure stopped the slow and fast corners at the first
-   code edge from the logic, so the bridge that drives the code pins has 5 ns edges. The code
-   lines change only between counts, so the edge rate does not touch the search.
-
-DAC sweep as DC
-   A DC sweep over 128 codes took 7.5 minutes at tt in a scratch bench of the DAC alone (about
-   1,500 Newton iterations an operating point over 270 PSP devices).
-
-Power-down operating point
-   At -40 C the operating point in power-down failed, and so did ngspice's transient fallback,
-   at the floating isolated well of a clamp cascode, and at 27 C it still failed with a shunt of
-   1 fA/V. Every node with no DC path in power-down now sees ``rshunt=1e13`` (0.1 pA/V, well
-   under a nanoampere over the whole circuit), which the sign-off configuration sets for every
-   bench. Even so the operating point in power-down then failed at the fast corner, so the
-   benches take it running, where every node has a DC path (see the start-up note).
-
-Drift run too short at the slow corner
-   At 0.90 MHz the 16 us run of each temperature in ``drift`` ended before the 14th CLK edge, so
-   the slow corner gave no drift. Each temperature then ran 20 us (22 us now, see "Drift window
-   before the bias settled"). A run of the bench alone at
-   the slow corner on 2026-12-21 (``signoff sim signoff/derelax.toml drift --corner slow``) put
-   the 14th edge at 16.1 us and gave 31.6 ppm/C in 9.4 minutes of one core.
-
-Trim runs past their time limit
-   The 180 us search took 37 to 40 minutes of one core in the CI run of 2026-12-20, and 24.6
-   to 27.4 minutes in that of 2026-12-21, so the bench carried a 150-minute limit. The cost
-   was not the logic. A scratch run of the first 26 us of ``trim`` at tt gave the same 23,476
-   accepted time points with the 32 MHz crystal as with a 1 kHz one, so the crystal's events
-   cut no analog step. The time points crowd the CLK edges instead (about 170 in the 2 ns of
-   each output edge and 200 more in the core's regeneration). ngspice cuts ``trtol`` from 7 to 1
-   in any deck with XSPICE devices ('Reducing trtol to 1 for xspice A devices'), so ``trim``
-   ran with a truncation tolerance seven times tighter than every other bench. The bench now
-   sets ``xtrtol=7``, which restores the usual tolerance, and ends at 160 us instead of 180 us.
-   In scratch runs of 14 us at tt the settled period moved by +376 ppm with the change, and
-   the accepted points fell from 851 to 467 a microsecond. A looser charge tolerance (1e-15)
-   roughly halved the cost again, but left 40 ppm of period-to-period scatter, so it was not
-   taken.
-
-   The whole search was run twice at tt from the same netlists (2026-12-21, the schematic
-   core). At the former settings it took 24.8 minutes of one core, found code 66 and gave
-   1.001099 MHz. With ``xtrtol=7`` and the 160 us run it took 12.1 minutes, found code 66 and
-   gave 1.001461 MHz, 0.036% higher. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b),
-   on the extracted core and with every core busy, each search took 19.7 to 20.3 minutes.
-
-Operating point of the whole circuit
-   In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the operating point of ``trim`` at
-   the fast corner failed both gmin and source stepping and converged through ngspice's
-   transient fallback. Every operating point of ``drift_dc`` also needs dynamic gmin stepping.
-   The cause is not run down yet. The bistable collector nodes of the core (see the next note)
-   are one candidate.
-
 Fold sweep of one mismatch sample
    In ``drift_dc`` sample 9, the operating point at the start of the falling voltage sweep at
    -40 C did not converge, so that sample gave no value. A rerun of the 20 samples showed that

@@ -79,7 +79,7 @@ off half period does not count.
 At the slow corner the clamps' base-collector junction is forward-biased by about 0.57 V against
 0.76 V across the base-emitter junction, so they do not saturate. The supply sensitivity at the
 slow corner, which the specification does not bind, was 0.054 %/V in a scratch run of
-2026-12-21 (0.0036 %/V at tt in the table).
+2026-12-21, before the clamps got their second unit (0.0036 %/V at tt in the table).
 
 The drawn core (`signoff/mvib_core.toml`, 43,976 um2) has no DRC error, and its own row, the
 frequency of the core with its bias and output stage, holds at every corner on the extracted

@@ -238,6 +238,22 @@ Trim runs past their time limit
    gave 1.001461 MHz, 0.036% higher. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b),
    on the extracted core and with every core busy, each search took 19.7 to 20.3 minutes.
 
+Trim operating point in power-down
+   In the run of ``.ci/run`` of 2026-12-21 (commit 1f9214e) the ``trim`` bench at the fast
+   corner gave no value. Unlike every other bench it still took its operating point with EN
+   low, and in power-down gmin stepping, source stepping and the transient fallback all
+   failed. Its EN source now holds EN high at the operating point and low from 50 to 100 ns,
+   as ``code.inc`` does for the other benches. A scratch operating point of that deck at the
+   fast corner then converged by dynamic gmin stepping, and the run of ``.ci/run`` of
+   2026-12-21 (commit 4b87b2b) trimmed the fast corner to 1.0024 MHz.
+
+Follower VCE at the slow, hot crossing
+   The first ``make crossings`` (commit 056f3c8) gave the follower FA a VCE of 1.214 V at ss,
+   3.6 V and 85 C, over 1.2 V. The follower's collector sits one cascode VGS under GQ, so the
+   GQ diode in core_bias went from 5 to 10 um wide. A scratch ``osc`` there gave 1.153 V, and
+   the clamps' conducting VCE at the slow corner fell from 0.157 to 0.144 V. The case is the
+   row ``vce_max_slow_hot`` (1.158 V in the run of ``.ci/run`` of 2026-12-21, commit 4b87b2b).
+
 Operating point of the whole circuit
    In the run of ``.ci/run`` of 2026-12-21 (commit 5fd2072) the operating point of ``trim`` at
    the fast corner failed both gmin and source stepping and converged through ngspice's

@@ -77,7 +77,8 @@ off half period does not count.
 | stack-top margin (VDDA - LTOP) | 774 mV | 163.8 mV | 1362 mV |
 
 At the slow corner the clamps' base-collector junction is forward-biased by about 0.57 V against
-0.76 V across the base-emitter junction, so they do not saturate. The supply sensitivity at the
+0.76 V across the base-emitter junction (DC fold sweeps in a scratch run of 2026-12-21, before
+the clamps got their second unit), so they do not saturate. The supply sensitivity at the
 slow corner, which the specification does not bind, was 0.054 %/V in a scratch run of
 2026-12-21, before the clamps got their second unit (0.0036 %/V at tt in the table).
 

@@ -19,23 +19,36 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 * run each temperature and print its frequency for the box method
 * The window starts 9 us in, after start-up and the bias settling that lengthens the
 * first periods by up to 500 ppm, and holds 10 periods even at 0.9 MHz.
-set maxstep = 20n
+* The simulated period hops by about 10 ps now and then with the time steps. With a 20 ns
+* print step those hops drifted one way for several periods and moved the window's period by
+* up to 19 ppm at the slow corner. With a 2 ns print step and a 10 ns maximum step they
+* alternate, and the period moved by 1.1 ppm at most over any 11 edges of 19, for the same run
+* time (slow corner, 10 C, 30 us, 2026-12-21: 173 s each).
+set maxstep = 10n
 if tight > 0
   option reltol=1e-5
-  set maxstep = 10n
+  set maxstep = 5n
 end
 foreach celsius -40 -15 10 35 60 85
   option temp=$celsius
-  tran 20n 22u 0 $maxstep
-  meas tran tfirst when v(CLK)=0.5 rise=1 td=9u
-  meas tran tlast when v(CLK)=0.5 rise=11 td=9u
-  meas tran tmid when v(CLK)=0.5 rise=6 td=9u
-  * echo keeps six digits, so print the offset from 1 MHz in Hz and the period change in ppm
-  * The change across the window is taken from the mean periods of its two halves, scaled by
-  * 9/5 from their centres to its ends. Single periods scatter by up to 20 ppm with the time steps.
-  let offset = 10/(tlast - tfirst) - 1e6
-  let change = ((tlast - tmid) - (tmid - tfirst))/(tmid - tfirst)*1e6*9/5
-  echo drift_point $celsius $&offset $&change
+  tran 2n 22u 0 $maxstep
+  * the 11 rising CLK edges of the window, kept in full precision
+  let edges = vector(11)
+  let k = 0
+  while k < 11
+    let rise = k + 1
+    meas tran tedge when v(CLK)=0.5 rise=$&rise td=9u
+    let edges[k] = tedge
+    let k = k + 1
+  end
+  * echo keeps six digits, so print the offset from 1 MHz in Hz, and each edge as its
+  * distance in ps from the straight line through the first and last edges. A quadratic fit
+  * of those distances gives the change of the period across the window (derelax/post.py):
+  * it takes all 11 edges, where the means of two halves take three.
+  let offset = 10/(edges[10] - edges[0]) - 1e6
+  let bow = (edges - edges[0] - (edges[10] - edges[0])*vector(11)/10)*1e12
+  echo drift_point $celsius $&offset
+  echo drift_edges $celsius $&bow
   destroy all
 end
 .endc

@@ -101,6 +101,23 @@ def search_result(time, clock, done, bits, level, settle=2e-6):
     return {"f_mhz": frequency(edges, settled=len(edges) - 1) / 1e6, "code": code, "t_done_us": t_done * 1e6}
 
 
+def window_change(bow, period):
+    """Change of the period across a window of edges, in ppm of the period.
+
+    bow holds each edge's distance in seconds from the straight line through the first and
+    last edges. A quadratic a + b k + c k^2 fitted over the edge count k gives periods
+    b + c (2k + 1), so the period moves by 2 c (n - 2) from the first period to the last.
+    The line taken away is linear in k, so it leaves c as it is.
+    """
+    bow = np.asarray(bow, float)
+    if bow.ndim != 1 or bow.size < 4:
+        raise MeasureError(f"{bow.size} edges in the window, at least 4 wanted")
+    if not np.all(np.isfinite(bow)) or not period > 0:
+        raise MeasureError("the window's edges or its period are not finite numbers")
+    square = np.polyfit(np.arange(bow.size), bow, 2)[0]
+    return 2.0 * square * (bow.size - 2) / period * 1e6
+
+
 def box_drift(temperatures, frequencies, nominal=None):
     """Box-method drift in ppm/C: full frequency spread over the temperature span."""
     temperatures = np.asarray(temperatures, float)

@@ -17,12 +17,18 @@ def run_folder():
     return Path(folder)
 
 
-def drift(folder, temperatures=6, settled_ppm=20.0):
-    points = measure.tagged(folder / "run.log", "drift_point", 3)
-    if len(points) != temperatures:
-        raise measure.MeasureError(f"{len(points)} drift points in run.log, {temperatures} wanted")
-    # the deck prints each frequency as its offset from 1 MHz
-    celsius, frequencies, change = points[:, 0], 1e6 + points[:, 1], points[:, 2]
+def drift(folder, temperatures=6, edges=11, settled_ppm=20.0):
+    points = measure.tagged(folder / "run.log", "drift_point", 2)
+    bows = measure.tagged(folder / "run.log", "drift_edges", 1 + edges)
+    if len(points) != temperatures or len(bows) != temperatures:
+        raise measure.MeasureError(f"{len(points)} drift points and {len(bows)} edge lines in run.log, "
+                                   f"{temperatures} of each wanted")
+    if np.any(points[:, 0] != bows[:, 0]):
+        raise measure.MeasureError("the edge lines do not follow the drift points' temperatures")
+    # the deck prints each frequency as its offset from 1 MHz, and the edges in ps
+    celsius, frequencies = points[:, 0], 1e6 + points[:, 1]
+    change = np.array([measure.window_change(bow * 1e-12, 1.0 / frequency)
+                       for bow, frequency in zip(bows[:, 1:], frequencies)])
     worst = np.argmax(np.abs(change))
     print(f"drift: {len(celsius)} temperatures from {celsius.min():g} to {celsius.max():g} C, "
           f"period change across the window at most {change[worst]:+.1f} ppm ({celsius[worst]:g} C)")

@@ -15,6 +15,7 @@ Switching-delay drift
    tails) brought it to about -118 ppm/C. The pair cascode source was the most sensitive node,
    where 100 fF moved f by -3.7%. Deliberate offsets in both loops (products 3.00 and 4.50,
    recorded beside the devices) then brought the drift to +11 ppm/C at tt with I0 held fixed.
+   The V_HI product is 2.50 since the drawn core was re-centred (see "Re-centred V_HI offset").
 
 Pair cascode voltage
    QA reached a VCE of 1.23 V at -40 C while its cascode shared the gate line GQ of the follower
@@ -67,10 +68,23 @@ Drift after the stack-top line
    The old 1 um stack-top source gained current as LTOP fell with rising temperature, which
    raised f at the hot end, and its own long-channel line (see "Stack top source in the cold")
    took that term away. With it, the two clamp units and the 4, 3, 3 stack, ``drift`` gave
-   23.6, 15.3 and 28.3 ppm/C, with f falling as temperature rises at every corner (scratch
-   runs of 2026-12-21 on the extracted core). The offsets now
-   undershoot. One unit less in T13 and T18 is estimated to add about 30 ppm/C, which needs a
-   redraw of the V_HI array and is still open.
+   23.6, 15.3 and 28.2 ppm/C, with f falling as temperature rises at every corner (run of
+   ``.ci/run`` of 2026-12-21, commit 4b87b2b). The offsets undershot.
+
+Re-centred V_HI offset
+   One unit less in T13 and T18 takes the V_HI loop product from 3.00 to 2.50, which was
+   estimated to add about 30 ppm/C. The V_HI array keeps its 4 by 6 grid: the fifth unit of
+   each cell stands alone in an outer V_HI row at the other cell's mirror point, beside a
+   dummy, so that a linear gradient moves the two thresholds in opposite directions and leaves
+   their sum. LVS matches (61 devices) and the loop-node wiring is unchanged (XA 36.5 and XB
+   34.1 fF). ``drift`` now gives 10.1, 18.1 and 5.6 ppm/C at tt, slow and fast, with f rising
+   as temperature rises (scratch runs of 2026-12-21), so the offset overshoots slightly the
+   other way and the largest figure falls from 28.2 to 18.1 ppm/C. Scaling the change between
+   the two cores by the log of the product puts the centre near 2.67 (tt 2.5 and slow
+   6.3 ppm/C). That product needs eight T13 units over 3, 2 and 2, 15 units a cell and a
+   third unit on XA, whose capacitance sets the switching delay, so it was not drawn.
+   ``drift_dc`` over the 20 samples gave a sigma of 31.4 ppm/C against 35.5 before (scratch
+   run of 2026-12-21; the netlist's device order changed, so every sample drew anew).
 
 Drawn core
 ----------
@@ -318,7 +332,29 @@ Drift window before the bias settled
    run before the extracted capacitors were sorted had given +0.9 ppm. The deck now takes the
    mean periods of the window's two halves and scales their difference by 9/5 to the window's
    ends. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the largest such change was
-   -18.4 ppm, at the slow corner and 10 C. ``supply`` takes its windows the same way.
+   -18.4 ppm, at the slow corner and 10 C. ``supply`` takes its windows from the same 9 us.
+
+Period hops in the drift window
+   The project's CI run of commit 2b25f72 (same circuits and benches as 4b87b2b) ended with the
+   spec check failed after 1,516 s. The part of its output on record does not name the row; on
+   that machine the figures differ slightly from this one (``supply`` 0.00394 against
+   0.00360 %/V at tt), and the row nearest its bound here was ``drift``'s window check, at
+   -18.4 ppm against 20. Printing every edge of the window showed why: the simulated period
+   hops by about 10 ps (9 ppm) now and then with the time steps, and with a 20 ns print step
+   the hops ran one way for several periods. At the slow corner and 10 C, 19 edges from one
+   such run gave window changes of up to 15 ppm over any 11 of them, and the halves' means
+   gave -18.4 ppm where the window is settled (scratch runs of 2026-12-21). Two changes:
+
+   - The deck prints the 11 edges of each window, and the post script fits a quadratic to
+     them, so that every edge weighs in and not only the first, middle and last.
+   - ``drift`` runs with a 2 ns print step and a 10 ns maximum step. At the slow corner and
+     10 C over 19 edges the hops then alternate, and no 11 of them move by more than 1.1 ppm,
+     in the same 173 s of run time. A 10 ns maximum step alone (20 ns print step) still gave
+     +13.9 ppm there in a whole ``drift`` run.
+
+   A whole ``drift`` run at the slow corner with both then moved the window by 6.6 ppm at most
+   (60 C), and one at the fast corner by 3.0 ppm (scratch runs of 2026-12-21). The slow
+   corner's figure stayed at 18.10 ppm/C against the run with the 20 ns print step.
 
    To show that the figure is the circuit's and not the simulator's, ``drift`` at tt was run
    twice on the extracted core from the same netlists (2026-12-21): with the sign-off settings

@@ -160,11 +160,13 @@ cases RV1 to RV9 below came from that review.
        ran up to 450 ppm long, and one period moved by 400 ppm between reltol 1e-4 and 1e-5.
      - could fake or hide drift
      - The window holds the ten periods from the first rising edge after 9 us of a 22 us run, and
-       the post script refuses a window whose period moves by 20 ppm or more, taken from the mean
-       periods of the window's two halves.
+       the post script refuses a window whose period moves by 20 ppm or more, taken from a
+       quadratic fit of the window's 11 edges. The bench runs with a 2 ns print step and a 10 ns
+       maximum step, under which the simulator's 10 ps period hops alternate instead of running
+       one way (design notes, "Period hops in the drift window").
      - ``drift`` at tt on the first extracted core (scratch runs of 2026-12-21): 6.96 ppm/C with the
        sign-off settings and 8.05 ppm/C with reltol 1e-5 and a 10 ns maximum step (1.09 ppm/C apart, against 3 allowed). The
-       window's period moved by at most 5.9 ppm. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) ``drift`` gave 23.6, 15.3 and 28.2 ppm/C at tt, slow and fast, and the window moved by at most 18.4 ppm (slow, 10 C).
+       window's period moved by at most 5.9 ppm. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) ``drift`` gave 23.6, 15.3 and 28.2 ppm/C at tt, slow and fast, and the window moved by at most 18.4 ppm (slow, 10 C). With the edge fit and the finer steps, whole ``drift`` runs at the slow and fast corners moved it by 6.6 and 3.0 ppm at most (scratch runs of 2026-12-21, re-centred core).
    * - RV3
      - The least VCE of the clamps, -0.29 V at the slow corner, fell in the half period when they
        are off, so it did not show whether a clamp saturates while it conducts.
@@ -209,11 +211,13 @@ cases RV1 to RV9 below came from that review.
      - risk to drift
      - The loop nodes were kept short in the layout (XA 36.5 and XB 34.1 fF). On the first
        extracted core the offsets left 7.0, 10.1 and 12.1 ppm/C at tt, slow and fast. The stack
-       top's own line then took away a term that rose with temperature, and the final core leaves
-       23.6, 15.3 and 28.3 ppm/C, with f falling as temperature rises. One unit less in T13 and
-       T18 (product 2.50) would add about 30 ppm/C. That redraw is still open and stands on the
-       pending list. The netlist records the figures beside the devices.
-     - ``drift`` at every corner on the extracted core: 23.6, 15.3 and 28.2 ppm/C in the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b).
+       top's own line then took away a term that rose with temperature, and product 3.00 left
+       23.6, 15.3 and 28.2 ppm/C with f falling as temperature rises. One unit less in T13 and
+       T18 (product 2.50, the V_HI array redrawn with the lone units at each other's mirror
+       points) leaves f rising, by 10.1, 18.1 and 5.6 ppm/C. The netlist records both products'
+       figures beside the devices, and the design notes the finer product 2.67 that was not
+       drawn.
+     - ``drift`` at every corner on the extracted core: 23.6, 15.3 and 28.2 ppm/C with product 3.00 in the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b); 10.1, 18.1 and 5.6 ppm/C with product 2.50 in scratch runs of 2026-12-21.
    * - RV8
      - A document implied that a person reviewed the plan.
      - wording

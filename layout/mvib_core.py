@@ -60,22 +60,26 @@ MOS = {
 
 # Rows from the bottom up. Each npn array is common-centroid with a dummy (D) at both ends.
 # The V_HI cells interleave A and B point-symmetrically about the centre of the pair cascodes' row,
-# so every device of both cells and the switching quad share one centroid. The rows that hold T10A
-# and T15B sit next to the pair, because XA and XB set the switching delay. The V_LO rows are
-# point-symmetric, with T21 and T22 beside the axis so that each clamp's pair of units keeps the
-# array's centroid. D2 and D3 have odd counts, so their lone units share the axis column, one in
-# each row, and their opposite vertical offsets cancel in the stack voltage.
+# so every device of both cells and the switching quad share one centroid. T13A and T18B have five
+# units each: four in point-symmetric pairs, and a lone one in the outer V_HI rows, where each
+# stands at the other's mirror point beside a dummy. Their offsets from the centroid are then
+# opposite, and a linear gradient moves the two thresholds apart but not their sum, which sets
+# the frequency. The rows that hold T10A and T15B sit next to the pair, because XA and XB set
+# the switching delay. The V_LO rows are point-symmetric, with T21 and T22 beside the axis so
+# that each clamp's pair of units keeps the array's centroid. D2 and D3 have odd counts, so
+# their lone units share the axis column, one in each row, and their opposite vertical offsets
+# cancel in the stack voltage.
 ROWS = [
     ("mos", ["MFA", "M21", "M22", "MFB"]),
     ("npn", ["D", "D1", "D2", "T21", "D2", "T22", "D3", "D1", "D"]),
     ("npn", ["D", "D1", "D3", "T22", "D3", "T21", "D2", "D1", "D"]),
-    ("npn", ["D", "T16B", "T11A", "T18B", "T13A", "T12A", "T17B", "D"]),
+    ("npn", ["D", "T16B", "T11A", "T18B", "D", "T12A", "T17B", "D"]),
     ("npn", ["D", "T13A", "T18B", "T10A", "T15B", "T13A", "T18B", "D"]),
     ("npn", ["D", "QA", "QB", "FB", "FA", "D"]),
     ("mos", ["MCA", "MCB"]),
     ("npn", ["D", "FA", "FB", "QB", "QA", "D"]),
     ("npn", ["D", "T18B", "T13A", "T15B", "T10A", "T18B", "T13A", "D"]),
-    ("npn", ["D", "T17B", "T12A", "T13A", "T18B", "T11A", "T16B", "D"]),
+    ("npn", ["D", "T17B", "T12A", "D", "T13A", "T11A", "T16B", "D"]),
     ("mos", ["M13A", "MCR", "M18B"]),
     ("npn", ["D", "TR1", "DR1", "DR2", "D"]),
 ]

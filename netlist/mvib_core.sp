@@ -30,20 +30,19 @@ XMFB VDDA GQ CFB CFB sg13_hv_nmos w=40u l=2u ng=4
 XWFB CFB VDDA VSS isolbox l=16u w=16u
 
 * V_HI cell A
-* loop product A13 AFA AQB / (A10 A11 A12) = 6*2*2 / (2*2*2) = 3.00 against 4.0714 (-26.3%)
-* EB regenerates V_T ln(3.00/4.0714) = -7.9 mV from VREFH at 27 C (-26 uV/C), worth +53 ppm/C of f.
+* loop product A13 AFA AQB / (A10 A11 A12) = 5*2*2 / (2*2*2) = 2.50 against 4.0714 (-38.6%)
+* EB regenerates V_T ln(2.50/4.0714) = -12.5 mV from VREFH at 27 C (-42 uV/C), worth +85 ppm/C of f.
 * The offset is deliberate. With the V_LO offset it cancels the switching-delay residue,
 * which takes f down by about 120 ppm/C when the products sit near 4.07 and 6.47.
-* On the extracted core the two offsets leave a box drift of 23.6, 15.3 and 28.3 ppm/C at
-* tt, slow and fast, with f falling as temperature rises. One unit less in T13 and T18
-* (product 2.50) would add about 30 ppm/C, and one unit in the stack moves the drift by
-* 40 ppm/C or more.
+* On the extracted core, product 3.00 (six units) left f falling as temperature rises, by
+* 23.6, 15.3 and 28.2 ppm/C at tt, slow and fast; product 2.50 leaves it rising, by
+* 10.1, 18.1 and 5.6 ppm/C (scratch runs of 2026-12-21). One unit is the smallest step here;
+* 2.67 (eight units over 3*2*2, 15 a cell) would sit between, at the cost of a third unit on XA.
 XT13A1 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A2 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A3 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A4 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A5 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
-XT13A6 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT10A1 XA XA HA1 VSS npn13G2 Nx=4 selft=0
 XT10A2 XA XA HA1 VSS npn13G2 Nx=4 selft=0
 XT11A1 HA1 HA1 HA2 VSS npn13G2 Nx=4 selft=0
@@ -54,13 +53,12 @@ XT12A2 HA2 HA2 YA VSS npn13G2 Nx=4 selft=0
 XM13A VDDA GP C13A VSS sg13_hv_nmos w=4u l=4u
 
 * V_HI cell B
-* loop product A18 AFB AQA / (A15 A16 A17) = 3.00, as cell A
+* loop product A18 AFB AQA / (A15 A16 A17) = 2.50, as cell A
 XT18B1 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B2 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B3 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B4 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B5 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
-XT18B6 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT15B1 XB XB HB1 VSS npn13G2 Nx=4 selft=0
 XT15B2 XB XB HB1 VSS npn13G2 Nx=4 selft=0
 XT16B1 HB1 HB1 HB2 VSS npn13G2 Nx=4 selft=0

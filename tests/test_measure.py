@@ -5,8 +5,6 @@ import pytest
 
 from derelax import measure, post
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
-
 
 def square(frequency, duration, start=0.0, step=2e-9, high=1.2):
     time = np.arange(0.0, duration, step)
@@ -167,38 +165,87 @@ def test_fold_refuses_unequal_columns():
 
 # Post scripts on files
 
+DRIFT_OFFSETS = {-40: 8000, -15: 3000, 10: 0, 35: -1000, 60: 1000, 85: 5500}
+DRIFT_CHANGES = {-40: 3.1, -15: -2, 10: 0, 35: 12.5, 60: -19.5, 85: 1}
+
+
+def bow_ps(change_ppm, frequency, edges=11):
+    """Edge distances from the chord, in ps, of a period that moves by change_ppm across the window."""
+    square = change_ppm * 1e-6 / frequency / (2 * (edges - 2))
+    k = np.arange(edges)
+    return square * (k * k - (edges - 1) * k) * 1e12
+
+
+def drift_log(offsets=DRIFT_OFFSETS, changes=DRIFT_CHANGES):
+    lines = []
+    for celsius, offset in offsets.items():
+        bow = " ".join(f"{value:.6g}" for value in bow_ps(changes[celsius], 1e6 + offset))
+        lines += [f"Doing analysis at TEMP = {celsius:.6f} and TNOM = 27.000000",
+                  f"drift_point {celsius} {offset}", f"drift_edges {celsius} {bow}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_window_change_of_a_known_bow():
+    assert measure.window_change(bow_ps(-19.5, 1e6) * 1e-12, 1e-6) == pytest.approx(-19.5, rel=1e-6)
+
+
+def test_window_change_ignores_a_straight_line():
+    line = 1e-12 * np.arange(11) + 3e-12
+    assert measure.window_change(line, 1e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_window_change_weighs_one_moved_edge_less_than_three_edges_do():
+    # one end edge moved by 50 ps in a 1 us period: the halves' means would read 90 ppm
+    bow = np.zeros(11)
+    bow[-1] = 50e-12
+    assert abs(measure.window_change(bow, 1e-6)) < 90.0
+
+
+def test_window_change_refuses_too_few_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.window_change([0.0, 1e-12, 0.0], 1e-6)
+
+
 def test_post_drift_reads_a_run_log(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text((CASES / "drift_six.log").read_text())
+    (tmp_path / "run.log").write_text(drift_log())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 0
     printed = capsys.readouterr().out
+    assert "at most -19.5 ppm (60 C)" in printed
     value = float(printed.split("drift_ppm_per_c = ")[1].split()[0])
     assert value == pytest.approx(9000 / 1.0027583e6 / 125 * 1e6, rel=1e-4)
 
 
 def test_post_drift_fails_on_a_garbled_table(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text((CASES / "drift_garbled.log").read_text())
+    (tmp_path / "run.log").write_text(drift_log().replace("drift_point -15 3000", "drift_point -15 3000#0"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
 
 
 def test_post_drift_fails_on_a_missing_point(tmp_path, monkeypatch):
-    lines = (CASES / "drift_six.log").read_text().splitlines()
+    lines = drift_log().splitlines()
     (tmp_path / "run.log").write_text("\n".join(lines[:-2]) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
 
 
 def test_post_drift_fails_on_a_window_that_has_not_settled(tmp_path, monkeypatch):
-    text = (CASES / "drift_six.log").read_text().replace("drift_point 60 1000 -19.5", "drift_point 60 1000 -20.5")
-    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "run.log").write_text(drift_log(changes={**DRIFT_CHANGES, 60: -20.5}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
 
 
-def test_post_drift_fails_on_a_point_without_its_change(tmp_path, monkeypatch):
-    text = (CASES / "drift_six.log").read_text().replace("drift_point 10 0 0", "drift_point 10 0")
-    (tmp_path / "run.log").write_text(text)
+def test_post_drift_fails_on_a_point_without_its_edges(tmp_path, monkeypatch):
+    lines = [line for line in drift_log().splitlines() if not line.startswith("drift_edges 10 ")]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+def test_post_drift_fails_on_an_edge_line_short_of_an_edge(tmp_path, monkeypatch):
+    text = drift_log()
+    line = next(line for line in text.splitlines() if line.startswith("drift_edges 35 "))
+    (tmp_path / "run.log").write_text(text.replace(line, line.rsplit(" ", 1)[0]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift"]) == 1
 

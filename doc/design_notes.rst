@@ -77,14 +77,16 @@ Re-centred V_HI offset
    each cell stands alone in an outer V_HI row at the other cell's mirror point, beside a
    dummy, so that a linear gradient moves the two thresholds in opposite directions and leaves
    their sum. LVS matches (61 devices) and the loop-node wiring is unchanged (XA 36.5 and XB
-   34.1 fF). ``drift`` now gives 10.1, 18.1 and 5.6 ppm/C at tt, slow and fast, with f rising
-   as temperature rises (scratch runs of 2026-12-21), so the offset overshoots slightly the
-   other way and the largest figure falls from 28.2 to 18.1 ppm/C. Scaling the change between
+   34.1 fF). ``drift`` now gives 9.8, 18.1 and 5.6 ppm/C at tt, slow and fast, with f rising
+   as temperature rises (run of ``.ci/run`` of 2026-12-21, commit 5b81cea; scratch runs before
+   it gave 10.1 at tt from the older window settings and the same figures at slow and fast),
+   so the offset overshoots slightly the other way and the largest figure falls from 28.2 to
+   18.1 ppm/C. Scaling the change between
    the two cores by the log of the product puts the centre near 2.67 (tt 2.5 and slow
    6.3 ppm/C). That product needs eight T13 units over 3, 2 and 2, 15 units a cell and a
    third unit on XA, whose capacitance sets the switching delay, so it was not drawn.
-   ``drift_dc`` over the 20 samples gave a sigma of 31.4 ppm/C against 35.5 before (scratch
-   run of 2026-12-21; the netlist's device order changed, so every sample drew anew).
+   ``drift_dc`` over the 20 samples gave a sigma of 31.4 ppm/C against 35.5 before (the same
+   run; the netlist's device order changed, so every sample drew anew).
 
 Drawn core
 ----------
@@ -281,7 +283,8 @@ Operating point of the whole circuit
    "One-sided hysteresis"), and ``make opsweep`` solves the operating point of the whole
    circuit every 5 C from -40 to 85 C at each corner. On 2026-12-21 all 78 points converged
    (run folder ``build/opsweep``, the extracted core), and COMPARE came out high at every
-   point.
+   point. A rerun on the re-centred core (commit 5b81cea) converged at all 78 points again,
+   every one through dynamic gmin stepping.
 
    None of them converges without ngspice's first fallback, dynamic gmin stepping. A single
    sg13_hv_nmos source follower with its bulk on VSS (3.3 V drain, 2.5 V gate, 5 uA sink)

@@ -154,7 +154,7 @@ cases RV1 to RV9 below came from that review.
        was not the cost: its events cut no analog step.
      - ``trim`` at every corner with no ``minutes`` key. At tt from the same netlists the search
        took 12.1 minutes against 24.8, found the same code 66, and gave 1.001461 against
-       1.001099 MHz (0.036%), in scratch runs of 2026-12-21. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the three searches gave 0.9992, 1.0001 and 1.0024 MHz (codes 68, 92 and 45) at tt, slow and fast on the extracted core.
+       1.001099 MHz (0.036%), in scratch runs of 2026-12-21. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the three searches gave 0.9992, 1.0001 and 1.0024 MHz (codes 68, 92 and 45) at tt, slow and fast on the extracted core. On the re-centred core, in the run of ``.ci/run`` of 2026-12-21 (commit 5b81cea), they gave 1.0005, 1.0037 and 1.0001 MHz (codes 66, 91 and 42) in 19.2 to 19.3 minutes each.
    * - RV2
      - ``drift`` took its periods from the 4th CLK edge, while the first periods after start-up
        ran up to 450 ppm long, and one period moved by 400 ppm between reltol 1e-4 and 1e-5.
@@ -166,7 +166,7 @@ cases RV1 to RV9 below came from that review.
        one way (design notes, "Period hops in the drift window").
      - ``drift`` at tt on the first extracted core (scratch runs of 2026-12-21): 6.96 ppm/C with the
        sign-off settings and 8.05 ppm/C with reltol 1e-5 and a 10 ns maximum step (1.09 ppm/C apart, against 3 allowed). The
-       window's period moved by at most 5.9 ppm. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) ``drift`` gave 23.6, 15.3 and 28.2 ppm/C at tt, slow and fast, and the window moved by at most 18.4 ppm (slow, 10 C). With the edge fit and the finer steps, whole ``drift`` runs at the slow and fast corners moved it by 6.6 and 3.0 ppm at most (scratch runs of 2026-12-21, re-centred core).
+       window's period moved by at most 5.9 ppm. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) ``drift`` gave 23.6, 15.3 and 28.2 ppm/C at tt, slow and fast, and the window moved by at most 18.4 ppm (slow, 10 C). With the edge fit and the finer steps, the run of ``.ci/run`` of 2026-12-21 (commit 5b81cea) moved it by 5.3, 6.6 and 3.0 ppm at most at tt, slow and fast.
    * - RV3
      - The least VCE of the clamps, -0.29 V at the slow corner, fell in the half period when they
        are off, so it did not show whether a clamp saturates while it conducts.
@@ -214,10 +214,10 @@ cases RV1 to RV9 below came from that review.
        top's own line then took away a term that rose with temperature, and product 3.00 left
        23.6, 15.3 and 28.2 ppm/C with f falling as temperature rises. One unit less in T13 and
        T18 (product 2.50, the V_HI array redrawn with the lone units at each other's mirror
-       points) leaves f rising, by 10.1, 18.1 and 5.6 ppm/C. The netlist records both products'
+       points) leaves f rising, by 9.8, 18.1 and 5.6 ppm/C. The netlist records both products'
        figures beside the devices, and the design notes the finer product 2.67 that was not
        drawn.
-     - ``drift`` at every corner on the extracted core: 23.6, 15.3 and 28.2 ppm/C with product 3.00 in the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b); 10.1, 18.1 and 5.6 ppm/C with product 2.50 in scratch runs of 2026-12-21.
+     - ``drift`` at every corner on the extracted core: 23.6, 15.3 and 28.2 ppm/C with product 3.00 in the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b); 9.8, 18.1 and 5.6 ppm/C with product 2.50 in the run of ``.ci/run`` of 2026-12-21 (commit 5b81cea), where the window moved by 6.6 ppm at most and ``drift_dc`` gave a sigma of 31.4 ppm/C over all 20 samples.
    * - RV8
      - A document implied that a person reviewed the plan.
      - wording
@@ -233,4 +233,5 @@ cases RV1 to RV9 below came from that review.
        circuit needs, so every point converges through dynamic gmin stepping, ngspice's first
        fallback, and none directly.
      - ``make opsweep`` on 2026-12-21: all 78 points of -40 to 85 C in 5 C steps at tt, slow and
-       fast converged by dynamic gmin stepping alone. ``drift_dc`` over 20 samples. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) all 20 samples of ``drift_dc`` gave a value, sigma 35.5 ppm/C.
+       fast converged by dynamic gmin stepping alone, on the first drawn core and again on the
+       re-centred one (commit 5b81cea). ``drift_dc`` over 20 samples. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) all 20 samples of ``drift_dc`` gave a value, sigma 35.5 ppm/C.

@@ -36,7 +36,7 @@ XWFB CFB VDDA VSS isolbox l=16u w=16u
 * which takes f down by about 120 ppm/C when the products sit near 4.07 and 6.47.
 * On the extracted core, product 3.00 (six units) left f falling as temperature rises, by
 * 23.6, 15.3 and 28.2 ppm/C at tt, slow and fast; product 2.50 leaves it rising, by
-* 10.1, 18.1 and 5.6 ppm/C (scratch runs of 2026-12-21). One unit is the smallest step here;
+* 9.8, 18.1 and 5.6 ppm/C (.ci/run of 2026-12-21, commit 5b81cea). One unit is the smallest step;
 * 2.67 (eight units over 3*2*2, 15 a cell) would sit between, at the cost of a third unit on XA.
 XT13A1 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A2 C13A VREFH YA VSS npn13G2 Nx=4 selft=0

@@ -23,7 +23,7 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 ## Results
 
 The table below is `spec/table.md` of the sign-off run made by `.ci/run` on a clean clone of
-commit 4b87b2b on 2026-12-21. The multivibrator core is simulated from its drawn and extracted
+commit 5b81cea on 2026-12-21. The multivibrator core is simulated from its drawn and extracted
 netlist in every bench, and the other blocks from their schematics with estimated wire loads
 (signoff says "on the schematic" while any block of a bench is a schematic). Rows that say "not
 measured" stand on the pending list `signoff/pending` with their reasons. The
@@ -31,16 +31,16 @@ drift sigma is taken over all 20 samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| mid-code frequency before trim | at least 0.85, at most 1.15 | 0.89507 | MHz | slow | 0.89507 | 1.0886 | met on the schematic |
-| frequency after one full search at the corner's temperature, logic co-simulated | at least 0.99, at most 1.01 | 1.0024 | MHz | fast | 0.99921 | 1.0024 | met on the schematic |
-| fixed mid-code, box method over -40 to 85 C | at most 150 | 28.227 | ppm/C | fast | 15.296 | 28.227 | met on the schematic |
-| sigma of the drift over mismatch at typical, from DC sweeps of charging current and switching threshold | at most 40 | 35.521 | ppm/C | tt, sigma of 20 samples | 35.521 | 35.521 | met on the schematic |
-| idd_enabled | at most 300 | 94.736 | uA | tt | 94.736 | 94.736 | met on the schematic |
-| enable edge to the first period within 1% of the settled period | at most 5 | 3.6115 | us | fast | 2.8564 | 3.6115 | met on the schematic |
-| analog-rail current in power-down | at most 100 | 6.8132 | nA | fast temp=85 | 1.9981 | 6.8132 | met on the schematic |
-| main_typical | at least 0.99, at most 1.01 | 0.99921 | MHz | tt | 0.99921 | 0.99921 | met on the schematic |
-| largest collector-emitter voltage of any npn13G2 over a period | at most 1.2 | 1.1232 | V | fast vdd=3.6 | 1.1127 | 1.1232 | met on the schematic |
-| sink_saturation | at least 0 | 210.3 | mV | slow | 210.3 | 210.3 | met on the schematic |
+| mid-code frequency before trim | at least 0.85, at most 1.15 | 1.1012 | MHz | fast | 0.90169 | 1.1012 | met on the schematic |
+| frequency after one full search at the corner's temperature, logic co-simulated | at least 0.99, at most 1.01 | 1.0037 | MHz | slow | 1.0001 | 1.0037 | met on the schematic |
+| fixed mid-code, box method over -40 to 85 C | at most 150 | 18.099 | ppm/C | slow | 5.6311 | 18.099 | met on the schematic |
+| sigma of the drift over mismatch at typical, from DC sweeps of charging current and switching threshold | at most 40 | 31.423 | ppm/C | tt, sigma of 20 samples | 31.423 | 31.423 | met on the schematic |
+| idd_enabled | at most 300 | 94.726 | uA | tt | 94.726 | 94.726 | met on the schematic |
+| enable edge to the first period within 1% of the settled period | at most 5 | 3.5829 | us | fast | 2.8396 | 3.5829 | met on the schematic |
+| analog-rail current in power-down | at most 100 | 6.8355 | nA | fast temp=85 | 1.9606 | 6.8355 | met on the schematic |
+| main_typical | at least 0.99, at most 1.01 | 1.0005 | MHz | tt | 1.0005 | 1.0005 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 over a period | at most 1.2 | 1.1226 | V | fast vdd=3.6 | 1.1123 | 1.1226 | met on the schematic |
+| sink_saturation | at least 0 | 210.26 | mV | slow | 210.26 | 210.26 | met on the schematic |
 | code steps whose charging current does not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same over mismatch at typical | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | code 0 against mid-code | at most -25 | -26.617 | % | fast | -26.637 | -26.617 | met on the schematic |
@@ -52,18 +52,18 @@ drift sigma is taken over all 20 samples.
 | flow_slack_slow | at least 0 |  | ns |  |  |  | not measured |
 | flow_slack_fast | at least 0 |  | ns |  |  |  | not measured |
 | flow_violations | at most 0 |  |  |  |  |  | not measured |
-| drift_stretch | at most 60 | 23.564 | ppm/C | tt | 23.564 | 23.564 | met on the schematic (stretch) |
-| supply_sensitivity | at most 0.3 | 0.0036026 | %/V | tt | 0.0036026 | 0.0036026 | met on the schematic (stretch) |
-| largest collector-emitter voltage of any npn13G2 at ss, 3.6 V and 85 C | at most 1.2 | 1.1576 | V | slow temp=85 vdd=3.6 | 1.1576 | 1.1576 | met on the schematic |
+| drift_stretch | at most 60 | 9.8245 | ppm/C | tt | 9.8245 | 9.8245 | met on the schematic (stretch) |
+| supply_sensitivity | at most 0.3 | 0.008741 | %/V | tt | 0.008741 | 0.008741 | met on the schematic (stretch) |
+| largest collector-emitter voltage of any npn13G2 at ss, 3.6 V and 85 C | at most 1.2 | 1.1571 | V | slow temp=85 vdd=3.6 | 1.1571 | 1.1571 | met on the schematic |
 
 In the same run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
 raised at 6 us, gave:
 
 | Corner | Final code | DONE at | Trimmed frequency |
 |---|---|---|---|
-| tt | 68 | 136.9 us | 0.9992 MHz |
-| slow | 92 | 143.7 us | 1.0001 MHz |
-| fast | 45 | 138.4 us | 1.0024 MHz |
+| tt | 66 | 136.0 us | 1.0005 MHz |
+| slow | 91 | 143.1 us | 1.0037 MHz |
+| fast | 42 | 137.3 us | 1.0001 MHz |
 
 The `osc` bench of that run gives these headroom figures. The least VCE is taken while the device
 carries at least half of its largest collector current, so a clamp's floating collector in its
@@ -71,27 +71,29 @@ off half period does not count.
 
 | Figure | tt | slow (3.0 V, -40 C) | fast |
 |---|---|---|---|
-| least VCE of the followers FA and FB while conducting | 0.431 V | 0.352 V | 0.422 V |
-| least VCE of the clamps T21 and T22 while conducting | 0.341 V | 0.144 V | 0.440 V |
-| emitter-sink margin above the replica's knee | 166.4 mV | 210.3 mV | 125.6 mV |
+| least VCE of the followers FA and FB while conducting | 0.436 V | 0.356 V | 0.429 V |
+| least VCE of the clamps T21 and T22 while conducting | 0.342 V | 0.144 V | 0.441 V |
+| emitter-sink margin above the replica's knee | 166.3 mV | 210.3 mV | 125.5 mV |
 | stack-top margin (VDDA - LTOP) | 774 mV | 163.8 mV | 1362 mV |
 
 At the slow corner the clamps' base-collector junction is forward-biased by about 0.57 V against
 0.76 V across the base-emitter junction (DC fold sweeps in a scratch run of 2026-12-21, before
 the clamps got their second unit), so they do not saturate. The supply sensitivity at the
 slow corner, which the specification does not bind, was 0.054 %/V in a scratch run of
-2026-12-21, before the clamps got their second unit (0.0036 %/V at tt in the table).
+2026-12-21, before the clamps got their second unit (0.0087 %/V at tt in the table).
 
-The drawn core (`signoff/mvib_core.toml`, 43,976 um2) has no DRC error, and its own row, the
+The drawn core (`signoff/mvib_core.toml`, 43,804 um2) has no DRC error, and its own row, the
 frequency of the core with its bias and output stage, holds at every corner on the extracted
-netlist (0.925 to 1.139 MHz against 0.80 to 1.25 MHz).
+netlist (0.932 to 1.152 MHz against 0.80 to 1.25 MHz).
 signoff's LVS cannot read the core's isolated wells, so that item stays open with its reason on
 the pending list, and `make lvs` runs the kit's KLayout deck in its place and reports a match.
 The crossings of the specification's ranges are in `doc/crossings.rst`, every row met.
 
 The V_HI offset was re-centred on the extracted core: with one unit less in T13 and T18 the drift
-left rises with temperature by 10.1, 18.1 and 5.6 ppm/C at tt, slow and fast (scratch runs of
-2026-12-21), where it fell by 23.6, 15.3 and 28.2 ppm/C before.
+left rises with temperature, by 9.8, 18.1 and 5.6 ppm/C at tt, slow and fast in the run above,
+where it fell by 23.6, 15.3 and 28.2 ppm/C before (run of `.ci/run` of commit 4b87b2b).
+The window of every `drift` run moved by 6.6 ppm at most in that run, against the 20 ppm that
+its post script allows.
 
 ## Use
 
@@ -145,14 +147,14 @@ leaves DONE low.
 | `rtl/` | `trim_ctrl.sv`, the search logic, and its d_cosim wrapper |
 | `bench/` | the ngspice benches that `signoff` runs |
 | `derelax/` | the Python measurements that the benches' post scripts use |
-| `tests/` | measurement tests, the logic testbench, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | measurement tests, the logic testbench and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, the design notes, the crossings and a picture of the core's layout |
 
 ## Sign-off time
 
-The run of `.ci/run` on a clean clone of commit 4b87b2b on 2026-12-21 took 32 minutes (1,941 s)
-of wall time on 8 cores, 31.8 minutes of them in `make test`. The three `trim` runs (19.7 to 20.3
-minutes each) and the three `drift` runs (15.7 to 18.6 minutes) set that time, side by side on a
+The run of `.ci/run` on a clean clone of commit 5b81cea on 2026-12-21 took 30 minutes (1,813 s)
+of wall time on 8 cores, 1,790 s of them in `make test`. The three `trim` runs (19.2 to 19.3
+minutes each) and the three `drift` runs (15.0 to 17.3 minutes) set that time, side by side on a
 fully loaded machine. `trim` no longer carries a time limit of its own and stays inside the tool's
 30 minutes (see the design notes, "Trim runs past their time limit").

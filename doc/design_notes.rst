@@ -334,7 +334,7 @@ Drift window before the bias settled
    2026-12-21 (commit 1f9214e) that gave +21.6 ppm at the fast corner and -40 C, where a scratch
    run before the extracted capacitors were sorted had given +0.9 ppm. The deck now takes the
    mean periods of the window's two halves and scales their difference by 9/5 to the window's
-   ends. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the largest such change was
+   ends (since replaced by a fit of every edge; see "Period hops in the drift window"). In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the largest such change was
    -18.4 ppm, at the slow corner and 10 C. ``supply`` takes its windows from the same 9 us.
 
 Period hops in the drift window
@@ -365,7 +365,8 @@ Period hops in the drift window
    The tighter run's frequencies sit about 380 ppm lower at every temperature, and its box
    drift differs by 1.09 ppm/C. In both runs the window's period moved by 6 ppm at most. The
    tight run takes about 36 minutes of one core, beyond the tool's run limit, so it was run
-   from its deck by hand.
+   from its deck by hand. Both runs predate the finer steps below: ``tight=1`` now halves the
+   bench's 10 ns maximum step to 5 ns, and was not rerun.
 
 DC drift against transient drift
    ``make drift-dc-check`` runs ``drift`` and ``drift_dc`` on the same eight mismatch samples

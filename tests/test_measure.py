@@ -195,7 +195,7 @@ def test_window_change_ignores_a_straight_line():
 
 
 def test_window_change_weighs_one_moved_edge_less_than_three_edges_do():
-    # one end edge moved by 50 ps in a 1 us period: the halves' means would read 90 ppm
+    # one end edge moved by 50 ps in a 1 us period: the halves' means read 18 ppm, the fit 15.7
     bow = np.zeros(11)
     bow[-1] = 50e-12
     assert abs(measure.window_change(bow, 1e-6)) < 90.0

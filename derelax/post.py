@@ -38,16 +38,22 @@ def drift(folder, temperatures=6, edges=11, settled_ppm=20.0):
     return {"drift_ppm_per_c": measure.box_drift(celsius, frequencies)}
 
 
+def fold_figures(path):
+    """Both switching thresholds and the charging current from one fold sweep."""
+    # wrdata gives the sweep variable before each vector
+    data = measure.table(path, 8)
+    amps, volts, sinks = data[:, 1], data[:, 3], np.abs(data[:, 5]) + np.abs(data[:, 7])
+    upper = measure.fold(amps, volts)
+    lower = -measure.fold(amps, -volts)
+    # charging current at the two folds, the mean of both sinks
+    current = 0.25 * (sinks[np.argmax(volts)] + sinks[np.argmin(volts)])
+    return upper, lower, current
+
+
 def drift_dc(folder, temperatures=(-40, 27, 85)):
     frequencies = []
     for celsius in temperatures:
-        # wrdata gives the sweep variable before each vector
-        data = measure.table(folder / f"fold_{celsius}", 8)
-        amps, volts, sinks = data[:, 1], data[:, 3], np.abs(data[:, 5]) + np.abs(data[:, 7])
-        upper = measure.fold(amps, volts)
-        lower = -measure.fold(amps, -volts)
-        # charging current at the two folds, the mean of both sinks
-        current = 0.25 * (sinks[np.argmax(volts)] + sinks[np.argmin(volts)])
+        upper, lower, current = fold_figures(folder / f"fold_{celsius}")
         print(f"drift_dc: {celsius} C thresholds {upper * 1e3:.2f} and {lower * 1e3:.2f} mV, sink current {current * 1e6:.4f} uA")
         frequencies.append(current / (upper - lower))
     return {"drift_ppm_per_c": measure.box_drift(temperatures, frequencies)}
@@ -70,10 +76,15 @@ def startup(folder, level, start):
     return {"t_settle_us": measure.settle_time(edges, start) * 1e6}
 
 
-def dac(folder, hold=0.5e-6, codes=128):
-    data = measure.table(folder / "dac.dat", 2)
+def dac_currents(path, hold=0.5e-6, codes=128):
+    data = measure.table(path, 2)
     # sample each code near the end of its hold time
-    currents = measure.samples(data[:, 0], data[:, 1], (np.arange(codes) + 0.9) * hold)
+    return measure.samples(data[:, 0], data[:, 1], (np.arange(codes) + 0.9) * hold)
+
+
+def dac(folder):
+    currents = dac_currents(folder / "dac.dat")
+    codes = len(currents)
     print(f"dac: {codes} codes from {currents[0] * 1e6:.4f} to {currents[-1] * 1e6:.4f} uA")
     return measure.dac_figures(currents)
 

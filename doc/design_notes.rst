@@ -408,3 +408,27 @@ Power-down current after the operating-point change
    prints how far the second half of that window differs from the first. At 85 C that gave
    2.55, 1.88 and 6.68 nA at tt, slow and fast, each flat within 0.4% (scratch runs of
    2026-12-21, 12 to 16 s each).
+
+Model
+-----
+
+Delay scaled with absolute temperature
+   The first model bench measured the switching delay once, at the corner's own temperature,
+   and scaled it with absolute temperature, as a regeneration time set by the thermal voltage
+   would be. At tt the model then missed the whole circuit by up to 0.56% (scratch run of the
+   ``model`` bench, 2026-12-21), low at -40 C and high at 85 C. The delay that the core gives
+   rises faster than that (7.35, 10.26 and 12.92 ns at -40, 27 and 85 C, where absolute
+   temperature would give 7.97 and 12.24 ns at the ends). The bench now runs the core at each
+   of the three temperatures and the model interpolates the measured delays. In scratch runs of
+   the same day the largest error then fell to 0.32% at tt, 0.35% at slow and 0.29% at fast,
+   with the model slowest against the transistors at code 127.
+
+Fold sweeps in two windows
+   Sweeping only the steps around each fold (160 of the 500 points) took longer than the whole
+   sweep, 152 s against 89 s at -40 C, because the second window starts from a fresh operating
+   point that needs gmin stepping. The model bench keeps the whole sweep.
+
+Ramp rate across a window edge
+   The capacitance is the charging current over the capacitor's ramp rate. Measured from the
+   first crossing of each level after 6 us, the two crossings could fall in different ramps,
+   which gave a negative rate. The upper crossing is now taken after the lower one.

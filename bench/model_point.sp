@@ -1,0 +1,23 @@
+derelax frequency of the whole circuit at one code, temperature and supply
+
+.include ../netlist/derelax.sp
+.include stimulus.inc
+.include load.inc
+.include code.inc
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n stop=14u
+.csparam stop={stop}
+
+xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+
+.save v(CLK)
+
+.control
+tran 2n $&stop 0 10n
+
+* four periods after start-up
+meas tran tstart when v(CLK)=0.5 rise=1 td=6u
+meas tran tstop when v(CLK)=0.5 rise=5 td=6u
+let frequency = 4/(tstop - tstart)
+echo point_frequency $&frequency
+.endc
+.end

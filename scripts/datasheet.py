@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md and its plots from one sign-off run"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from derelax import measure  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+
+# Where each row's figure comes from
+CIRCUIT = "whole circuit, extracted core, other blocks schematic"
+SOURCES = {
+    "drift_sigma": "DC sweeps of the whole bias chain and the extracted core",
+    "dac_monotonic": "DAC and its bias, schematic",
+    "dac_monotonic_mismatch": "DAC and its bias, schematic",
+    "dac_span_low": "DAC and its bias, schematic",
+    "dac_span_high": "DAC and its bias, schematic",
+    "idd_powerdown": CIRCUIT,
+    "model_agreement": "model against whole-circuit transients (extracted core)",
+    "logic_code_error": "trim_ctrl around the model, Icarus",
+    "logic_cases": "trim_ctrl around the model, Icarus",
+    "logic_reset": "trim_ctrl, Icarus",
+    "flow_slack_slow": "trim_ctrl through the OpenROAD flow",
+    "flow_slack_fast": "trim_ctrl through the OpenROAD flow",
+    "flow_violations": "trim_ctrl through the OpenROAD flow",
+}
+
+# Names for rows that the limits give no words for
+LABELS = {
+    "idd_enabled": "enabled analog-rail current",
+    "main_typical": "frequency after one full search at typical",
+    "sink_saturation": "emitter-sink margin above the replica's knee",
+    "logic_code_error": "largest distance of the search's code from the best code, over the model's cases",
+    "logic_cases": "cases of the logic bench",
+    "logic_reset": "unknown outputs after reset and through the first search",
+    "flow_slack_slow": "worst setup or hold slack at the slow corner, 5% derate",
+    "flow_slack_fast": "worst setup or hold slack at the fast corner, 5% derate",
+    "flow_violations": "routing DRC, slew, capacitance and fanout violations",
+    "drift_stretch": "fixed mid-code drift at typical (stretch goal)",
+    "supply_sensitivity": "supply sensitivity of the frequency at typical (stretch goal)",
+}
+NO_CORNER = {"logic_code_error", "logic_cases", "logic_reset", "flow_slack_slow", "flow_slack_fast",
+             "flow_violations"}
+UNITS = {"temp": "C", "vdd": "V"}
+
+INTRODUCTION = """\
+derelax is a 1 MHz relaxation oscillator for IHP SG13G2. It is the sleep clock of a duty-cycled
+radio while the crystal is off. At every wake-up it trims itself against the 32 MHz crystal, and
+between wake-ups it holds its frequency over temperature by the current-ratio principle.
+
+The core is an emitter-coupled multivibrator of npn13G2 devices. A floating cap_cmim timing
+capacitor C is charged alternately from the two emitters by the current I0, and translinear
+cells on the collectors fix the current ratio at regeneration at 0.8089, so the capacitor
+switches at the 500 mV hysteresis reference VREFH - VREFL instead of at a V_BE. The period is
+
+    T = 2 C (V_H - V_L) / I0 + 4 t_d
+
+where V_H and V_L are the two switching thresholds and t_d the switching delay. A 7-bit
+current-steering DAC sets I0 over 0.73 to 1.26 times its mid-code value, and the trim logic
+searches its code against the crystal.
+"""
+
+BLOCK_DIAGRAM = """\
+```
+ IREF ◄─ bias_bank ──PB/PC──► trim_dac ──IM──► core_bias ══ sinks, sources ══► mvib_core ──OUTP/OUTN──► out_stage ──► CLK (1.2 V)
+          (PMOS bank)          ▲ D[6:0] 3.3 V   (NMOS diode,                   (npn13G2 arrays,                          │
+                               │                 replica biases)               cells, C, cascodes)                       ▼
+ EN ─► level_up ─► pd_switch ──┴── clamps every bias line                                                          trim_ctrl (SV)
+                   level_up ◄── CODE[6:0] (1.2 V) ◄──────────────────────────── XTAL, CAL, RST_N ────────────────────────┘
+```
+"""
+
+PINS = """\
+| Pin | Level | Direction | Use |
+|---|---|---|---|
+| VDDA | 3.0 to 3.6 V | supply | analog rail |
+| VDDD | 1.08 to 1.32 V | supply | logic rail (output stage, level shifter inputs, trim logic) |
+| VSS | 0 V | ground | the one ground and substrate tie |
+| IREF | about 0.4 V | current out | 10 uA drawn out by the system's bias generator |
+| VREFH | 1.10 V | in | top of the hysteresis reference, base current only |
+| VREFL | 0.60 V | in | bottom of the hysteresis reference, sinks I0 (about 5 uA), so it must be buffered |
+| EN | VDDD | in | high runs the oscillator, low is power-down |
+| CAL | VDDD | in | a rising edge starts one search, with the crystal running |
+| XTAL | VDDD | in | 32 MHz crystal clock |
+| RST_N | VDDD | in | logic reset, the held code goes to 64 |
+| CLK | VDDD | out | 1 MHz clock, low in power-down |
+| DONE | VDDD | out | falls within four XTAL cycles of CAL rising, rises when a search completes |
+| CODE[6:0] | VDDD | out | the held trim code |
+"""
+
+OPERATION = """\
+### Enable and power-down
+
+Raise EN to run the oscillator. The bias chain and the core start together, and the first
+period lies within 1% of the settled period within the start-up time in the table below. With EN
+low every bias line is clamped by the power-down switches, CLK is held low and the analog rail
+draws only leakage. IREF, VREFH and VREFL may stay connected in power-down.
+
+### Trimming
+
+Keep the crystal running and raise CAL. trim_ctrl waits 8 oscillator periods, then decides the
+code bit by bit from bit 6 down to bit 0. For each bit it drives the trial code, waits 2 periods
+and counts XTAL cycles over the next 16 periods. A count of 511 or more keeps the bit. DONE falls
+within four XTAL cycles of CAL and rises after the seventh step, about 140 us after CAL, when the
+result becomes the held code on CODE[6:0]. Wait for DONE before you stop the crystal. A second
+CAL during a search restarts it.
+
+### Watchdog and reset
+
+A watchdog clocked by CLK aborts a search when no XTAL edge arrives within two oscillator
+periods, for example when the crystal is switched off early. An aborted search (crystal stopped,
+EN low or RST_N low) restores the last good code and leaves DONE low. RST_N sets the held code to
+64 and clears DONE.
+"""
+
+
+def read_values(path):
+    rows = {}
+    with open(path, newline="") as table:
+        for record in csv.DictReader(table):
+            rows.setdefault(record["row"], []).append(record)
+    if not rows:
+        raise SystemExit(f"{path} holds no figures")
+    return rows
+
+
+def read_statuses(path):
+    """Each row's status as the sign-off table gives it, keyed by its first column."""
+    statuses = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[0] not in ("Row", "---"):
+            statuses[cells[0]] = cells[7]
+    return statuses
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts)
+
+
+def conditions(spec):
+    if spec["name"] in NO_CORNER:
+        return "one run, no analog corner"
+    where = "tt" if "samples" in spec else ", ".join(spec.get("corners", CORNERS))
+    points = [f"{value:g} {UNITS.get(key, key)}" for key, value in spec.get("at", {}).items()]
+    extra = [f"at {' and '.join(points)}"] if points else []
+    if "samples" in spec:
+        extra.append(f"{spec['samples']} mismatch samples, {spec.get('statistic', 'every sample')}")
+    return where + (f" ({', '.join(extra)})" if extra else "")
+
+
+def results_table(limits, values, statuses):
+    lines = ["| Parameter | Conditions | Limit | Least | Greatest | Unit | Source | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for spec in limits["spec"]:
+        name = spec["name"]
+        records = values.get(name, [])
+        numbers = [float(record["value"]) for record in records if record["value"] not in ("", None)]
+        least = f"{min(numbers):.5g}" if numbers else ""
+        greatest = f"{max(numbers):.5g}" if numbers else ""
+        status = statuses.get(spec.get("about", name), "not in the run")
+        source = SOURCES.get(name, CIRCUIT)
+        label = LABELS.get(name, spec.get("about", name))
+        lines.append(f"| {label} | {conditions(spec)} | {limit_text(spec)} | {least} | {greatest} "
+                     f"| {spec.get('unit', '')} | {source} | {status} |")
+    return "\n".join(lines)
+
+
+def corner_table(limits):
+    lines = ["| Corner | Process | VDDA (V) | VDDD (V) | Temperature (C) | Resistors, capacitors, HBT |",
+             "|---|---|---|---|---|---|"]
+    for corner in limits["corner"]:
+        spread = ", ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | "
+                     f"{corner['params']['vddd']:g} | {corner['temp']:g} | {spread} |")
+    return "\n".join(lines)
+
+
+def plot_drift(spec, out):
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for corner in CORNERS:
+        points = measure.tagged(spec / "drift" / corner / "run.log", "drift_point", 2)
+        frequency = 1e6 + points[:, 1]
+        change = (frequency / frequency.mean() - 1) * 1e6
+        axes.plot(points[:, 0], change, "o-", color=COLOURS[corner], label=f"{corner} ({frequency.mean() / 1e6:.4f} MHz)")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("f against its mean (ppm)")
+    axes.set_title("Mid-code frequency over temperature", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def read_csv(path):
+    with open(path, newline="") as table:
+        return list(csv.DictReader(table))
+
+
+def plot_code(spec, out):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.5, 3.4))
+    for corner in CORNERS:
+        folder = spec / "model" / corner
+        codes = read_csv(folder / "model_codes.csv")
+        left.plot([int(row["code"]) for row in codes], [float(row["frequency_hz"]) / 1e6 for row in codes],
+                  color=COLOURS[corner], label=f"model, {corner}")
+        points = read_csv(folder / "model_points.csv")
+        labels = [f"{row['code']}, {float(row['celsius']):g} C, {float(row['vdda']):g} V" for row in points]
+        errors = [float(row["error_pct"]) for row in points]
+        left.plot([int(row["code"]) for row in points], [float(row["transistors_hz"]) / 1e6 for row in points],
+                  "x", color=COLOURS[corner])
+        right.plot(range(len(points)), errors, "o", color=COLOURS[corner], label=corner)
+    right.set_xticks(range(len(labels)), labels, rotation=35, ha="right", fontsize=7)
+    right.axhline(1, color="grey", lw=0.8, ls="--")
+    right.axhline(-1, color="grey", lw=0.8, ls="--")
+    right.set_ylabel("model against transistors (%)")
+    right.grid(alpha=0.3)
+    right.legend(fontsize=8)
+    left.set_xlabel("code")
+    left.set_ylabel("f (MHz)")
+    left.set_title("Frequency over code", fontsize=10)
+    left.grid(alpha=0.3)
+    left.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def plot_startup(spec, out, enable=3e-6):
+    figure, axes = plt.subplots(figsize=(5.5, 3.2))
+    for offset, corner in enumerate(CORNERS):
+        data = measure.table(spec / "startup" / corner / "startup.dat", 2)
+        axes.plot((data[:, 0] - enable) * 1e6, data[:, 1] + 1.6 * offset, color=COLOURS[corner], lw=0.8, label=corner)
+    axes.set_xlim(-1, 8)
+    axes.set_xlabel("time from the EN edge (us)")
+    axes.set_ylabel("CLK, offset by corner (V)")
+    axes.set_title("Start-up from power-down", fontsize=10)
+    axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def model_records(spec):
+    lines = ["| Corner | f at code 0 (MHz) | f at code 64 (MHz) | f at code 127 (MHz) | largest DNL (LSB) | largest INL (LSB) |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        codes = read_csv(spec / "model" / corner / "model_codes.csv")
+        frequency = [float(row["frequency_hz"]) / 1e6 for row in codes]
+        dnl = max(abs(float(row["dnl_lsb"])) for row in codes)
+        inl = max(abs(float(row["inl_lsb"])) for row in codes)
+        lines.append(f"| {corner} | {frequency[0]:.4f} | {frequency[64]:.4f} | {frequency[127]:.4f} | {dnl:.3f} | {inl:.3f} |")
+    return "\n".join(lines)
+
+
+def unmet(pending):
+    rows = []
+    for line in pending.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        rows.append(f"| `{key}` | {reason.strip()} |")
+    return "\n".join(["| Item | Reason |", "|---|---|"] + rows) if rows else "Nothing stands on the pending list."
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("signoff", type=Path, help="the sign-off run's folder, for example build/signoff/derelax")
+    parser.add_argument("--run", required=True, help="words that name the run, for the datasheet's text")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    options = parser.parse_args(argv)
+
+    spec = options.signoff / "spec"
+    limits = tomllib.loads((ROOT / "signoff" / "derelax.limits.toml").read_text())
+    configuration = tomllib.loads((ROOT / "signoff" / "derelax.toml").read_text())
+    limits["spec"] += configuration.get("spec", [])
+    values = read_values(spec / "values.csv")
+    statuses = read_statuses(spec / "table.md")
+    plots = options.out / "plots"
+    plots.mkdir(parents=True, exist_ok=True)
+
+    print("datasheet: plotting frequency over temperature")
+    plot_drift(spec, plots / "frequency_temperature.png")
+    print("datasheet: plotting frequency over code")
+    plot_code(spec, plots / "frequency_code.png")
+    print("datasheet: plotting the start-up")
+    plot_startup(spec, plots / "startup.png")
+
+    text = f"""<!-- Generated by scripts/datasheet.py from {options.run}. Edit the generator, not this file. -->
+
+# derelax datasheet
+
+{INTRODUCTION}
+{BLOCK_DIAGRAM}
+## Pins
+
+{PINS}
+## Operation
+
+{OPERATION}
+## Characteristics
+
+Every figure below comes from {options.run}. Each row must hold at every corner it names. The
+corners are:
+
+{corner_table(limits)}
+
+{results_table(limits, values, statuses)}
+
+"Met on the schematic" is the sign-off tool's wording while any block of a bench is a schematic.
+In every oscillating bench the multivibrator core is its drawn and extracted netlist and the other
+blocks are schematics with estimated wire loads.
+
+### Frequency over temperature
+
+![Frequency over temperature](plots/frequency_temperature.png)
+
+The `drift` bench holds mid-code at each corner and measures the settled frequency at six
+temperatures from -40 to 85 C. The table gives the box-method drift.
+
+### Frequency over code
+
+![Frequency over code](plots/frequency_code.png)
+
+The lines are the real-number model over all 128 codes at each corner's own temperature and
+supply, with its parameters taken from block simulations of the same run. The crosses and the
+right-hand panel are whole-circuit transients at other codes, temperatures and supplies, and the
+model's error against them.
+
+{model_records(spec)}
+
+DNL and INL are in steps of the end-point straight line through codes 0 and 127.
+
+### Start-up
+
+![Start-up from power-down](plots/startup.png)
+
+### Layout
+
+![Layout of the multivibrator core](mvib_core_layout.png)
+
+## Limitations
+
+Thermal gradients across the die lie outside what the extraction shows. The extracted netlist
+carries every device at one temperature, so a gradient between the V_HI cells, the V_LO stack and
+the pair adds drift that no figure here includes.
+
+No noise or jitter figure is given. The ngspice transient is noiseless, and no `.noise` estimate
+was made.
+
+The items below stood on the pending list of the run, unmet or not built, with their reasons:
+
+{unmet(ROOT / "signoff" / "pending")}
+"""
+    (options.out / "datasheet.md").write_text(text)
+    print(f"datasheet: wrote {options.out / 'datasheet.md'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+// trim_ctrl reset test
+
+`timescale 1ns/1fs
+
+module tb_trim_reset;
+
+    localparam real XTAL_PERIOD     = 31.25;
+    localparam real FIRST_XTAL_EDGE = 10.0;
+    localparam real FIRST_OSC_EDGE  = 23.0;
+    localparam real F_MID           = 0.93e6;
+    localparam real RESET_US        = 5.0;
+    localparam real TIMEOUT_US      = 400.0;
+
+    logic       xtal = 1'b0;
+    logic       clk_osc = 1'b0;
+    logic       cal = 1'b0;
+    logic       en = 1'b1;
+    logic       rst_n;
+    logic [6:0] code;
+    logic       done;
+
+    trim_ctrl dut (.*);
+
+    // Run the crystal
+    initial begin
+        #(FIRST_XTAL_EDGE);
+        forever begin
+            xtal = 1'b1;
+            #(XTAL_PERIOD / 2);
+            xtal = 1'b0;
+            #(XTAL_PERIOD / 2);
+        end
+    end
+
+    // Model the oscillator as f_mid (0.733 + code/240) / (0.733 + 64/240).
+    // An unknown code drives clk_osc unknown, so that a clean clock cannot
+    // hide it from the logic.
+    function automatic real half_period(input logic [6:0] value);
+        return 0.5e9 * (0.733 + 64 / 240.0) / (F_MID * (0.733 + value / 240.0));
+    endfunction
+
+    initial begin
+        #(FIRST_OSC_EDGE);
+        forever begin
+            if ($isunknown(code)) begin
+                clk_osc = 1'bx;
+                #(half_period(7'd64));
+            end else begin
+                clk_osc = ~clk_osc;
+                #(half_period(code));
+            end
+        end
+    end
+
+    // Count unknown outputs at every clock edge once reset is asserted
+    bit watch = 1'b0;
+    int unknown_outputs = 0;
+
+    always @(posedge xtal or negedge xtal or posedge clk_osc or negedge clk_osc)
+        if (watch && ($isunknown(code) || $isunknown(done))) unknown_outputs++;
+
+    int failures = 0;
+
+    task automatic expect_reset_values(input string when);
+        if ($isunknown(code) || $isunknown(done)) begin
+            unknown_outputs++;
+            $display("  FAIL  %s: code %b, done %b", when, code, done);
+        end else if (code !== 7'd64 || done !== 1'b0) begin
+            failures++;
+            $display("  FAIL  %s: code %0d, done %b, expected code 64 and done low", when, code, done);
+        end else begin
+            $display("  pass  %s: code 64, done low", when);
+        end
+    endtask
+
+    task automatic wait_us(input real microseconds);
+        #(microseconds * 1000.0);
+    endtask
+
+    bit  finished = 1'b0;
+    real start;
+
+    initial begin
+        $display("trim_ctrl reset test");
+
+        // Assert reset at time zero, before any clock edge
+        rst_n <= 1'b0;
+        #1;
+        watch = 1'b1;
+        #(FIRST_XTAL_EDGE / 2);
+        expect_reset_values("reset with no clock edge yet");
+
+        // Hold reset with both clocks running
+        wait_us(RESET_US);
+        expect_reset_values("reset held with both clocks running");
+
+        // Release between crystal edges and stay idle
+        #(XTAL_PERIOD * 0.37);
+        rst_n = 1'b1;
+        wait_us(10.0);
+        expect_reset_values("idle after release");
+
+        // Run the first search to done
+        $display("first search");
+        start = $realtime;
+        cal = 1'b1;
+        fork : wait_done
+            begin
+                wait_us(0.5);
+                cal = 1'b0;
+                wait (done === 1'b1);
+                finished = 1'b1;
+                disable wait_done;
+            end
+            begin
+                wait_us(TIMEOUT_US);
+                disable wait_done;
+            end
+        join
+        if (finished) begin
+            $display("  pass  done after %0.1f us with code %0d", ($realtime - start) / 1.0e3, code);
+        end else begin
+            failures++;
+            $display("  FAIL  no done within %0.0f us of cal", TIMEOUT_US);
+        end
+        wait_us(2.0);
+        watch = 1'b0;
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0) $display("%0d reset checks failed", failures);
+        $finish_and_return(failures != 0);
+    end
+
+endmodule

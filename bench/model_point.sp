@@ -15,6 +15,8 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 tran 2n $&stop 0 10n
 
 * four periods after start-up
+* The bias still lengthens these periods by up to 500 ppm (see drift.sp), which is small
+* against the 1% that the model must meet.
 meas tran tstart when v(CLK)=0.5 rise=1 td=6u
 meas tran tstop when v(CLK)=0.5 rise=5 td=6u
 let frequency = 4/(tstop - tstart)

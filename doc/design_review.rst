@@ -65,7 +65,7 @@ column names the run that covers the case and its result, where that run exists.
      - misses f_trimmed
      - The count runs from a synchronised rising edge to the 16th after it, and a bit is kept on a
        count of 511 or more.
-     - the logic testbench's boundary cases, which pass, and ``trim``: 1.0011, 1.0008 and
+     - the logic unit testbench's boundary cases, which pass, and ``trim``: 1.0011, 1.0008 and
        0.9989 MHz at tt, slow and fast in the run of the ``trim`` bench of 2026-12-20
        (commit 5702daa)
    * - DR7
@@ -74,7 +74,7 @@ column names the run that covers the case and its result, where that run exists.
      - field fault
      - The held code is its own register, a watchdog clocked by CLK aborts the search when no XTAL
        edge arrives within 2 periods and restores it, and a second CAL restarts the search.
-     - the logic testbench's stopped-crystal and repeated-CAL cases, which pass
+     - the logic unit testbench's stopped-crystal and repeated-CAL cases, which pass
    * - DR8
      - With cap_cmim at bcs the untrimmed f reaches 1.150 MHz at the fast corner, and code 127 gave
        only +25.2% against at least +25%.
@@ -111,7 +111,7 @@ column names the run that covers the case and its result, where that run exists.
      - field fault
      - EN reaches trim_ctrl. EN low aborts any search at once and restores the held code without
        raising DONE.
-     - the logic testbench's power-down case, which passes
+     - the logic unit testbench's power-down case, which passes
    * - R2
      - f_trimmed and drift bind on the extracted core, but the only configuration is of kind models
        and simulates the schematic, so a layout that fails LVS or adds drift would still pass.
@@ -127,7 +127,7 @@ column names the run that covers the case and its result, where that run exists.
      - field fault
      - DONE is a level that falls within four XTAL cycles of CAL rising, stays low through the search
        and after an abort, and rises when a search completes. Wait for its next rising edge.
-     - the logic testbench's two-search case, which passes
+     - the logic unit testbench's two-search case, which passes
 
 Review of the first cut
 -----------------------

@@ -107,7 +107,8 @@ OPERATION = """\
 Raise EN to run the oscillator. The bias chain and the core start together, and the first
 period lies within 1% of the settled period within the start-up time in the table below. With EN
 low every bias line is clamped by the power-down switches, CLK is held low and the analog rail
-draws only leakage. IREF, VREFH and VREFL may stay connected in power-down.
+draws only leakage. The power-down current in the table is taken with IREF, VREFH and VREFL
+connected.
 
 ### Trimming
 
@@ -272,6 +273,36 @@ def model_records(spec):
     return "\n".join(lines)
 
 
+def model_points(spec):
+    tables = {corner: read_csv(spec / "model" / corner / "model_points.csv") for corner in CORNERS}
+    lines = ["| Code | Temperature (C) | VDDA (V) | " + " | ".join(f"{corner}: transistors (MHz), model error (%)"
+                                                          for corner in CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for index, row in enumerate(tables["tt"]):
+        cells = []
+        for corner in CORNERS:
+            point = tables[corner][index]
+            if (point["code"], point["celsius"], point["vdda"]) != (row["code"], row["celsius"], row["vdda"]):
+                raise SystemExit(f"the model points of {corner} differ from those of tt")
+            cells.append(f"{float(point['transistors_hz']) / 1e6:.5f}, {float(point['error_pct']):+.3f}")
+        lines.append(f"| {row['code']} | {row['celsius']} | {row['vdda']} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def unmet_rows(limits, values, statuses):
+    missed = []
+    for spec in limits["spec"]:
+        status = statuses.get(spec.get("about", spec["name"]), "not in the run")
+        if not status.startswith("met"):
+            numbers = ", ".join(f"{float(record['value']):.5g} at {record['where']}"
+                                for record in values.get(spec["name"], []) if record["value"])
+            missed.append(f"- {LABELS.get(spec['name'], spec.get('about', spec['name']))}: {status}"
+                          + (f" ({numbers} {spec.get('unit', '')})" if numbers else ""))
+    if not missed:
+        return "Every row of the table above was met in that run."
+    return "These rows were not met in that run:\n\n" + "\n".join(missed)
+
+
 def unmet(pending):
     rows = []
     for line in pending.read_text().splitlines():
@@ -320,8 +351,8 @@ def main(argv=None):
 {OPERATION}
 ## Characteristics
 
-Every figure below comes from {options.run}. Each row must hold at every corner it names. The
-corners are:
+Every figure below comes from one run, {options.run}.
+Each row must hold at every corner it names. The corners are:
 
 {corner_table(limits)}
 
@@ -347,6 +378,8 @@ supply, with its parameters taken from block simulations of the same run. The cr
 right-hand panel are whole-circuit transients at other codes, temperatures and supplies, and the
 model's error against them.
 
+{model_points(spec)}
+
 {model_records(spec)}
 
 DNL and INL are in steps of the end-point straight line through codes 0 and 127.
@@ -368,7 +401,9 @@ the pair adds drift that no figure here includes.
 No noise or jitter figure is given. The ngspice transient is noiseless, and no `.noise` estimate
 was made.
 
-The items below stood on the pending list of the run, unmet or not built, with their reasons:
+{unmet_rows(limits, values, statuses)}
+
+The items below stand on the pending list `signoff/pending`, with their reasons:
 
 {unmet(ROOT / "signoff" / "pending")}
 """

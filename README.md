@@ -23,11 +23,12 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 ## Results
 
 The table below is `spec/table.md` of the sign-off run made by `.ci/run` on a clean clone of
-commit 5b81cea on 2026-12-21. The multivibrator core is simulated from its drawn and extracted
-netlist in every bench, and the other blocks from their schematics with estimated wire loads
-(signoff says "on the schematic" while any block of a bench is a schematic). Rows that say "not
-measured" stand on the pending list `signoff/pending` with their reasons. The
-drift sigma is taken over all 20 samples.
+commit ec0134a on 2026-12-21, which ended `SIGNOFF PASS` for derelax. The multivibrator core is
+simulated from its drawn and extracted netlist in every bench, and the other blocks from their
+schematics with estimated wire loads (signoff says "on the schematic" while any block of a bench
+is a schematic). The model, logic and flow rows come from the real-number model, the logic's own
+testbenches in Icarus and the OpenROAD flow of trim_ctrl. The drift sigma is taken over all 20
+samples. The datasheet, `doc/datasheet.md`, is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,13 +46,13 @@ drift sigma is taken over all 20 samples.
 | the same over mismatch at typical | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | code 0 against mid-code | at most -25 | -26.617 | % | fast | -26.637 | -26.617 | met on the schematic |
 | code 127 against mid-code | at least 25 | 26.214 | % | fast | 26.214 | 26.235 | met on the schematic |
-| largest frequency error of the model against the transistors over code, temperature and supply | at most 1 |  | % |  |  |  | not measured |
-| logic_code_error | at most 1 |  | codes |  |  |  | not measured |
-| logic_cases | at least 100 |  |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  |  | not measured |
-| flow_slack_slow | at least 0 |  | ns |  |  |  | not measured |
-| flow_slack_fast | at least 0 |  | ns |  |  |  | not measured |
-| flow_violations | at most 0 |  |  |  |  |  | not measured |
+| largest frequency error of the model against the transistors over code, temperature and supply | at most 1 | 0.34935 | % | slow | 0.28733 | 0.34935 | met on the schematic |
+| logic_code_error | at most 1 | 1 | codes | tt | 1 | 1 | met |
+| logic_cases | at least 100 | 120 |  | tt | 120 | 120 | met |
+| logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| flow_slack_slow | at least 0 | 0.3069 | ns | tt | 0.3069 | 0.3069 | met |
+| flow_slack_fast | at least 0 | 0.0999 | ns | tt | 0.0999 | 0.0999 | met |
+| flow_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | drift_stretch | at most 60 | 9.8245 | ppm/C | tt | 9.8245 | 9.8245 | met on the schematic (stretch) |
 | supply_sensitivity | at most 0.3 | 0.008741 | %/V | tt | 0.008741 | 0.008741 | met on the schematic (stretch) |
 | largest collector-emitter voltage of any npn13G2 at ss, 3.6 V and 85 C | at most 1.2 | 1.1571 | V | slow temp=85 vdd=3.6 | 1.1571 | 1.1571 | met on the schematic |
@@ -88,6 +89,17 @@ netlist (0.932 to 1.152 MHz against 0.80 to 1.25 MHz).
 signoff's LVS cannot read the core's isolated wells, so that item stays open with its reason on
 the pending list, and `make lvs` runs the kit's KLayout deck in its place and reports a match.
 The crossings of the specification's ranges are in `doc/crossings.rst`, every row met.
+
+The `model` bench takes the real-number model's parameters from block simulations at each corner
+(the DAC's current over code, fold sweeps of both switching thresholds and the charging current,
+and the running core's capacitance and switching delay at -40, 27 and 85 C) and compares the
+model with five whole-circuit transients that meet every code end with every temperature end and
+both supply ends. In the run above its largest error was 0.32, 0.35 and 0.29% at tt, slow and
+fast, with the model slowest against the transistors at code 127. The logic bench ran 120 cases
+around the model with no miss, the reset test found no unknown output, and the flow routed
+trim_ctrl (316 cells) in 132 s with no violation. Its worst slack is the hold of the clk_osc
+domain's probe, 0.100 ns at the fast corner, which the flow repairs to a 0.1 ns margin. Every
+planted fault of `signoff/derelax.toml` and `signoff/mvib_core.toml` was caught.
 
 The V_HI offset was re-centred on the extracted core: with one unit less in T13 and T18 the drift
 left rises with temperature, by 9.8, 18.1 and 5.6 ppm/C at tt, slow and fast in the run above,
@@ -160,8 +172,11 @@ leaves DONE low.
 
 ## Sign-off time
 
-The run of `.ci/run` on a clean clone of commit 5b81cea on 2026-12-21 took 30 minutes (1,813 s)
-of wall time on 8 cores, 1,790 s of them in `make test`. The three `trim` runs (19.2 to 19.3
-minutes each) and the three `drift` runs (15.0 to 17.3 minutes) set that time, side by side on a
-fully loaded machine. `trim` no longer carries a time limit of its own and stays inside the tool's
-30 minutes (see the design notes, "Trim runs past their time limit").
+The run of `.ci/run` on a clean clone of commit ec0134a on 2026-12-21 took 35 minutes (2,119 s)
+in `make test` on 8 cores. The three `trim` runs and the three `drift` runs started first and
+ran side by side for about 24 minutes, and the three `model` runs (about 11 minutes each, two
+simulations at a time) then set the end. `trim` no longer carries a time limit of its own and
+stays inside the tool's 30 minutes (see the design notes, "Trim runs past their time limit").
+The specification aims at 30 minutes, so the run is about 5 minutes over that aim. Since that
+run the `model` bench stands right after `trim` in `signoff/derelax.toml`, so that it starts with
+the longest runs instead of after them. No run has timed that order yet.

@@ -181,6 +181,15 @@ One-sided hysteresis
    the range, from a slow input ramp in a scratch run). The hysteresis stays about 40 mV, and
    the rising CLK edge comes 3.1 ns later.
 
+Density rules on the routed logic
+   The flow counts as violations the routing DRC markers of the final route and the slew,
+   capacitance and fanout violations of its final report, and the routed trim_ctrl has none.
+   The kit's KLayout DRC deck, run once by hand on the flow's GDS (``make drc`` of the stock
+   flow, 2026-12-21), reported 15 findings, every one a density or fill rule over the whole
+   die (Mx.j and Mx.k, MxFil, AFil, GFil, TM1 and TM2 c and d). With the flow's metal fill
+   turned on, 11 were left. These are rules of the whole chip, left to the fill around the
+   block, so the flow's figure does not count them. No run has checked them at chip level.
+
 Benches
 -------
 

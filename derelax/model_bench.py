@@ -122,22 +122,23 @@ def stop_time(code):
 
 
 def plan(corner):
-    """Every simulation of one corner: block sweeps first, then the whole-circuit points."""
+    """Every simulation of one corner: the whole-circuit points, the running core and the block sweeps."""
     runs = {}
 
     def add(run):
         runs.setdefault(run.name, run)
 
+    # Queue the transients first, because they take the longest
+    for code, celsius, vdda in POINTS:
+        add(Run(f"point_{code}_{celsius:g}_{vdda:g}", "model_point.sp", celsius, vdda,
+                {"code": code, "stop": stop_time(code)}))
+    for celsius in TEMPERATURES:
+        add(Run(f"core_{celsius:g}", "model_core.sp", celsius, corner.vdda, {"code": MID_CODE}))
     conditions = [(celsius, corner.vdda) for celsius in TEMPERATURES]
     conditions += [(corner.celsius, vdda) for vdda in corner.supplies]
     for celsius, vdda in conditions:
         add(Run(f"fold_{celsius:g}_{vdda:g}", "model_fold.sp", celsius, vdda, {"code": MID_CODE}))
         add(Run(f"dac_{celsius:g}_{vdda:g}", "dac.sp", celsius, vdda))
-    for celsius in TEMPERATURES:
-        add(Run(f"core_{celsius:g}", "model_core.sp", celsius, corner.vdda, {"code": MID_CODE}))
-    for code, celsius, vdda in POINTS:
-        add(Run(f"point_{code}_{celsius:g}_{vdda:g}", "model_point.sp", celsius, vdda,
-                {"code": code, "stop": stop_time(code)}))
     return list(runs.values())
 
 
@@ -275,7 +276,7 @@ def records(corner, model_codes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="simulations run at once, one thread each")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations run at once, one thread each")
     options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()

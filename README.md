@@ -173,10 +173,10 @@ leaves DONE low.
 ## Sign-off time
 
 The run of `.ci/run` on a clean clone of commit ec0134a on 2026-12-21 took 35 minutes (2,119 s)
-in `make test` on 8 cores. The three `trim` runs and the three `drift` runs started first and
-ran side by side for about 24 minutes, and the three `model` runs (about 11 minutes each, two
-simulations at a time) then set the end. `trim` no longer carries a time limit of its own and
-stays inside the tool's 30 minutes (see the design notes, "Trim runs past their time limit").
-The specification aims at 30 minutes, so the run is about 5 minutes over that aim. Since that
-run the `model` bench stands right after `trim` in `signoff/derelax.toml`, so that it starts with
-the longest runs instead of after them. No run has timed that order yet.
+in `make test` on 8 cores. signoff starts the project's command benches after its deck benches,
+so the three `model` runs (about 9.5 minutes each, two simulations at a time) began 24 minutes in,
+after the `trim` and `drift` runs, and set the end. Since that run the `model` bench runs three
+simulations at a time and queues its longest transients first. The specification aims at 30
+minutes, so that run was about 5 minutes over the aim. `trim` no longer carries a time limit of
+its own and stays inside the tool's 30 minutes (see the design notes, "Trim runs past their time
+limit").

@@ -28,7 +28,8 @@ simulated from its drawn and extracted netlist in every bench, and the other blo
 schematics with estimated wire loads (signoff says "on the schematic" while any block of a bench
 is a schematic). The model, logic and flow rows come from the real-number model, the logic's own
 testbenches in Icarus and the OpenROAD flow of trim_ctrl. The drift sigma is taken over all 20
-samples. The datasheet, `doc/datasheet.md`, is generated from the same run.
+samples. The datasheet, `doc/datasheet.md`, is generated from the same run. The run of commit
+dcb2274 gave the same figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -172,11 +173,10 @@ leaves DONE low.
 
 ## Sign-off time
 
-The run of `.ci/run` on a clean clone of commit ec0134a on 2026-12-21 took 35 minutes (2,119 s)
-in `make test` on 8 cores. signoff starts the project's command benches after its deck benches,
-so the three `model` runs (about 9.5 minutes each, two simulations at a time) began 24 minutes in,
-after the `trim` and `drift` runs, and set the end. Since that run the `model` bench runs three
-simulations at a time and queues its longest transients first. The specification aims at 30
-minutes, so that run was about 5 minutes over the aim. `trim` no longer carries a time limit of
-its own and stays inside the tool's 30 minutes (see the design notes, "Trim runs past their time
-limit").
+The run of `.ci/run` on a clean clone of commit dcb2274 on 2026-12-21 took 26 minutes (1,534 s)
+in `make test` on 8 cores, with every figure equal to those of the run of ec0134a above. signoff
+starts the project's command benches after its deck benches, so the three `model` runs (three
+simulations at a time, about 4 minutes each) began 21 minutes in, after the `trim` and `drift`
+runs, and set the end. The run of ec0134a, with two model simulations at a time, took 2,119 s.
+`trim` no longer carries a time limit of its own and stays inside the tool's 30 minutes (see the
+design notes, "Trim runs past their time limit").

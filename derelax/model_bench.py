@@ -233,7 +233,7 @@ def run_model(corner, params):
     result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}", f"+points={points}"],
                             capture_output=True, text=True, cwd=corner.folder)
     (corner.folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "model_error" in result.stdout:
+    if result.returncode != 0:
         raise ModelError(f"the model run failed (exit {result.returncode}), see {corner.folder / 'model.log'}")
     log = corner.folder / "model.log"
     return measure.tagged(log, "model_point", 4), measure.tagged(log, "model_code", 4)

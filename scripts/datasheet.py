@@ -116,8 +116,8 @@ Keep the crystal running and raise CAL. trim_ctrl waits 8 oscillator periods, th
 code bit by bit from bit 6 down to bit 0. For each bit it drives the trial code, waits 2 periods
 and counts XTAL cycles over the next 16 periods. A count of 511 or more keeps the bit. DONE falls
 within four XTAL cycles of CAL and rises after the seventh step, about 140 us after CAL, when the
-result becomes the held code on CODE[6:0]. Wait for DONE before you stop the crystal. A second
-CAL during a search restarts it.
+result becomes the held code on CODE[6:0]. DONE is a level, so wait for its next rising edge
+after CAL before you stop the crystal. A second CAL during a search restarts it.
 
 ### Watchdog and reset
 

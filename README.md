@@ -135,25 +135,8 @@ the pending list `signoff/pending`.
 
 ## Pins
 
-| Pin | Level | Direction | Use |
-|---|---|---|---|
-| VDDA | 3.0 to 3.6 V | supply | analog rail |
-| VDDD | 1.08 to 1.32 V | supply | logic rail (output stage, level shifter inputs, trim logic) |
-| VSS | 0 V | ground | the one ground and substrate tie |
-| IREF | about 0.4 V | current out | 10 uA drawn out by the system's bias generator |
-| VREFH | 1.10 V | in | top of the hysteresis reference, base current only |
-| VREFL | 0.60 V | in | bottom of the hysteresis reference, sinks I0 (about 5 uA), so it must be buffered |
-| EN | VDDD | in | high runs the oscillator, low is power-down |
-| CAL | VDDD | in | a rising edge starts one search, with the crystal running |
-| XTAL | VDDD | in | 32 MHz crystal clock |
-| RST_N | VDDD | in | logic reset, the held code goes to 64 |
-| CLK | VDDD | out | 1 MHz clock, low in power-down |
-| DONE | VDDD | out | falls within four XTAL cycles of CAL rising, rises when a search completes |
-| CODE[6:0] | VDDD | out | the held trim code |
-
-DONE is a level. After you raise CAL, wait for its next rising edge before you stop the crystal.
-A search that is aborted (EN low, the crystal stopped, or RST_N) restores the last good code and
-leaves DONE low.
+The pins, their levels and the enable, CAL and DONE sequence are given in the datasheet,
+`doc/datasheet.md`, under "Pins" and "Operation".
 
 ## Files
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, post
+from . import digest, measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-40.0, 27.0, 85.0)
@@ -19,8 +19,10 @@ CODES = 128
 MID_CODE = 64
 
 # Whole-circuit points, as code, temperature and supply. Each code end meets each temperature
-# end at one supply end, and mid-code meets 27 C at the high supply.
-POINTS = ((0, -40.0, 3.0), (127, -40.0, 3.6), (64, 27.0, 3.6), (0, 85.0, 3.6), (127, 85.0, 3.0))
+# end at one supply end, and mid-code meets 27 C at the high supply. The last two lie between
+# the temperatures and supplies that the parameters are taken at, where the model interpolates.
+POINTS = ((0, -40.0, 3.0), (127, -40.0, 3.6), (64, 27.0, 3.6), (0, 85.0, 3.6), (127, 85.0, 3.0),
+          (32, -5.0, 3.45), (96, 55.0, 3.15))
 
 # The window of four periods opens 6 us after the enable edge at 0.4 us. The run ends five
 # and a half periods later at the lowest frequency that the corner and code can give.
@@ -128,8 +130,8 @@ def plan(corner):
     def add(run):
         runs.setdefault(run.name, run)
 
-    # Queue the transients first, because they take the longest
-    for code, celsius, vdda in POINTS:
+    # Queue the transients first, the longest first, because they set the bench's time
+    for code, celsius, vdda in sorted(POINTS, key=lambda point: -stop_time(point[0])):
         add(Run(f"point_{code}_{celsius:g}_{vdda:g}", "model_point.sp", celsius, vdda,
                 {"code": code, "stop": stop_time(code)}))
     for celsius in TEMPERATURES:
@@ -166,7 +168,7 @@ def core_figures(period, current, rate_up, rate_down, swing):
     return capacitance, core_delay(period, current, capacitance, swing)
 
 
-def parameters(corner, folders):
+def parameters(corner, folders, sources):
     """The model's parameter file, from the folds, the DAC sweeps and the running core."""
     def fold(celsius, vdda):
         return post.fold_figures(folders[f"fold_{celsius:g}_{vdda:g}"] / "fold")
@@ -196,6 +198,7 @@ def parameters(corner, folders):
     lines = [
         f"# derelax model parameters at the {corner.name} corner, written by derelax.model_bench",
         "# from block simulations of the same run and corner",
+        digest.LINE.format(sources),
         f"corner {corner.name}",
         f"reference {corner.celsius:g} {corner.vdda:g}",
         f"capacitance {capacitance:.9e}",
@@ -280,17 +283,24 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
+        sources = digest.digest()
+        print(f"model: sources {sources[:12]}", flush=True)
         top = top_level(corner)
         runs = plan(corner)
         print(f"model: {corner.name}, {len(runs)} simulations, {options.jobs} at a time", flush=True)
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             folders = dict(zip((run.name for run in runs),
                                pool.map(lambda run: simulate(corner, top, run), runs)))
-        params = parameters(corner, folders)
+
+        # Refuse parameters from a tree that changed while the simulations ran
+        if digest.digest() != sources:
+            raise ModelError("the simulated sources changed during the run, so the parameters "
+                             "belong to no one tree")
+        params = parameters(corner, folders, sources)
         model_points, model_codes = run_model(corner, params)
         error = compare(corner, folders, model_points)
         dnl, inl = records(corner, model_codes)
-    except (ModelError, measure.MeasureError) as failure:
+    except (ModelError, measure.MeasureError, digest.DigestError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
     print(f"err_pct = {error:.6g}")

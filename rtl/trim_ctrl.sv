@@ -35,25 +35,6 @@ module trim_ctrl (
     logic       timeout;
     logic       echo;
 
-    // Synchronise clk_osc and cal into the xtal domain
-    logic [2:0] osc_sync;
-    logic [2:0] cal_sync;
-    logic       osc_rise;
-    logic       cal_rise;
-
-    always_ff @(posedge xtal or negedge rst_n) begin
-        if (!rst_n) begin
-            osc_sync <= '0;
-            cal_sync <= '0;
-        end else begin
-            osc_sync <= {osc_sync[1:0], clk_osc};
-            cal_sync <= {cal_sync[1:0], cal};
-        end
-    end
-
-    assign osc_rise = osc_sync[1] & ~osc_sync[2];
-    assign cal_rise = cal_sync[1] & ~cal_sync[2];
-
     // Hold the search in reset while disabled or after a watchdog abort.
     // Assertion is asynchronous because xtal may have stopped, release waits
     // for two xtal edges.
@@ -69,6 +50,54 @@ module trim_ctrl (
     end
 
     assign search_rst_n = search_reset_sync[1];
+
+    // Mark the first release of the search after en or rst_n rises
+    logic run_arm_n;
+    logic released;
+
+    assign run_arm_n = rst_n & en;
+
+    always_ff @(posedge xtal or negedge run_arm_n) begin
+        if (!run_arm_n) released <= 1'b0;
+        else            released <= released | search_rst_n;
+    end
+
+    // Synchronise clk_osc and cal into the xtal domain.
+    // cal_last stays low until the search is first released, so a cal that is
+    // already high then counts as a rising edge and is not lost in the reset.
+    // A watchdog abort does not clear it, so a cal held high starts no search.
+    logic [2:0] osc_sync;
+    logic [1:0] cal_sync;
+    logic       cal_last;
+    logic       osc_rise;
+    logic       cal_rise;
+
+    always_ff @(posedge xtal or negedge rst_n) begin
+        if (!rst_n) begin
+            osc_sync <= '0;
+            cal_sync <= '0;
+            cal_last <= 1'b0;
+        end else begin
+            osc_sync <= {osc_sync[1:0], clk_osc};
+            cal_sync <= {cal_sync[0], cal};
+            cal_last <= cal_sync[1] & (search_rst_n | released);
+        end
+    end
+
+    assign osc_rise = osc_sync[1] & ~osc_sync[2];
+    assign cal_rise = cal_sync[1] & ~cal_last;
+
+    // Keep a cal that rises while the search is held in reset until its release
+    logic cal_pending;
+    logic start;
+
+    always_ff @(posedge xtal or negedge rst_n) begin
+        if (!rst_n)            cal_pending <= 1'b0;
+        else if (search_rst_n) cal_pending <= 1'b0;
+        else if (cal_rise)     cal_pending <= 1'b1;
+    end
+
+    assign start = cal_rise | cal_pending;
 
     // Step through the search
     logic       window_end;
@@ -88,7 +117,7 @@ module trim_ctrl (
             bit_index    <= 3'd6;
             periods      <= '0;
             window_count <= '0;
-        end else if (cal_rise) begin
+        end else if (start) begin
             state        <= SETTLE;
             searching    <= 1'b1;
             trial_active <= 1'b0;
@@ -157,7 +186,7 @@ module trim_ctrl (
         if (!rst_n) begin
             held <= RESET_CODE;
             done <= 1'b0;
-        end else if (cal_rise) begin
+        end else if (start) begin
             done <= 1'b0;
         end else if (complete) begin
             held <= decided;

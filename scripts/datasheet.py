@@ -119,6 +119,17 @@ within four XTAL cycles of CAL and rises after the seventh step, about 140 us af
 result becomes the held code on CODE[6:0]. DONE is a level, so wait for its next rising edge
 after CAL before you stop the crystal. A second CAL during a search restarts it.
 
+At a wake-up you can raise CAL before EN, together with it, or after it. A CAL that rises while
+EN or RST_N is low, or that is high when they rise, is kept, and the search starts within three
+XTAL cycles after both are high. The sequence is:
+
+1. Start the crystal, then raise CAL and EN in either order.
+2. Wait for DONE to rise, about 140 us after the later of the two.
+3. Lower CAL, then stop the crystal.
+
+CAL is taken on its rising edge, so a CAL still high when a search ends or is aborted starts no
+second search. A CAL held high while EN falls and rises again starts a search at that wake-up.
+
 ### Watchdog and reset
 
 A watchdog clocked by CLK aborts a search when no XTAL edge arrives within two oscillator

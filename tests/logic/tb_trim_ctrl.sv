@@ -165,6 +165,33 @@ module tb_trim_ctrl;
         end
     endtask
 
+    // Wait for done to rise, false on time-out
+    task automatic wait_done_high(output bit finished);
+        finished = 1'b0;
+        fork : wait_high
+            begin
+                wait (done === 1'b1);
+                finished = 1'b1;
+                disable wait_high;
+            end
+            begin
+                wait_us(400.0);
+                disable wait_high;
+            end
+        join
+    endtask
+
+    // Judge a search started by a cal around the release of en or rst_n
+    task automatic check_release_search(input string how);
+        bit finished;
+        int best = best_code();
+        wait_done_high(finished);
+        check(finished && (int'(code) - best) <= 1 && (best - int'(code)) <= 1,
+              $sformatf("%s: done rises with code %0d, best %0d", how, code, best));
+        cal = 1'b0;
+        wait_us(2.0);
+    endtask
+
     // List the staircase cases as count, code and expected result
     int  stair_bases[5]   = '{511, 512, 511, 511, 510};
     int  stair_codes[5]   = '{37, 90, 64, 127, 0};
@@ -308,6 +335,71 @@ module tb_trim_ctrl;
         rst_n = 1'b1;
         wait_us(200.0);
         check(code === 7'd64 && done === 1'b0, "no search runs after reset without cal");
+
+        // Raise cal 200 ns before en, with done high from the last search
+        $display("cal before en");
+        f_mid = 1.05e6;
+        search(finished, duration);
+        check(finished, "search before power-down ends with done high");
+        en = 1'b0;
+        wait_us(5.0);
+        check(done === 1'b1, "done still high while disabled");
+        cal = 1'b1;
+        wait_us(4 * XTAL_PERIOD / 1.0e3);
+        check(done === 1'b0, "done low four xtal cycles after cal, en still low");
+        wait_us(0.2 - 4 * XTAL_PERIOD / 1.0e3);
+        en = 1'b1;
+        check_release_search("cal 200 ns before en");
+
+        // Raise cal and en together
+        $display("cal with en");
+        f_mid = 0.91e6;
+        en = 1'b0;
+        wait_us(5.0);
+        cal = 1'b1;
+        en = 1'b1;
+        wait_us(0.5);
+        cal = 1'b0;
+        check_release_search("cal with en");
+
+        // Pulse cal while disabled and release en after it has fallen
+        $display("cal pulse while disabled");
+        f_mid = 1.0e6;
+        en = 1'b0;
+        wait_us(5.0);
+        raise_cal();
+        wait_us(2.0);
+        check(done === 1'b0 && cal === 1'b0, "done low and cal low before en");
+        en = 1'b1;
+        check_release_search("cal pulse before en");
+
+        // Hold cal high across the release of rst_n
+        $display("cal across reset");
+        f_mid = 0.97e6;
+        rst_n = 1'b0;
+        cal = 1'b1;
+        wait_us(2.0);
+        rst_n = 1'b1;
+        check_release_search("cal high at the release of rst_n");
+
+        // Keep cal high through a crystal stop, which must start no second search
+        $display("cal held high through a watchdog abort");
+        f_mid = 1.08e6;
+        saved = code;
+        cal = 1'b1;
+        wait_us(40.0);
+        check(done === 1'b0 && code !== saved, "search running with cal held high");
+        xtal_run = 1'b0;
+        wait_us(20.0);
+        xtal_run = 1'b1;
+        idle_code = saved;
+        watch_idle = 1'b1;
+        wait_us(250.0);
+        watch_idle = 1'b0;
+        check(idle_errors == 0, $sformatf("held code %0d and done low after the abort, %0d errors",
+                                          saved, idle_errors));
+        cal = 1'b0;
+        wait_us(2.0);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);

@@ -21,7 +21,7 @@ case $bench in
     reset)
         top=tb_trim_reset
         sources="rtl/trim_ctrl.sv tests/logic/tb_trim_reset.sv"
-        figures="unknown_outputs"
+        figures="unknown_outputs unknown_state"
         ;;
     *)
         usage

@@ -10,6 +10,7 @@ module tb_trim_reset;
     localparam real F_MID           = 0.93e6;
     localparam real RESET_US        = 5.0;
     localparam real TIMEOUT_US      = 400.0;
+    localparam real IDLE_US         = 250.0;
 
     logic       xtal = 1'b0;
     logic       clk_osc = 1'b0;
@@ -52,14 +53,70 @@ module tb_trim_reset;
         end
     end
 
-    // Count unknown outputs at every clock edge once reset is asserted
-    bit watch = 1'b0;
-    int unknown_outputs = 0;
+    // List the registers whose value is unknown.
+    // Icarus sends case (x) to its default branch, so an unreset state register
+    // can leave the outputs clean. Each register is tested alone because
+    // $isunknown on a concatenation is unreliable in Icarus 13.
+    function automatic string unknown_registers();
+        string names = "";
+        if ($isunknown(dut.state))             names = {names, " state"};
+        if ($isunknown(dut.held))              names = {names, " held"};
+        if ($isunknown(dut.trial))             names = {names, " trial"};
+        if ($isunknown(dut.bit_index))         names = {names, " bit_index"};
+        if ($isunknown(dut.periods))           names = {names, " periods"};
+        if ($isunknown(dut.window_count))      names = {names, " window_count"};
+        if ($isunknown(dut.searching))         names = {names, " searching"};
+        if ($isunknown(dut.trial_active))      names = {names, " trial_active"};
+        if ($isunknown(dut.done))              names = {names, " done"};
+        if ($isunknown(dut.osc_sync))          names = {names, " osc_sync"};
+        if ($isunknown(dut.cal_sync))          names = {names, " cal_sync"};
+        if ($isunknown(dut.cal_last))          names = {names, " cal_last"};
+        if ($isunknown(dut.cal_pending))       names = {names, " cal_pending"};
+        if ($isunknown(dut.released))          names = {names, " released"};
+        if ($isunknown(dut.search_reset_sync)) names = {names, " search_reset_sync"};
+        if ($isunknown(dut.probe_sync))        names = {names, " probe_sync"};
+        if ($isunknown(dut.osc_reset_sync))    names = {names, " osc_reset_sync"};
+        if ($isunknown(dut.searching_sync))    names = {names, " searching_sync"};
+        if ($isunknown(dut.echo_sync))         names = {names, " echo_sync"};
+        if ($isunknown(dut.probe))             names = {names, " probe"};
+        if ($isunknown(dut.missed))            names = {names, " missed"};
+        if ($isunknown(dut.timeout))           names = {names, " timeout"};
+        return names;
+    endfunction
 
-    always @(posedge xtal or negedge xtal or posedge clk_osc or negedge clk_osc)
+    // Count unknown outputs and registers at every clock edge once reset is asserted
+    bit    watch = 1'b0;
+    int    unknown_outputs = 0;
+    int    unknown_state = 0;
+    string first_unknown = "";
+
+    always @(posedge xtal or negedge xtal or posedge clk_osc or negedge clk_osc) begin
         if (watch && ($isunknown(code) || $isunknown(done))) unknown_outputs++;
+        if (watch && unknown_registers() != "") begin
+            if (unknown_state == 0)
+                first_unknown = $sformatf("%0.3f us:%s", $realtime / 1.0e3, unknown_registers());
+            unknown_state++;
+        end
+    end
+
+    // Hold code 64 and done low at every crystal edge while watch_idle is set
+    bit watch_idle = 1'b0;
+    int idle_errors = 0;
+
+    always @(posedge xtal)
+        if (watch_idle && (code !== 7'd64 || done !== 1'b0)) idle_errors++;
 
     int failures = 0;
+
+    task automatic expect_known_state(input string when);
+        string names = unknown_registers();
+        if (names != "") begin
+            failures++;
+            $display("  FAIL  %s: unknown registers:%s", when, names);
+        end else begin
+            $display("  pass  %s: every register known", when);
+        end
+    endtask
 
     task automatic expect_reset_values(input string when);
         if ($isunknown(code) || $isunknown(done)) begin
@@ -90,15 +147,28 @@ module tb_trim_reset;
         #(FIRST_XTAL_EDGE / 2);
         expect_reset_values("reset with no clock edge yet");
 
+        expect_known_state("reset with no clock edge yet");
+
         // Hold reset with both clocks running
         wait_us(RESET_US);
         expect_reset_values("reset held with both clocks running");
+        expect_known_state("reset held with both clocks running");
 
-        // Release between crystal edges and stay idle
+        // Release between crystal edges, and stay idle for longer than a whole search
         #(XTAL_PERIOD * 0.37);
         rst_n = 1'b1;
-        wait_us(10.0);
-        expect_reset_values("idle after release");
+        #1;
+        expect_known_state("at the release");
+        watch_idle = 1'b1;
+        wait_us(IDLE_US);
+        watch_idle = 1'b0;
+        expect_reset_values($sformatf("idle %0.0f us after release", IDLE_US));
+        if (idle_errors != 0) begin
+            failures++;
+            $display("  FAIL  code 64 and done low at every crystal edge while idle, %0d errors", idle_errors);
+        end else begin
+            $display("  pass  code 64 and done low at every crystal edge while idle");
+        end
 
         // Run the first search to done
         $display("first search");
@@ -126,7 +196,12 @@ module tb_trim_reset;
         wait_us(2.0);
         watch = 1'b0;
 
+        if (unknown_state != 0) begin
+            failures++;
+            $display("  FAIL  unknown registers at %0d clock edges, first at %s", unknown_state, first_unknown);
+        end
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("unknown_state = %0d", unknown_state);
         if (failures != 0) $display("%0d reset checks failed", failures);
         $finish_and_return(failures != 0);
     end

@@ -38,6 +38,22 @@ def test_every_point_runs_past_five_periods_at_the_slowest_code():
     assert model_bench.stop_time(0) > model_bench.stop_time(64) > model_bench.stop_time(127)
 
 
+def test_points_lie_inside_the_calibration_points_too():
+    inside = [(code, celsius, vdda) for code, celsius, vdda in model_bench.POINTS
+              if celsius not in model_bench.TEMPERATURES and vdda not in model_bench.SUPPLY_ENDS + (3.3,)]
+    assert any(0 < code < 64 for code, _, _ in inside)
+    assert any(64 < code < 127 for code, _, _ in inside)
+
+
+def test_transients_run_first_and_longest_first(tmp_path):
+    runs = model_bench.plan(corner(tmp_path, "tt", 27.0, 3.3))
+    points = [run for run in runs if run.deck == "model_point.sp"]
+    assert runs[:len(points)] == points
+    assert len(points) == len(model_bench.POINTS)
+    stops = [run.params["stop"] for run in points]
+    assert stops == sorted(stops, reverse=True)
+
+
 # Core figures
 
 def test_core_figures_give_back_a_known_capacitance_and_delay():

@@ -28,6 +28,25 @@ case $bench in
         ;;
 esac
 
+# Refuse model parameters simulated from other sources than this tree's
+if [ "$bench" = search ]; then
+    params=""
+    for corner in tt slow fast; do
+        path=model/params/$corner.params
+        for argument in "$@"; do
+            case $argument in
+                +params_$corner=*) path=${argument#*=} ;;
+            esac
+        done
+        params="$params $path"
+    done
+    echo "bench.sh: checking the sources of$params"
+    if ! ${PYTHON:-python3} -m derelax.digest --check $params; then
+        echo "bench.sh: the model's parameters are stale; regenerate them with the model bench and make model-params" >&2
+        exit 1
+    fi
+fi
+
 folder=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$folder" || exit 1
 log=$folder/$top.log

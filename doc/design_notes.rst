@@ -190,6 +190,41 @@ Density rules on the routed logic
    turned on, 11 were left. These are rules of the whole chip, left to the fill around the
    block, so the flow's figure does not count them. No run has checked them at chip level.
 
+CAL before EN
+   cal_sync was reset by RST_N alone, while the search stayed in reset until EN had been high
+   for two XTAL edges. A CAL raised before EN therefore passed the edge detector inside the
+   search's reset. It still cleared DONE, and no search ran, so DONE stayed low (code 64 and
+   state IDLE 400 us later in a scratch Icarus testbench with CAL raised 200 ns before EN). The
+   edge detector's last sample is now held low until the search is first released after EN or
+   RST_N, so a CAL that is high then counts as a rising edge, and a CAL that rises while the
+   search is held in reset is kept until the release. A watchdog abort does not clear the last
+   sample, so a CAL held high through an abort starts no second search. The unit testbench
+   covers CAL before EN, CAL with EN, a CAL pulse while EN is low, CAL across the release of
+   RST_N and CAL held high through an abort (``make logic``, 36 checks passed, commit 6a1885b,
+   2026-12-21). The same testbench on the previous trim_ctrl failed three of them.
+
+Reset test blind to unreset state
+   Icarus takes the default branch of ``case (x)``, and that branch sets IDLE, so a state
+   register without reset looked reset at the outputs. The test also watched the idle outputs
+   for only 10 us, while a phantom search takes about 130 us. The reset test now checks every
+   register of trim_ctrl for unknowns at time zero, while reset is held, at the release and at
+   every clock edge after it, and it watches code 64 and DONE low for 250 us after the release.
+   Scratch copies of trim_ctrl, each with one register's reset removed, were run through it
+   (``tests/logic/tb_trim_reset.sv`` in Icarus, commit 1a27745, 2026-12-21):
+
+   ============  ========================================  ===============
+   Register      Caught by                                 Unknown outputs
+   ============  ========================================  ===============
+   state         register check at time zero and release   0
+   bit_index     register check at time zero and release   0
+   periods       register check at time zero and release   0
+   window_count  register check at time zero and release   0
+   searching     register check at time zero and release   0
+   ============  ========================================  ===============
+
+   Every mutant failed the test, and none of them made an output unknown or moved code 64 or
+   DONE during the idle watch, so the register check is what catches them.
+
 Benches
 -------
 

@@ -120,8 +120,9 @@ result becomes the held code on CODE[6:0]. DONE is a level, so wait for its next
 after CAL before you stop the crystal. A second CAL during a search restarts it.
 
 At a wake-up you can raise CAL before EN, together with it, or after it. A CAL that rises while
-EN or RST_N is low, or that is high when they rise, is kept, and the search starts within three
-XTAL cycles after both are high. The sequence is:
+EN is low, or that is high when EN and RST_N are both high again, is kept, and the search starts
+within three XTAL cycles after EN and RST_N are both high. RST_N low clears a kept CAL. The
+sequence is:
 
 1. Start the crystal, then raise CAL and EN in either order.
 2. Wait for DONE to rise, about 140 us after the later of the two.

@@ -94,8 +94,9 @@ The crossings of the specification's ranges are in `doc/crossings.rst`, every ro
 The `model` bench takes the real-number model's parameters from block simulations at each corner
 (the DAC's current over code, fold sweeps of both switching thresholds and the charging current,
 and the running core's capacitance and switching delay at -40, 27 and 85 C) and compares the
-model with five whole-circuit transients that meet every code end with every temperature end and
-both supply ends. In the run above its largest error was 0.32, 0.35 and 0.29% at tt, slow and
+model with seven whole-circuit transients. Five meet every code end with every temperature end and
+both supply ends, and two lie between those temperatures and supplies (code 32 at -5 C and 3.45 V,
+code 96 at 55 C and 3.15 V). In the run above its largest error was 0.32, 0.35 and 0.29% at tt, slow and
 fast, with the model slowest against the transistors at code 127. The logic bench ran 120 cases
 around the model with no miss, the reset test found no unknown output, and the flow routed
 trim_ctrl (316 cells) in 132 s with no violation. Its worst slack is the hold of the clk_osc
@@ -126,7 +127,7 @@ the pending list `signoff/pending`.
 | `make test` | runs the measurement tests and the logic unit testbench, prints the pending list and runs `signoff run` on every configuration in `signoff/` |
 | `make logic-search`, `make logic-reset` | the logic bench around the real-number model and the reset test, as `signoff` runs them |
 | `make flow` | takes trim_ctrl through the stock OpenROAD flow into `build/flow/` and prints the slack at the slow and fast corners and the violation count |
-| `make model-params` | copies the model's parameters of each corner from a sign-off run (`MODEL_RUN`, default `build/signoff/derelax`) into `model/params/` for the logic bench |
+| `make model-params` | copies the model's parameters of each corner from a sign-off run (`MODEL_RUN`, default `build/signoff/derelax`) into `model/params/` for the logic bench, and refuses a run of other sources; the logic bench fails while the parameters' source digest differs from the tree's |
 | `make crossings` | runs each block's shortest bench at the four crossings of `bench/crossings.toml`, outside CI |
 | `make opsweep` | solves the whole circuit's operating point every 5 C from -40 to 85 C at each corner, outside CI |
 | `make drift-dc-check` | runs `drift` and `drift_dc` on the same eight mismatch samples and compares them, outside CI |

@@ -4,6 +4,7 @@ import argparse
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -107,6 +108,7 @@ def write_deck(corner, top, run):
 
 def simulate(corner, top, run):
     folder = write_deck(corner, top, run)
+    started = time.monotonic()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -114,7 +116,7 @@ def simulate(corner, top, run):
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0 or "failed!" in text or "\nError" in text or "error:" in text.lower():
         raise ModelError(f"{run.name}: ngspice failed (exit {result.returncode}), see {folder / 'run.log'}")
-    print(f"model: {run.name} done", flush=True)
+    print(f"model: {run.name} done in {time.monotonic() - started:.0f} s", flush=True)
     return folder
 
 

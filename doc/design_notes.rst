@@ -476,3 +476,14 @@ Ramp rate across a window edge
    The capacitance is the charging current over the capacitor's ramp rate. Measured from the
    first crossing of each level after 6 us, the two crossings could fall in different ramps,
    which gave a negative rate. The upper crossing is now taken after the lower one.
+
+Parameters of another tree
+   The logic bench judges the search against the parameter files in ``model/params``, which
+   ``make model-params`` copies from one run of the model bench. After a change to the DAC or
+   the core the logic row would still pass against the old plant, because benches share no
+   results. The model bench now writes into each parameter file the sha256 digest of the
+   sources it simulated (``derelax/digest.py`` lists them once: the netlists, the layout
+   scripts and the model bench's decks and their includes), and refuses to write the file if
+   that digest changed during the run. ``make model-params`` refuses a run whose digest differs
+   from the tree's, and the logic bench stops before it compiles, naming ``make model-params``,
+   when any parameter file's digest differs from the tree's.

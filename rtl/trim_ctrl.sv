@@ -65,7 +65,8 @@ module trim_ctrl (
     // Synchronise clk_osc and cal into the xtal domain.
     // cal_last stays low until the search is first released, so a cal that is
     // already high then counts as a rising edge and is not lost in the reset.
-    // A watchdog abort does not clear it, so a cal held high starts no search.
+    // Through a watchdog abort cal_last keeps following cal, so a cal held high
+    // starts no second search.
     logic [2:0] osc_sync;
     logic [1:0] cal_sync;
     logic       cal_last;

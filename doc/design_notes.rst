@@ -487,3 +487,26 @@ Parameters of another tree
    that digest changed during the run. ``make model-params`` refuses a run whose digest differs
    from the tree's, and the logic bench stops before it compiles, naming ``make model-params``,
    when any parameter file's digest differs from the tree's.
+
+Points between the calibration points
+   Every whole-circuit point of the model bench sat at -40, 27 or 85 C and at 3.0 or 3.6 V,
+   where the parameters are measured, so the interpolation over temperature and supply was
+   never compared with the transistors. Two points now lie between them: code 32 at -5 C and
+   3.45 V, and code 96 at 55 C and 3.15 V. The model bench was run at each corner with
+   ``python3 -m derelax.model_bench --jobs 2`` through ``signoff sim`` (tt on commit 95f6418,
+   slow and fast on commit ebf3cef, 2026-12-21, the same sources):
+
+   ======  =================  =================  ========  ===============  ===============
+   Corner  Code 32, -5 C      Code 96, 55 C      err_pct   Added CPU        CPU of the run
+   ======  =================  =================  ========  ===============  ===============
+   tt      -0.079%            -0.165%            0.317%    451 s            2,323 s
+   slow    -0.084%            -0.171%            0.349%    265 s            1,770 s
+   fast    -0.055%            -0.132%            0.287%    266 s            1,876 s
+   ======  =================  =================  ========  ===============  ===============
+
+   The interior errors lie between those of their neighbours at the calibration points, and
+   the largest error is still at code 127 and -40 C. The five old points and the parameters
+   came out unchanged. The tt run shared the machine with more than eight other simulations,
+   which explains its longer times. With the simulations of the slow and fast runs placed
+   three at a time, longest first, the bench's time rises from about 9.2 to 10.8 minutes, and
+   with two at a time from 13.3 to 15.5 minutes.

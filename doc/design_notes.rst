@@ -201,7 +201,9 @@ CAL before EN
    sample, so a CAL held high through an abort starts no second search. The unit testbench
    covers CAL before EN, CAL with EN, a CAL pulse while EN is low, CAL across the release of
    RST_N and CAL held high through an abort (``make logic``, 36 checks passed, commit 6a1885b,
-   2026-12-21). The same testbench on the previous trim_ctrl failed three of them.
+   2026-12-21). The same testbench on the previous trim_ctrl failed three of them. The routed
+   trim_ctrl grew from 316 to 334 cells and still has no violation, with a hold slack of 0.308
+   and 0.100 ns at the slow and fast corners (``make flow`` on the same logic, 331 s).
 
 Reset test blind to unreset state
    Icarus takes the default branch of ``case (x)``, and that branch sets IDLE, so a state
@@ -509,4 +511,6 @@ Points between the calibration points
    came out unchanged. The tt run shared the machine with more than eight other simulations,
    which explains its longer times. With the simulations of the slow and fast runs placed
    three at a time, longest first, the bench's time rises from about 9.2 to 10.8 minutes, and
-   with two at a time from 13.3 to 15.5 minutes.
+   with two at a time from 13.3 to 15.5 minutes. The runs used a scratch configuration that
+   includes ``signoff/derelax.toml`` and adds a bench whose command passes ``--jobs 2``, which
+   ``signoff sim`` accepts.

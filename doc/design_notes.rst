@@ -190,6 +190,43 @@ Density rules on the routed logic
    turned on, 11 were left. These are rules of the whole chip, left to the fill around the
    block, so the flow's figure does not count them. No run has checked them at chip level.
 
+CAL before EN
+   cal_sync was reset by RST_N alone, while the search stayed in reset until EN had been high
+   for two XTAL edges. A CAL raised before EN therefore passed the edge detector inside the
+   search's reset. It still cleared DONE, and no search ran, so DONE stayed low (code 64 and
+   state IDLE 400 us later in a scratch Icarus testbench with CAL raised 200 ns before EN). The
+   edge detector's last sample is now held low until the search is first released after EN or
+   RST_N, so a CAL that is high then counts as a rising edge, and a CAL that rises while the
+   search is held in reset is kept until the release. A watchdog abort does not clear the last
+   sample, so a CAL held high through an abort starts no second search. The unit testbench
+   covers CAL before EN, CAL with EN, a CAL pulse while EN is low, CAL across the release of
+   RST_N and CAL held high through an abort (``make logic``, 36 checks passed, commit 6a1885b,
+   2026-12-21). The same testbench on the previous trim_ctrl failed three of them. The routed
+   trim_ctrl grew from 316 to 334 cells and still has no violation, with a hold slack of 0.308
+   and 0.100 ns at the slow and fast corners (``make flow`` on the same logic, 331 s).
+
+Reset test blind to unreset state
+   Icarus takes the default branch of ``case (x)``, and that branch sets IDLE, so a state
+   register without reset looked reset at the outputs. The test also watched the idle outputs
+   for only 10 us, while a phantom search takes about 130 us. The reset test now checks every
+   register of trim_ctrl for unknowns at time zero, while reset is held, at the release and at
+   every clock edge after it, and it watches code 64 and DONE low for 250 us after the release.
+   Scratch copies of trim_ctrl, each with one register's reset removed, were run through it
+   (``tests/logic/tb_trim_reset.sv`` in Icarus, commit 1a27745, 2026-12-21):
+
+   ============  ========================================  ===============
+   Register      Caught by                                 Unknown outputs
+   ============  ========================================  ===============
+   state         register check at time zero and release   0
+   bit_index     register check at time zero and release   0
+   periods       register check at time zero and release   0
+   window_count  register check at time zero and release   0
+   searching     register check at time zero and release   0
+   ============  ========================================  ===============
+
+   Every mutant failed the test, and none of them made an output unknown or moved code 64 or
+   DONE during the idle watch, so the register check is what catches them.
+
 Benches
 -------
 
@@ -441,3 +478,39 @@ Ramp rate across a window edge
    The capacitance is the charging current over the capacitor's ramp rate. Measured from the
    first crossing of each level after 6 us, the two crossings could fall in different ramps,
    which gave a negative rate. The upper crossing is now taken after the lower one.
+
+Parameters of another tree
+   The logic bench judges the search against the parameter files in ``model/params``, which
+   ``make model-params`` copies from one run of the model bench. After a change to the DAC or
+   the core the logic row would still pass against the old plant, because benches share no
+   results. The model bench now writes into each parameter file the sha256 digest of the
+   sources it simulated (``derelax/digest.py`` lists them once: the netlists, the layout
+   scripts and the model bench's decks and their includes), and refuses to write the file if
+   that digest changed during the run. ``make model-params`` refuses a run whose digest differs
+   from the tree's, and the logic bench stops before it compiles, naming ``make model-params``,
+   when any parameter file's digest differs from the tree's.
+
+Points between the calibration points
+   Every whole-circuit point of the model bench sat at -40, 27 or 85 C and at 3.0 or 3.6 V,
+   where the parameters are measured, so the interpolation over temperature and supply was
+   never compared with the transistors. Two points now lie between them: code 32 at -5 C and
+   3.45 V, and code 96 at 55 C and 3.15 V. The model bench was run at each corner with
+   ``python3 -m derelax.model_bench --jobs 2`` through ``signoff sim`` (tt on commit 95f6418,
+   slow and fast on commit ebf3cef, 2026-12-21, the same sources):
+
+   ======  =================  =================  ========  ===============  ===============
+   Corner  Code 32, -5 C      Code 96, 55 C      err_pct   Added CPU        CPU of the run
+   ======  =================  =================  ========  ===============  ===============
+   tt      -0.079%            -0.165%            0.317%    451 s            2,323 s
+   slow    -0.084%            -0.171%            0.349%    265 s            1,770 s
+   fast    -0.055%            -0.132%            0.287%    266 s            1,876 s
+   ======  =================  =================  ========  ===============  ===============
+
+   The interior errors lie between those of their neighbours at the calibration points, and
+   the largest error is still at code 127 and -40 C. The five old points and the parameters
+   came out unchanged. The tt run shared the machine with more than eight other simulations,
+   which explains its longer times. With the simulations of the slow and fast runs placed
+   three at a time, longest first, the bench's time rises from about 9.2 to 10.8 minutes, and
+   with two at a time from 13.3 to 15.5 minutes. The runs used a scratch configuration that
+   includes ``signoff/derelax.toml`` and adds a bench whose command passes ``--jobs 2``, which
+   ``signoff sim`` accepts.

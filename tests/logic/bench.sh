@@ -21,12 +21,31 @@ case $bench in
     reset)
         top=tb_trim_reset
         sources="rtl/trim_ctrl.sv tests/logic/tb_trim_reset.sv"
-        figures="unknown_outputs"
+        figures="unknown_outputs unknown_state"
         ;;
     *)
         usage
         ;;
 esac
+
+# Refuse model parameters simulated from other sources than this tree's
+if [ "$bench" = search ]; then
+    params=""
+    for corner in tt slow fast; do
+        path=model/params/$corner.params
+        for argument in "$@"; do
+            case $argument in
+                +params_$corner=*) path=${argument#*=} ;;
+            esac
+        done
+        params="$params $path"
+    done
+    echo "bench.sh: checking the sources of$params"
+    if ! ${PYTHON:-python3} -m derelax.digest --check $params; then
+        echo "bench.sh: the model's parameters are stale; regenerate them with the model bench and make model-params" >&2
+        exit 1
+    fi
+fi
 
 folder=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$folder" || exit 1

@@ -7,8 +7,8 @@ derelax timing capacitance and switching delay of the running core
 
 * whole circuit, the emitter sinks reached through ammeters
 xbias VDDA VDDD 0 IREF VREFH EN D0 D1 D2 D3 D4 D5 D6 IBO SA SB OUTP OUTN
-+ XA XB YA YB LTOP RQ YR GQ GP derelax_bias
-xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP mvib_core
++ XA XB YA YB LTOP RQ YR GQ GP ENAB derelax_bias
+xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB mvib_core
 xout VDDA VDDD 0 IBO OUTP OUTN EN CLK out_stage
 vsinka EA SA 0
 vsinkb EB SB 0

@@ -56,6 +56,10 @@ MOS = {
     "MFB": ("VDDA", "GQ", "CFB", "40u", "2u", 4, "CFB"),
     "M21": ("VDDA", "GQ", "C21", "40u", "2u", 4, "C21"),
     "M22": ("VDDA", "GQ", "C22", "40u", "2u", 4, "C22"),
+    "KFA": ("CFA", "ENAB", "VSS", "0.6u", "1u", 1, None),
+    "KFB": ("CFB", "ENAB", "VSS", "0.6u", "1u", 1, None),
+    "K21": ("C21", "ENAB", "VSS", "0.6u", "1u", 1, None),
+    "K22": ("C22", "ENAB", "VSS", "0.6u", "1u", 1, None),
 }
 
 # Rows from the bottom up. Each npn array is common-centroid with a dummy (D) at both ends.
@@ -70,6 +74,7 @@ MOS = {
 # their lone units share the axis column, one in each row, and their opposite vertical offsets
 # cancel in the stack voltage.
 ROWS = [
+    ("mos", ["KFA", "K21", "K22", "KFB"]),
     ("mos", ["MFA", "M21", "M22", "MFB"]),
     ("npn", ["D", "D1", "D2", "T21", "D2", "T22", "D3", "D1", "D"]),
     ("npn", ["D", "D1", "D3", "T22", "D3", "T21", "D2", "D1", "D"]),
@@ -85,7 +90,7 @@ ROWS = [
 ]
 
 # Rows mirrored about the centre of the middle one, whose channels are padded to equal heights
-SYMMETRIC = (3, 9)
+SYMMETRIC = (4, 10)
 
 # Loop nodes, each on a short spine of its own near its devices
 LOCAL = ["XA", "XB", "EA", "EB", "OUTP", "OUTN", "CA", "CB"]
@@ -95,9 +100,9 @@ COMPLEMENT = {"XA": "XB", "XB": "XA", "EA": "EB", "EB": "EA", "OUTP": "OUTN", "O
 
 # Spine side of every other net, inner spines first: A-side nets left, B-side nets right
 LEFT = ["CFA", "YA", "HA1", "HA2", "C13A", "C21", "VREFH", "LTOP", "L2", "GP", "VDDA"]
-RIGHT = ["CFB", "YB", "HB1", "HB2", "C18B", "C22", "VREFL", "L1", "CR", "R1", "RQ", "YR", "GQ", "VSS"]
+RIGHT = ["CFB", "YB", "HB1", "HB2", "C18B", "C22", "VREFL", "L1", "CR", "R1", "RQ", "YR", "GQ", "ENAB", "VSS"]
 PORTS = ["VDDA", "VSS", "VREFH", "VREFL", "EA", "EB", "OUTP", "OUTN", "XA", "XB", "YA", "YB", "LTOP", "RQ", "YR",
-         "GQ", "GP"]
+         "GQ", "GP", "ENAB"]
 
 
 class Stub:

@@ -11,7 +11,7 @@
 * Everything but the multivibrator and the output stage. The emitter sinks end on SA and SB,
 * which derelax joins to the core's emitters, so a bench can put ammeters between them.
 .subckt derelax_bias VDDA VDDD VSS IREF VREFH EN D0 D1 D2 D3 D4 D5 D6 IBO SA SB OUTP OUTN
-+ XA XB YA YB LTOP RQ YR GQ GP
++ XA XB YA YB LTOP RQ YR GQ GP ENAB
 
 * enable and code to VDDA levels
 xlen EN ENA ENAB VDDA VDDD VSS level_up
@@ -24,7 +24,7 @@ xld5 D5 DH5 DL5 VDDA VDDD VSS level_up
 xld6 D6 DH6 DL6 VDDA VDDD VSS level_up
 
 * reference, trim and core currents
-xpd ENA ENAB VDDA VSS PB PC NM PM IREF CGDRAIN pd_switch
+xpd ENA ENAB VDDA VSS PB PC NM PM IREF CGDRAIN GQ GP pd_switch
 xbank VDDA VSS VREFH IREF PB PC IBO CGDRAIN bias_bank
 xdac VDDA VSS PB PC IM DH0 DH1 DH2 DH3 DH4 DH5 DH6 DL0 DL1 DL2 DL3 DL4 DL5 DL6 trim_dac
 xcb VDDA VSS IM NM PM SA SB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP core_bias
@@ -34,8 +34,8 @@ xcb VDDA VSS IM NM PM SA SB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP core_bias
 .subckt derelax VDDA VDDD VSS IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK
 
 xbias VDDA VDDD VSS IREF VREFH EN D0 D1 D2 D3 D4 D5 D6 IBO EA EB OUTP OUTN
-+ XA XB YA YB LTOP RQ YR GQ GP derelax_bias
-xcore VDDA VSS VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP mvib_core
++ XA XB YA YB LTOP RQ YR GQ GP ENAB derelax_bias
+xcore VDDA VSS VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB mvib_core
 xout VDDA VDDD VSS IBO OUTP OUTN EN CLK out_stage
 
 .ends derelax

@@ -1,6 +1,6 @@
 * derelax multivibrator core
 
-.subckt mvib_core VDDA VSS VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP
+.subckt mvib_core VDDA VSS VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB
 
 * Every npn13G2 is a unit of Nx=4 in its own instance, so that area mismatch averages.
 * selft=0 on all of them: they dissipate under 10 uW (below 0.05 K of self-heating),
@@ -91,6 +91,15 @@ XM21 VDDA GQ C21 C21 sg13_hv_nmos w=40u l=2u ng=4
 XW21 C21 VDDA VSS isolbox l=16u w=16u
 XM22 VDDA GQ C22 C22 sg13_hv_nmos w=40u l=2u ng=4
 XW22 C22 VDDA VSS isolbox l=16u w=16u
+
+* isolated-well sources to ground in power-down
+* Their tubs sit on VDDA and pull them up once GQ is grounded. Grounded, every follower and
+* clamp keeps its collector at or below its emitter. Each clamp carries only the tub's leakage,
+* so it is a narrow substrate device whose drain adds about 1 fF to its source.
+XKFA CFA ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u   ; long to cut the running leakage at ff and 85 C
+XKFB CFB ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u
+XK21 C21 ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u
+XK22 C22 ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u
 
 * cascode replica
 * RQ sits at VREFH + V_BE, the level of a follower emitter, and core_bias stacks the gate lines on it

@@ -1,6 +1,6 @@
 * derelax power-down switches
 
-.subckt pd_switch ENA ENAB VDDA VSS PB PC NM PM IREF CGDRAIN
+.subckt pd_switch ENA ENAB VDDA VSS PB PC NM PM IREF CGDRAIN GQ GP
 
 * lift the PMOS gate lines
 XPB PB ENA VDDA VDDA sg13_hv_pmos w=1u l=1u
@@ -9,6 +9,12 @@ XPM PM ENA VDDA VDDA sg13_hv_pmos w=1u l=1u
 
 * ground the NMOS gate line
 XNM NM ENAB VSS VSS sg13_hv_nmos w=1u l=1u
+
+* ground the cascode gate lines
+* Their PMOS sources are off in power-down, so the clamps carry leakage only. GP to ground also
+* holds RQ, the isolated well of the GP diode, about a diode drop above VSS.
+XGQ GQ ENAB VSS VSS sg13_hv_nmos w=1u l=1u
+XGP GP ENAB VSS VSS sg13_hv_nmos w=1u l=1u
 
 * break the reference path
 * Place the cut above the common-gate device, where its drain has about 1 V to spare, so the pin keeps its headroom.

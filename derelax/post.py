@@ -69,11 +69,15 @@ def trim(folder):
     return result
 
 
-def startup(folder, level, start):
-    data = measure.table(folder / "startup.dat", 2)
+def startup(folder, level):
+    # wrdata gives the time before each vector: CLK, then EN
+    data = measure.table(folder / "startup.dat", 4)
+    enables = measure.rising_edges(data[:, 2], data[:, 3], level)
+    if enables.size != 1:
+        raise measure.MeasureError(f"EN rises {enables.size} times in the run, once wanted")
     edges = measure.rising_edges(data[:, 0], data[:, 1], level)
-    print(f"startup: {len(edges)} rising edges of CLK")
-    return {"t_settle_us": measure.settle_time(edges, start) * 1e6}
+    print(f"startup: EN rises at {enables[0] * 1e6:.3f} us, {len(edges)} rising edges of CLK")
+    return {"t_settle_us": measure.settle_time(edges, enables[0]) * 1e6}
 
 
 def dac_currents(path, hold=0.5e-6, codes=128):
@@ -92,8 +96,7 @@ def dac(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["drift", "drift_dc", "startup", "dac", "trim"])
-    parser.add_argument("--level", type=float, default=0.6, help="edge level of CLK in volts")
-    parser.add_argument("--start", type=float, default=0.0, help="enable edge in seconds")
+    parser.add_argument("--level", type=float, default=0.6, help="edge level of CLK and EN in volts")
     options = parser.parse_args(argv)
     folder = run_folder()
     try:
@@ -104,7 +107,7 @@ def main(argv=None):
         elif options.bench == "trim":
             figures = trim(folder)
         elif options.bench == "startup":
-            figures = startup(folder, options.level, options.start)
+            figures = startup(folder, options.level)
         else:
             figures = dac(folder)
     except measure.MeasureError as error:

@@ -341,6 +341,44 @@ def test_tagged_refuses_a_garbled_point(tmp_path):
         measure.tagged(log, "drift_point", 2)
 
 
+# Start-up post script
+
+def write_startup(folder, enable, clock_start, duration=30e-6, step=2e-9, vddd=1.2):
+    time, clock = square(1.0e6, duration, start=clock_start, step=step)
+    level = np.where((time < 50e-9) | (time >= enable), vddd, 0.0)
+    np.savetxt(folder / "startup.dat", np.column_stack([time, clock, time, level]))
+
+
+def test_post_startup_times_from_the_enable_edge(tmp_path, monkeypatch, capsys):
+    # EN rises at 4 us, the first edge comes at 6 us and the first whole period ends at 7 us
+    write_startup(tmp_path, enable=4e-6, clock_start=6e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("t_settle_us = ")[1].split()[0]) == pytest.approx(3.0, abs=0.01)
+
+
+def test_post_startup_follows_a_later_enable_edge(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, enable=5e-6, clock_start=6e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("t_settle_us = ")[1].split()[0]) == pytest.approx(2.0, abs=0.01)
+
+
+def test_post_startup_fails_without_an_enable_edge(tmp_path, monkeypatch):
+    write_startup(tmp_path, enable=1.0, clock_start=6e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+
+
+def test_post_startup_fails_on_a_table_without_en(tmp_path, monkeypatch):
+    time, clock = square(1.0e6, 30e-6, start=6e-6)
+    np.savetxt(tmp_path / "startup.dat", np.column_stack([time, clock]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+
+
 # DAC post script
 
 def write_dac(folder, currents, hold=0.5e-6, step=0.05e-6):

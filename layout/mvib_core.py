@@ -69,15 +69,17 @@ MOS = {
 # stands at the other's mirror point beside a dummy. Their offsets from the centroid are then
 # opposite, and a linear gradient moves the two thresholds apart but not their sum, which sets
 # the frequency. The rows that hold T10A and T15B sit next to the pair, because XA and XB set
-# the switching delay. The V_LO rows are point-symmetric, with T21 and T22 beside the axis so
-# that each clamp's pair of units keeps the array's centroid. D2 and D3 have odd counts, so
-# their lone units share the axis column, one in each row, and their opposite vertical offsets
-# cancel in the stack voltage.
+# the switching delay.
+# The V_LO stack is one stack shared by both clamps, and its two rows stand outside the V_HI rows,
+# one on each side of the pair, each the other's point mirror about the same centre. The stack
+# and both clamps then share the loop's centroid, and a linear gradient moves the two low
+# thresholds no more than the high ones. T21 and T22 sit beside the axis, so that each clamp's
+# pair of units keeps the centroid. D2 and D3 have odd counts, so their lone units share the axis
+# column, one in each row, and their opposite vertical offsets cancel in the stack voltage.
 ROWS = [
     ("mos", ["KFA", "K21", "K22", "KFB"]),
     ("mos", ["MFA", "M21", "M22", "MFB"]),
     ("npn", ["D", "D1", "D2", "T21", "D2", "T22", "D3", "D1", "D"]),
-    ("npn", ["D", "D1", "D3", "T22", "D3", "T21", "D2", "D1", "D"]),
     ("npn", ["D", "T16B", "T11A", "T18B", "D", "T12A", "T17B", "D"]),
     ("npn", ["D", "T13A", "T18B", "T10A", "T15B", "T13A", "T18B", "D"]),
     ("npn", ["D", "QA", "QB", "FB", "FA", "D"]),
@@ -85,12 +87,13 @@ ROWS = [
     ("npn", ["D", "FA", "FB", "QB", "QA", "D"]),
     ("npn", ["D", "T18B", "T13A", "T15B", "T10A", "T18B", "T13A", "D"]),
     ("npn", ["D", "T17B", "T12A", "D", "T13A", "T11A", "T16B", "D"]),
+    ("npn", ["D", "D1", "D3", "T22", "D3", "T21", "D2", "D1", "D"]),
     ("mos", ["M13A", "MCR", "M18B"]),
     ("npn", ["D", "TR1", "DR1", "DR2", "D"]),
 ]
 
 # Rows mirrored about the centre of the middle one, whose channels are padded to equal heights
-SYMMETRIC = (4, 10)
+SYMMETRIC = (2, 10)
 
 # Loop nodes, each on a short spine of its own near its devices
 LOCAL = ["XA", "XB", "EA", "EB", "OUTP", "OUTN", "CA", "CB"]

@@ -10,9 +10,10 @@ derelax start-up from power-down
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 * time-step grid from the enable edge on
-* Each edge of this source is a breakpoint, so the solver takes steps of at most 20 ns once EN
+* Each corner of this source is a breakpoint, so the solver takes steps of at most 20 ns once EN
 * rises and long ones through the power-down before it. It drives only its own resistor.
-vgrid grid 0 pulse(0 1 {ten} 10n 10n 0 20n)
+* A pulse source sets no breakpoints past its first period, a repeated PWL does.
+vgrid grid 0 pwl(0 0 {ten} 0 {ten+20n} 1 {ten+40n} 0) r={ten}
 rgrid grid 0 1meg
 
 .save v(CLK) v(EN)

@@ -95,11 +95,11 @@ XW22 C22 VDDA VSS isolbox l=16u w=16u
 * isolated-well sources to ground in power-down
 * Their tubs sit on VDDA and pull them up once GQ is grounded. Grounded, every follower and
 * clamp keeps its collector at or below its emitter. Each clamp carries only the tub's leakage,
-* so it is a narrow substrate device whose drain adds about 1 fF to its source.
-XKFA CFA ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u   ; long to cut the running leakage at ff and 85 C
-XKFB CFB ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u
-XK21 C21 ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u
-XK22 C22 ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u
+* so it is a narrow substrate device whose drain adds under 1 fF to its source.
+XKFA CFA ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u   ; narrow for a small drain, long for little leakage while running
+XKFB CFB ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u   ; as XKFA
+XK21 C21 ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u   ; as XKFA
+XK22 C22 ENAB VSS VSS sg13_hv_nmos w=0.6u l=1u   ; as XKFA
 
 * cascode replica
 * RQ sits at VREFH + V_BE, the level of a follower emitter, and core_bias stacks the gate lines on it

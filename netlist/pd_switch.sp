@@ -11,10 +11,9 @@ XPM PM ENA VDDA VDDA sg13_hv_pmos w=1u l=1u
 XNM NM ENAB VSS VSS sg13_hv_nmos w=1u l=1u
 
 * ground the cascode gate lines
-* Their PMOS sources are off in power-down, so the clamps carry leakage only. GP to ground also
-* holds RQ, the isolated well of the GP diode, about a diode drop above VSS.
-XGQ GQ ENAB VSS VSS sg13_hv_nmos w=1u l=1u
-XGP GP ENAB VSS VSS sg13_hv_nmos w=1u l=1u
+* Their PMOS sources are off in power-down, so the clamps carry leakage only.
+XGQ GQ ENAB VSS VSS sg13_hv_nmos w=1u l=1u      ; the size of the NM clamp, ample for leakage
+XGP GP ENAB VSS VSS sg13_hv_nmos w=1u l=1u      ; the same
 
 * break the reference path
 * Place the cut above the common-gate device, where its drain has about 1 V to spare, so the pin keeps its headroom.

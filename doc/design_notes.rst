@@ -88,6 +88,22 @@ Re-centred V_HI offset
    ``drift_dc`` over the 20 samples gave a sigma of 31.4 ppm/C against 35.5 before (the same
    run; the netlist's device order changed, so every sample drew anew).
 
+Isolated-well sources in power-down
+   In power-down nothing held GQ, and the isolated-well cascode sources CFA, CFB, C21 and C22
+   rose with their tubs on VDDA. ``pd`` at 3.6 V and 85 C (2026-12-21, commit 2bb7a9c, with the
+   VCE print of the present deck) gave the followers a settled VCE of 1.39 V at tt, 1.76 V at
+   slow and 0.98 V at fast, and the clamps T21 and T22 1.37, 1.75 and 0.90 V. pd_switch now
+   grounds GQ and GP, and four 0.6/1 um substrate NMOS in the core, gated by ENAB, ground the
+   four sources. Every follower and clamp then keeps its collector at or below its emitter. No
+   new wire reaches a loop node. The clamps carry only leakage, and each drain adds under 1 fF
+   to its cascode source (junction and overlap). The same bench then gave a settled VCE of at
+   most 0.050 V at every corner at 3.6 V and 0.020 V at slow, 3.6 V and 85 C, and 2.75, 2.02 and
+   6.87 nA in power-down at 85 C at tt, slow and fast (1.96 nA at slow and 6.84 nA at fast in
+   the sign-off run of commit ec0134a). In ``osc`` at tt f moved from 0.99215 to 0.99213 MHz and
+   the enabled current stayed 94.73 uA (runs of ``signoff sim`` of 2026-12-21 on commit 2bb7a9c
+   and on the clamps alone, commit cd6ef4c). ``drift`` at tt moved from 9.8245 to 9.8252 ppm/C
+   in the same pair of runs.
+
 Drawn core
 ----------
 
@@ -121,6 +137,23 @@ Isolated wells in LVS and extraction
    result through the configuration's ``extracted`` key. Magic lists the capacitors in a
    different order from one run to the next, which reorders the circuit matrix, so the script
    sorts them and the netlist repeats exactly.
+
+V_LO stack about the pair
+   The V_LO stack and its clamps stood in two adjacent rows about 4.5 rows below the pair, so a
+   linear gradient moved both low thresholds the same way, about 400 ppm of f per K/mm. The
+   stack cannot be split into two without more than 16 units, so it stays one stack, and its two
+   rows now stand outside the V_HI rows, one on each side of the pair cascodes' row, each the
+   other's point mirror. D1, T21 and T22 then have their centroids on the pair's, and the lone
+   units of D2 and D3 sit on the axis column 81 um below and above it, which cancels in the
+   stack voltage. The clamps' emitters now reach XA and XB from both ends of the array. The
+   extraction gave XA 38.1 and XB 35.8 fF (36.5 and 34.1 before), EA 27.2 and EB 36.7 fF (27.0
+   and 36.4), OUTP 17.9, OUTN 18.5, CA 12.6 and CB 14.1 fF (unchanged), and 334 capacitors and
+   1,116 fF of wiring in all, with the four power-down clamps in their own row below the
+   isolated wells. On that core ``drift`` gave 8.82, 17.36 and 4.83 ppm/C at tt, slow and fast
+   (9.82, 18.10 and 5.63 before), with f rising with temperature at tt and slow and up to 60 C
+   at fast, and ``osc`` gave 0.99169 MHz at tt (0.99213 MHz with the clamps alone), 0.90135 MHz
+   at slow and 1.1006 MHz at fast. The offsets stay as they are (runs of ``signoff sim`` of
+   2026-12-21, commit 03c404c). Gradients are still outside every simulated figure.
 
 Bias chain
 ----------
@@ -417,6 +450,26 @@ Power-down current after the operating-point change
    prints how far the second half of that window differs from the first. At 85 C that gave
    2.55, 1.88 and 6.68 nA at tt, slow and fast, each flat within 0.4% (scratch runs of
    2026-12-21, 12 to 16 s each).
+
+Start-up after a long power-down
+   ``startup`` enabled after 3 us of power-down, while a sleep clock is enabled after
+   milliseconds. The bench now holds EN low for 1.05 ms, and the post script reads the enable
+   edge from EN, so the enable time is set only in the deck. A first deck for the long run gave
+   ngspice no maximum step after EN. Enabled after 2 ms at tt, the circuit before the power-down
+   clamps (commit 2bb7a9c) then stopped with 'timestep too small' at the replica diode XDR2,
+   2.28 us after EN. The steps had grown from 17 to 87 ns along a linear capacitor ramp, and the
+   regeneration at the end of that ramp fell inside one step. The bench with the 3 us power-down
+   had a 20 ns maximum step throughout, which never let this happen. The same circuit after the
+   same 2 ms, with steps held to 20 ns from EN on, started and settled in 3.4 us. The deck now
+   takes long steps through the power-down and at most 20 ns from EN on. From 1.05 ms of
+   power-down the clamped circuit settles in 3.16, 2.99 and 2.82 us at slow, tt and fast (runs
+   of ``signoff sim`` of 2026-12-21 on the clamps alone, commit cd6ef4c).
+
+Breakpoints of a pulse source
+   A maximum step in ``tran`` holds for the whole run, so the start-up deck puts breakpoints
+   after EN instead. A pulse source with a 20 ns period starting at EN set no breakpoints past
+   its first period in ngspice 45, and the steps grew to 187 ns in a scratch deck. A PWL source
+   repeated from EN (``r=``) sets one at every corner, and it drives only its own resistor.
 
 Model
 -----

@@ -45,7 +45,7 @@ Start-up from the balance point
    balance point for the whole 24 us of the ``osc`` bench, because the netlist was exactly
    symmetric and a simulation has no noise. On the schematic XB carried 2 fF more wire load
    than XA, so the power-up transient was asymmetric. The extracted core has its own
-   asymmetry (36.5 fF of wiring on XA against 34.1 fF on XB), which starts it as well. Every
+   asymmetry (38.1 fF of wiring on XA against 35.8 fF on XB), which starts it as well. Every
    oscillating bench takes its operating point running, powers down at 50 ns and starts from
    an EN edge.
 
@@ -122,7 +122,8 @@ Loop-node wiring
    the capacitor's own plate capacitance. On the extracted core f at tt fell by 0.94% in
    ``osc`` and the drift at tt fell from 18.6 to 7.0 ppm/C (scratch runs of 2026-12-21), because
    the longer switching delay takes up part of the deliberate offset. With two clamp units and
-   the 4, 3, 3 stack (see "Drift sigma of the V_LO cell") XA and XB carry 36.5 and 34.1 fF.
+   the 4, 3, 3 stack (see "Drift sigma of the V_LO cell") XA and XB carried 36.5 and 34.1 fF,
+   and with the V_LO stack about the pair 38.1 and 35.8 fF (see "V_LO stack about the pair").
 
 Isolated wells in LVS and extraction
    signoff's LVS does not read the isolbox of the schematic, and Magic cannot extract an

@@ -460,11 +460,12 @@ Start-up after a long power-down
    clamps (commit 2bb7a9c) then stopped with 'timestep too small' at the replica diode XDR2,
    2.28 us after EN. The steps had grown from 17 to 87 ns along a linear capacitor ramp, and the
    regeneration at the end of that ramp fell inside one step. The bench with the 3 us power-down
-   had a 20 ns maximum step throughout, which never let this happen. The same circuit after the
-   same 2 ms, with steps held to 20 ns from EN on, started and settled in 3.4 us. The deck now
+   held the step to 20 ns throughout, so it never met this. The same circuit after the same 2
+   ms, with steps held to 20 ns from EN on, started and settled in about 3.4 us. The deck now
    takes long steps through the power-down and at most 20 ns from EN on. From 1.05 ms of
    power-down the clamped circuit settles in 3.16, 2.99 and 2.82 us at slow, tt and fast (runs
-   of ``signoff sim`` of 2026-12-21 on the clamps alone, commit cd6ef4c).
+   of ``signoff sim`` of 2026-12-21 on the clamps alone, commit cd6ef4c), and in 3.17, 3.00 and
+   2.82 us with the V_LO stack about the pair (commit 03c404c).
 
 Breakpoints of a pulse source
    A maximum step in ``tran`` holds for the whole run, so the start-up deck puts breakpoints

@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_ctrl.sv rtl/trim_ctrl_cosim.sv
 
-.PHONY: all test pytest logic pending signoff trim crossings drift-dc-check clean
+.PHONY: all test pytest logic pending signoff trim crossings drift-dc-check drift-grid drift-crossings clean
 
 all: build/trim_ctrl.vvp
 
@@ -107,3 +108,19 @@ crossings: all
 drift-dc-check: all
 	signoff sim bench/drift_check.toml drift drift_dc --corner tt -j 4 --out build/drift_dc_check
 	$(PYTHON) -m derelax.drift_check build/drift_dc_check --samples 8
+
+# Drift over a 5 C grid at each corner, outside CI
+# The 26 temperatures of a corner run in GRID_CHUNKS runs of their own. GRID_CHUNK picks some
+# of them, so that the grid can be spread over machines; the figures need every chunk.
+GRID_CORNERS ?= tt,slow,fast
+GRID_CHUNKS ?= 6
+GRID_CHUNK ?= $(shell seq -s, 0 $$(($(GRID_CHUNKS) - 1)))
+GRID_JOBS ?= 3
+drift-grid: all
+	signoff sim signoff/derelax.toml drift --corner $(GRID_CORNERS) --at tstep=5 --at chunks=$(GRID_CHUNKS) \
+		--at chunk=$(GRID_CHUNK) -j $(GRID_JOBS) --out build/drift_grid
+	$(PYTHON) -m derelax.drift_grid build/drift_grid $(foreach corner,$(subst $(comma), ,$(GRID_CORNERS)),--corner $(corner))
+
+# Drift at the crossings of slow devices with fast passives and of fast devices at 3.0 V, outside CI
+drift-crossings: all
+	signoff sim bench/crossings.toml drift --corner slow_cold_bcs,fast_hot_low -j 2 --out build/drift_crossings

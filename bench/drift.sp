@@ -7,6 +7,22 @@ derelax fixed-code drift over temperature
 * tight=1 reruns the bench with reltol 1e-5 and half the maximum step
 .csparam tight={tight}
 
+* temperatures from tfirst to tlast in steps of tstep
+* A finer grid can be split into runs of its own: chunk c of n takes every n-th step from
+* the c-th on.
+.param tfirst=-40 tlast=85 tstep=25 chunk=0 chunks=1
+.csparam tfirst={tfirst}
+.csparam tlast={tlast}
+.csparam tstep={tstep}
+.csparam chunk={chunk}
+.csparam chunks={chunks}
+
+* run length from the lowest frequency the bench must measure
+* The window needs its first edge after 9 us and ten periods more. The default is the least
+* mid-code frequency from which the DAC still reaches 1 MHz.
+.param fmin=0.8e6
+.csparam tstop={9u + 11.5/fmin}
+
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 * The load comes after the circuit, so that a mismatch sample draws the same values for the
@@ -18,7 +34,7 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 .control
 * run each temperature and print its frequency for the box method
 * The window starts 9 us in, after start-up and the bias settling that lengthens the
-* first periods by up to 500 ppm, and holds 10 periods even at 0.9 MHz.
+* first periods by up to 500 ppm.
 * The simulated period hops by about 10 ps now and then with the time steps. With a 20 ns
 * print step those hops drifted one way for several periods and moved the window's period by
 * up to 19 ppm at the slow corner. With a 2 ns print step and a 10 ns maximum step they
@@ -29,9 +45,12 @@ if tight > 0
   option reltol=1e-5
   set maxstep = 5n
 end
-foreach celsius -40 -15 10 35 60 85
-  option temp=$celsius
-  tran 2n 22u 0 $maxstep
+let celsius = tfirst + tstep*chunk
+let planned = floor((tlast - celsius)/(tstep*chunks) + 1e-6) + 1
+echo drift_plan $&planned
+while celsius <= tlast + 1e-6
+  option temp=$&celsius
+  tran 2n $&tstop 0 $maxstep
   * the 11 rising CLK edges of the window, kept in full precision
   let edges = vector(11)
   let k = 0
@@ -47,9 +66,10 @@ foreach celsius -40 -15 10 35 60 85
   * it takes all 11 edges, where the means of two halves take three.
   let offset = 10/(edges[10] - edges[0]) - 1e6
   let bow = (edges - edges[0] - (edges[10] - edges[0])*vector(11)/10)*1e12
-  echo drift_point $celsius $&offset
-  echo drift_edges $celsius $&bow
+  echo drift_point $&celsius $&offset
+  echo drift_edges $&celsius $&bow
   destroy all
+  let celsius = celsius + tstep*chunks
 end
 .endc
 .end

@@ -134,6 +134,24 @@ def box_drift(temperatures, frequencies, nominal=None):
     return (frequencies.max() - frequencies.min()) / nominal / span * 1e6
 
 
+def drift_slope(temperatures, frequencies):
+    """Signed drift in ppm/C: the least-squares slope of frequency over temperature, over its mean.
+
+    Unlike the box figure it keeps its sign, so a sample whose frequency falls with temperature
+    does not fold onto one that rises.
+    """
+    temperatures = np.asarray(temperatures, float)
+    frequencies = np.asarray(frequencies, float)
+    if temperatures.ndim != 1 or temperatures.size < 2 or temperatures.shape != frequencies.shape:
+        raise MeasureError("a drift slope needs two or more temperatures, each with its frequency")
+    if not (np.all(np.isfinite(temperatures)) and np.all(np.isfinite(frequencies))) or np.any(frequencies <= 0):
+        raise MeasureError("a temperature or a frequency is not a positive, finite number")
+    if np.ptp(temperatures) <= 0:
+        raise MeasureError("the temperatures span nothing")
+    slope = np.polyfit(temperatures, frequencies, 1)[0]
+    return float(slope / frequencies.mean() * 1e6)
+
+
 def settle_time(edges, start, tolerance=0.01, settled=8):
     """Time from start to the end of the first period within tolerance of the settled period.
 

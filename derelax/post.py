@@ -17,12 +17,17 @@ def run_folder():
     return Path(folder)
 
 
-def drift(folder, temperatures=6, edges=11, settled_ppm=20.0):
+def drift_points(folder, edges=11, settled_ppm=20.0):
+    """Temperatures and frequencies of one drift run, each window checked for settling."""
+    plan = measure.tagged(folder / "run.log", "drift_plan", 1)
     points = measure.tagged(folder / "run.log", "drift_point", 2)
     bows = measure.tagged(folder / "run.log", "drift_edges", 1 + edges)
-    if len(points) != temperatures or len(bows) != temperatures:
+    if len(plan) != 1:
+        raise measure.MeasureError(f"{len(plan)} drift_plan lines in run.log, 1 wanted")
+    planned = int(plan[0, 0])
+    if planned < 2 or len(points) != planned or len(bows) != planned:
         raise measure.MeasureError(f"{len(points)} drift points and {len(bows)} edge lines in run.log, "
-                                   f"{temperatures} of each wanted")
+                                   f"{planned} of each planned and at least 2 wanted")
     if np.any(points[:, 0] != bows[:, 0]):
         raise measure.MeasureError("the edge lines do not follow the drift points' temperatures")
     # the deck prints each frequency as its offset from 1 MHz, and the edges in ps
@@ -35,7 +40,13 @@ def drift(folder, temperatures=6, edges=11, settled_ppm=20.0):
     if abs(change[worst]) >= settled_ppm:
         raise measure.MeasureError(f"the window at {celsius[worst]:g} C has not settled: its period moves "
                                    f"{change[worst]:+.1f} ppm, under {settled_ppm:g} wanted")
-    return {"drift_ppm_per_c": measure.box_drift(celsius, frequencies)}
+    return celsius, frequencies
+
+
+def drift(folder):
+    celsius, frequencies = drift_points(folder)
+    return {"drift_ppm_per_c": measure.box_drift(celsius, frequencies),
+            "drift_slope_ppm_per_c": measure.drift_slope(celsius, frequencies)}
 
 
 def fold_figures(path):
@@ -56,7 +67,8 @@ def drift_dc(folder, temperatures=(-40, 27, 85)):
         upper, lower, current = fold_figures(folder / f"fold_{celsius}")
         print(f"drift_dc: {celsius} C thresholds {upper * 1e3:.2f} and {lower * 1e3:.2f} mV, sink current {current * 1e6:.4f} uA")
         frequencies.append(current / (upper - lower))
-    return {"drift_ppm_per_c": measure.box_drift(temperatures, frequencies)}
+    return {"drift_ppm_per_c": measure.box_drift(temperatures, frequencies),
+            "drift_slope_ppm_per_c": measure.drift_slope(temperatures, frequencies)}
 
 
 def trim(folder):

@@ -110,3 +110,16 @@ core_bias sets above RQ. That diode is now 10 um wide instead of 5 um, which low
 the run above gives 1.158 V there. At the slow corner and 3.0 V the clamps then conduct with
 0.144 V instead of 0.157 V. The case is kept as the row ``vce_max_slow_hot`` of
 ``signoff/derelax.toml``, which runs ``osc`` at ss, 3.6 V and 85 C in every sign-off run.
+
+Drift at two crossings
+----------------------
+
+The drift compensation balances the switching delay against the offsets of the translinear
+cells, and both move with the devices and the timing capacitor. ``make drift-crossings`` runs
+``drift`` at slow_cold_bcs (slow devices against fast passives at 3.0 V) and at fast_hot_low
+(fast devices at 3.0 V). The deck sets its own six temperatures from -40 to 85 C, so only the
+corner's devices, passives and supplies count. The row is the specification's drift limit of
+150 ppm/C. Each run takes about 17 minutes of one core, and the target runs both at once.
+
+The target has not been run to the end on the present core, so this page holds no drift
+figures for the crossings yet.

@@ -51,6 +51,33 @@ def test_box_drift_takes_the_spread_in_either_order():
     assert rising == falling == pytest.approx(16.0)
 
 
+def test_drift_slope_known_value():
+    # 1 MHz rising by 20 ppm/C about 27 C
+    temperatures = np.array([-40.0, 10.0, 85.0])
+    frequencies = 1e6 * (1 + 20e-6 * (temperatures - 27))
+    expected = 20.0 / (1 + 20e-6 * (temperatures.mean() - 27))
+    assert measure.drift_slope(temperatures, frequencies) == pytest.approx(expected, rel=1e-9)
+
+
+def test_drift_slope_keeps_its_sign_in_either_order():
+    temperatures = np.array([-40.0, 27.0, 85.0])
+    falling = 1e6 * (1 - 30e-6 * temperatures)
+    forward = measure.drift_slope(temperatures, falling)
+    backward = measure.drift_slope(temperatures[::-1], falling[::-1])
+    assert forward < 0
+    assert forward == pytest.approx(backward, rel=1e-12)
+    assert measure.drift_slope(temperatures, falling[::-1]) == pytest.approx(-forward, rel=0.02)
+
+
+def test_drift_slope_refuses_a_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.drift_slope([-40.0, 85.0], [1e6, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.drift_slope([27.0, 27.0], [1e6, 1.1e6])
+    with pytest.raises(measure.MeasureError):
+        measure.drift_slope([-40.0, 27.0, 85.0], [1e6, 1e6])
+
+
 def test_box_drift_refuses_a_zero_frequency():
     with pytest.raises(measure.MeasureError):
         measure.box_drift([-40, 85], [0.0, 1e6])
@@ -176,8 +203,8 @@ def bow_ps(change_ppm, frequency, edges=11):
     return square * (k * k - (edges - 1) * k) * 1e12
 
 
-def drift_log(offsets=DRIFT_OFFSETS, changes=DRIFT_CHANGES):
-    lines = []
+def drift_log(offsets=DRIFT_OFFSETS, changes=DRIFT_CHANGES, planned=None):
+    lines = [f"drift_plan {len(offsets) if planned is None else planned}"]
     for celsius, offset in offsets.items():
         bow = " ".join(f"{value:.6g}" for value in bow_ps(changes[celsius], 1e6 + offset))
         lines += [f"Doing analysis at TEMP = {celsius:.6f} and TNOM = 27.000000",
@@ -214,6 +241,33 @@ def test_post_drift_reads_a_run_log(tmp_path, monkeypatch, capsys):
     assert "at most -19.5 ppm (60 C)" in printed
     value = float(printed.split("drift_ppm_per_c = ")[1].split()[0])
     assert value == pytest.approx(9000 / 1.0027583e6 / 125 * 1e6, rel=1e-4)
+
+
+def test_post_drift_prints_a_signed_slope(tmp_path, monkeypatch, capsys):
+    # frequency falls by 10 ppm/C, so the box figure is positive and the slope negative
+    offsets = {celsius: -10.0 * (celsius - 27) for celsius in (-40, -35, 85)}
+    (tmp_path / "run.log").write_text(drift_log(offsets, changes={celsius: 0.0 for celsius in offsets}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 0
+    printed = capsys.readouterr().out
+    assert "drift: 3 temperatures from -40 to 85 C" in printed
+    slope = float(printed.split("drift_slope_ppm_per_c = ")[1].split()[0])
+    box = float(printed.split("drift_ppm_per_c = ")[1].split()[0])
+    assert slope == pytest.approx(-10.0, rel=2e-3)
+    assert box == pytest.approx(10.0, rel=2e-3)
+
+
+def test_post_drift_fails_short_of_its_plan(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(drift_log(planned=7))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
+
+
+def test_post_drift_fails_without_its_plan(tmp_path, monkeypatch):
+    lines = [line for line in drift_log().splitlines() if not line.startswith("drift_plan")]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["drift"]) == 1
 
 
 def test_post_drift_fails_on_a_garbled_table(tmp_path, monkeypatch):

@@ -1,4 +1,4 @@
-"""DC drift against transient drift, sample by sample."""
+"""Signed DC drift against signed transient drift, sample by sample."""
 
 import argparse
 import re
@@ -9,24 +9,26 @@ import numpy as np
 
 from .measure import MeasureError
 
-FIGURE = re.compile(r"^drift_ppm_per_c = (\S+)\s*$", re.MULTILINE)
+# The box figure has no sign, so samples on either side of zero would fold onto each other.
+# The check takes the regression slope, which keeps it.
+FIGURE = "drift_slope_ppm_per_c"
 
 
-def sample_figure(path):
-    """The drift figure that a post script printed into one sample's post.log."""
+def sample_figure(path, name=FIGURE):
+    """The figure that a post script printed under name into one sample's post.log."""
     try:
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"{path}: {error}") from None
-    found = FIGURE.findall(text)
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} drift figures, 1 wanted")
+        raise MeasureError(f"{path}: {len(found)} figures named {name}, 1 wanted")
     try:
         value = float(found[0])
     except ValueError:
-        raise MeasureError(f"{path}: unreadable drift figure {found[0]!r}") from None
+        raise MeasureError(f"{path}: unreadable figure {name} = {found[0]!r}") from None
     if not np.isfinite(value):
-        raise MeasureError(f"{path}: drift figure {value}")
+        raise MeasureError(f"{path}: figure {name} = {value}")
     return value
 
 
@@ -56,6 +58,7 @@ def main(argv=None):
         rows = []
         for sample in range(1, options.samples + 1):
             run = f"{options.corner}_sample_{sample}"
+            print(f"drift_check: reading sample {sample}", file=sys.stderr)
             rows.append((sample,
                          sample_figure(options.folder / "spec" / "drift" / run / "post.log"),
                          sample_figure(options.folder / "spec" / "drift_dc" / run / "post.log")))
@@ -65,11 +68,11 @@ def main(argv=None):
         print(f"drift_check: {error}", file=sys.stderr)
         return 1
 
-    # print the table
-    print("| sample | transient (ppm/C) | DC (ppm/C) | difference (ppm/C) |")
+    # print the table of signed slopes
+    print("| sample | transient slope (ppm/C) | DC slope (ppm/C) | difference (ppm/C) |")
     print("|---|---|---|---|")
     for sample, transient, dc in rows:
-        print(f"| {sample} | {transient:.1f} | {dc:.1f} | {transient - dc:+.1f} |")
+        print(f"| {sample} | {transient:+.1f} | {dc:+.1f} | {transient - dc:+.1f} |")
     print(f"sigma: transient {result['sigma_transient']:.1f}, DC {result['sigma_dc']:.1f} ppm/C; "
           f"difference {result['mean_difference']:+.1f} +- {result['sigma_difference']:.1f} ppm/C; "
           f"correlation {result['correlation']:.2f}")

@@ -35,20 +35,20 @@ XSOURCE COMPARE MIRROR VDDD VDDD sg13_lv_pmos w=2u l=1u ng=1
 * source side puts both trip points above zero (+20 and +60 mV at tt), so the core's balance
 * point, where the operating point is solved, lies outside the window. Inside it the
 * comparator has two DC states, and the solver fell between them at some temperatures.
+* CLK is the inverse of COMPARE, so it switches the copies.
 XOFFSET COMPARE MIRROR VDDD VDDD sg13_lv_pmos w=1u l=1u ng=1
 XHOLDUP HOLDUP MIRROR VDDD VDDD sg13_lv_pmos w=1u l=1u ng=1
-XHOLDUPSW COMPARE INVERTED HOLDUP VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XHOLDUPSW COMPARE CLK HOLDUP VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XHOLDDOWN HOLDDOWN SENSEP VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1
-XHOLDDOWNSW COMPARE INVERTED HOLDDOWN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XHOLDDOWNSW COMPARE CLK HOLDDOWN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* pull COMPARE high in power-down
-* Without IBO every comparator node floats, so EN also sets the first inverter
+* pull COMPARE high in power-down, which holds CLK low
+* Without IBO every comparator node floats. One inverter drives CLK, because every gate
+* between COMPARE and CLK added about 30 time points to each CLK edge of the whole circuit.
 XPULLUP COMPARE EN VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* drive CLK, low while EN is low
-XINVERT INVERTED COMPARE VDDD VSS sg13g2_inv_1
-XGATE CLKB INVERTED EN VDDD VSS sg13g2_nand2_1
-XDRIVE CLK CLKB VDDD VSS sg13g2_inv_2
+* drive CLK
+XDRIVE CLK COMPARE VDDD VSS sg13g2_inv_2
 
 * wire loads
 XWTAIL TAIL VSS cparasitic c=3f

@@ -4,6 +4,12 @@ derelax one full search with the trim logic co-simulated
 .include stimulus.inc
 .include load.inc
 .param vdd=3.3 vddd=1.2 tcal=6u
+* the run ends this long after DONE rises, or at tlimit
+.param tafter=13u tlimit=160u
+.csparam tafter={tafter}
+.csparam tlimit={tlimit}
+.csparam tcal={tcal}
+.csparam doneset={vddd/2}
 
 xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
@@ -17,8 +23,10 @@ rrst rstsource RST_N 1k
 vcal calsource 0 pwl(0 0 {tcal} 0 {tcal+1n} {vddd})
 rcal calsource CAL 1k
 
-* The crystal clock reaches only the co-simulated logic, so it is a digital clock here.
-* An analog 32 MHz source adds four breakpoints a cycle and makes the run a third longer.
+* The crystal clock reaches only the co-simulated logic, so it is a digital clock here, not an
+* analog node behind the buffer's source impedance as the specification asks. Through 1 kOhm
+* and 3 fF from a 32 MHz pulse source, the first 26 us took 4.2 times the time points, which
+* no whole search inside the run limit can carry.
 vxtalcontrol xtalcontrol 0 0
 axtal xtalcontrol xtal_d crystal
 .model crystal d_osc cntl_array=[0 1] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0
@@ -53,8 +61,20 @@ cdone DONE 0 50f
 * XSPICE cuts trtol to 1 in any deck with A devices, which doubles the time points of the
 * analog edges. Restore the truncation tolerance of every other bench.
 set xtrtol=7
-* The slowest corner raises DONE near 143 us, and the post needs 9 periods from 2 us later.
-tran 20n 160u 0 20n
+* The post reads the code 1 us after DONE and needs 9 periods from 2 us after it, so the run
+* stops when DONE rises and resumes for tafter. The slowest corner raises DONE near 143 us.
+stop when v(DONE) > $&doneset
+tran 20n $&tlimit 0 20n
+let stopped = time[length(time) - 1]
+delete all
+if stopped < tlimit - 1n
+  * a DONE before CAL is no result, so the run goes on to its limit
+  if stopped > tcal
+    let tend = stopped + tafter
+    stop when time > $&tend
+  end
+  resume
+end
 wrdata trim.dat v(CLK) v(DONE) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6)
 .endc
 .end

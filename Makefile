@@ -122,5 +122,6 @@ drift-grid: all
 	$(PYTHON) -m derelax.drift_grid build/drift_grid $(foreach corner,$(subst $(comma), ,$(GRID_CORNERS)),--corner $(corner))
 
 # Drift at the crossings of slow devices with fast passives and of fast devices at 3.0 V, outside CI
+DRIFT_CROSSINGS_JOBS ?= 2
 drift-crossings: all
-	signoff sim bench/crossings.toml drift --corner slow_cold_bcs,fast_hot_low -j 2 --out build/drift_crossings
+	signoff sim bench/crossings.toml drift --corner slow_cold_bcs,fast_hot_low -j $(DRIFT_CROSSINGS_JOBS) --out build/drift_crossings

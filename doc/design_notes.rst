@@ -242,6 +242,13 @@ Drift run too short at the slow corner
    the slow corner on 2026-12-21 (``signoff sim signoff/derelax.toml drift --corner slow``) put
    the 14th edge at 16.1 us and gave 31.6 ppm/C in 9.4 minutes of one core.
 
+   The 22 us run still ended before the last edge of the window below 0.77 to 0.85 MHz,
+   depending on where the first edge after 9 us falls. The run of each temperature now lasts
+   9 us + 11.5 / fmin, where ``fmin`` is a deck parameter (0.8 MHz, the least mid-code
+   frequency from which the DAC still reaches 1 MHz), which is 23.4 us. A run that meets a
+   slower oscillator can pass a lower ``fmin`` with ``--at fmin=...``. The window still begins at
+   9 us, so its settling is as before, and the run costs about 6% more.
+
 Trim runs past their time limit
    The 180 us search took 37 to 40 minutes of one core in the CI run of 2026-12-20, and 24.6
    to 27.4 minutes in that of 2026-12-21, so the bench carried a 150-minute limit. The cost
@@ -262,6 +269,113 @@ Trim runs past their time limit
    1.001099 MHz. With ``xtrtol=7`` and the 160 us run it took 12.1 minutes, found code 66 and
    gave 1.001461 MHz, 0.036% higher. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b),
    on the extracted core and with every core busy, each search took 19.7 to 20.3 minutes.
+
+Time points of the CLK edges
+   Before the change below, the whole search at tt took 76,913 accepted and 33,517 rejected
+   time points and 351,300 Newton iterations (a scratch copy of ``trim`` with ``rusage all``,
+   2026-12-21, commit 2bb7a9c, extracted core, 1,884 s with the machine loaded). A scratch
+   copy of ``osc`` that kept every accepted point put 459 of them in each settled period.
+   With the output stage's input pair removed, so that nothing in it switches, the core
+   alone took 209, about 85 around each regeneration and the rest at the 20 ns maximum step.
+   The other 250 belonged to the output stage's two edges, mostly in steps of 2 to 20 ps over
+   about 2 ns.
+
+   The output stage alone, driven by a smooth differential input of the core's swing, repeats
+   this (1,622 accepted points in 4 us against 208 with its pair removed) in 4 s a run, so its
+   variants were measured there. Device sizes, 1 um hysteresis switches, four times the
+   comparator's current and ten times the wire loads each moved the count by under 7%.
+   Every device that switches costs about the same number of points, because the truncation
+   test weighs each device charge against the charge tolerance (``chgtol`` 1e-16 of the
+   sign-off configuration, which 1e-14 would cut to 707 points), whatever the device's size.
+   Each stage therefore adds its share to an edge: the input pair about 55 points, the fold
+   about 30, the inverters and the switched hysteresis copies about 90, and the load's
+   inverter about 18.
+
+   The first inverter and the NAND gate of the CLK driver are gone. One inverter drives CLK
+   from COMPARE, CLK switches the hysteresis copies, and the power-down pull-up on COMPARE
+   holds CLK low, as the NAND gate did. In the scratch copy of the first 26 us of ``trim`` at tt
+   the accepted points fell from 12,311 to 10,884 and the iterations from 56,459 to 48,683,
+   and the points within 0.5 ns of a CLK edge from about 80 to 36. The period moved by 0.5 ppm,
+   and ``osc`` at tt gave 0.992154 MHz against 0.992150 MHz and the same supply current.
+
+   ``trim`` also stops 13 us after DONE rises, with ngspice's ``stop when`` and ``resume``
+   in its control block, in place of running to 160 us. The post needs the code 1 us after
+   DONE and nine periods from 2 us after it. A DONE before CAL, or none, lets the run go on
+   to 160 us.
+
+   A 100 ns maximum step, which would have cut the 20 ns steps between the edges, stopped the
+   short copy at 4.2 us with 'timestep too small' at T13A1, so the step stays at 20 ns.
+
+   With both changes the whole search, run from a scratch copy of ``trim`` with ``rusage all``
+   on 2026-12-21 (commit 67b9fd4, extracted core), gave:
+
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+   Corner  Accepted    Rejected    Iterations  Code  f (MHz)      Run time
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+   tt      63,420      25,904      284,695     66    1.00051      1,232 s
+   slow    64,862      28,473      295,443     91    1.00372      1,288 s
+   fast    65,842      27,430      290,974     42    1.00007      1,285 s
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+
+   At tt that is 17.5% fewer accepted points and 19.0% fewer iterations than before, not the
+   third that was sought, with the same codes and the frequencies of the sign-off run of
+   ec0134a (1.0005, 1.0037 and 1.0001 MHz). The machine was less loaded than for the run
+   before (load average about 8 against up to 20), so only the counts compare. The rest of the cost is the core's own
+   (209 points a microsecond with a silent output stage) and the output stage's remaining
+   stages, each of which the charge tolerance prices alike.
+
+Crystal clock behind its source impedance
+   The specification asks for the crystal clock through a real source impedance. In ``trim`` it
+   is still an ideal digital clock (d_osc) straight into the co-simulated logic, which is a
+   deviation from the specification. A scratch copy of the first 26 us of ``trim`` at tt drove
+   XTAL as an analog node from a 32 MHz pulse source with 1 ns edges, through 1 kOhm into 3 fF
+   (a logic input), and into the adc_bridge in front of the logic (2026-12-21, commit 2bb7a9c).
+   Against the same copy with the digital clock it took 51,211 against 12,311 accepted time
+   points, 10,832 against 5,477 rejected ones and 155,371 against 56,459 Newton iterations,
+   and 777 s against 410 s. Each of the source's 128 corners a microsecond is a breakpoint,
+   after which ngspice restarts with a short step, and each cost about 12 accepted points. A
+   whole search would take about three times as long, near an hour of one core, so the
+   crystal stays digital. The trimmed code depends on the count of crystal edges, which the
+   source impedance would delay by a few ps.
+
+Reference pins at the onset of a regeneration
+   ``drift`` at the slow corner over eleven temperatures (12.5 C apart) stopped at 47.5 C, 9.01 us
+   into the run, with 'timestep too small' and 'trouble with node vrefh'. A scratch run of
+   that temperature alone (commit 2bb7a9c, ``--at tfirst=47.5 --at tlast=47.5``) repeated it
+   exactly. The circuit had run on 10 ns steps, the bench's maximum, along the linear ramp
+   up to the onset of a regeneration. There the step fell to 5.4 and 3.4 ns, and the next one
+   failed to converge at any size, with 1,414 iterations at that time point. Over those last
+   steps the VREFH pin's current rose from 52 to 119 nA, as the V_HI cells began to switch.
+
+   The reference pins were driven through 1 kOhm alone, with no capacitance to ground, so at
+   each regeneration they followed the cells' currents. In a scratch copy of ``osc`` at tt VREFH
+   fell by 1.8 mV and rose by 0.6 mV at every regeneration, a current of up to 1.8 uA against
+   the pin's steady 50 nA of base current. At the slow corner
+   and 47.5 C the pins swung by 1.8 mV (VREFH) and 0.8 mV (VREFL). With 10 pF on VREFH alone
+   the same run stopped earlier, at 5.09 us, with the trouble at VREFL. With 10 pF on both it ran
+   through, and so did the bare pins with a 5 ns maximum step, so a long step into the onset of
+   a regeneration fails when a reference pin can follow the cells within one step.
+
+   A buffered reference has capacitance at its output, and its decoupling holds the pin over
+   nanoseconds, so ``stimulus.inc`` now gives each pin 10 pF behind its 1 kOhm. The pins then
+   swing by 0.9 and 0.4 mV at that point, and f there moves by -255 ppm (903.17 against
+   903.40 kHz). Every bench that includes the stimulus moves with it, by about that much. The
+   new output stage alone also let that temperature run, since it changes the step sequence,
+   which does not mend the cause. Whether the core should carry its own decoupling on VREFH
+   and VREFL, so that its thresholds do not hang on the reference's impedance, is open.
+
+Drift over a finer grid
+   ``drift`` takes its temperatures from deck parameters: from ``tfirst`` to ``tlast`` in
+   steps of ``tstep``, of which a run takes every ``chunks``-th step from the ``chunk``-th on.
+   The defaults give the bench's six temperatures. ``make drift-grid`` runs the 5 C grid
+   (-40 to 85 C, 26 temperatures) at tt, slow and fast in six chunks a corner, each in its own
+   run folder under ``build/drift_grid``, and ``derelax.drift_grid`` then refuses the grid
+   unless every temperature has exactly one value with a settled window. It prints each
+   corner's frequencies and the box figure and slope of the whole grid beside those of the
+   bench's own six temperatures, which lie on the grid. ``GRID_CORNERS``, ``GRID_CHUNK`` and
+   ``GRID_JOBS`` pick corners, chunks and parallel runs, so that the grid can be spread out.
+   A temperature costs about 2.8 minutes of one core, so the grid takes about 3.6 hours of
+   one core, or about 80 minutes with three jobs.
 
 Trim operating point in power-down
    In the run of ``.ci/run`` of 2026-12-21 (commit 1f9214e) the ``trim`` bench at the fast
@@ -379,7 +493,8 @@ Period hops in the drift window
 
 DC drift against transient drift
    ``make drift-dc-check`` runs ``drift`` and ``drift_dc`` on the same eight mismatch samples
-   (``bench/drift_check.toml``). On 2026-12-21 (commit 4c97eb2, the final core) it gave:
+   (``bench/drift_check.toml``). On 2026-12-21 (commit 4c97eb2, the final core of that day) it
+   gave the box figures below.
 
    ======  =================  ==========
    Sample  Transient (ppm/C)  DC (ppm/C)
@@ -394,11 +509,18 @@ DC drift against transient drift
    8       15.6               165.6
    ======  =================  ==========
 
-   The DC figure leaves out the switching delay, which takes f down by about 185 ppm/C, so in
-   the transient f falls with temperature and the box figure is about 185 ppm/C less the DC
-   figure. The two follow each other sample by sample (correlation -0.96 of the box figures),
-   and over these samples their sigmas are 23.1 ppm/C (DC) and 18.8 ppm/C (transient), so the
-   DC sigma that the specification's row judges is the larger of the two.
+   The DC figure leaves out the switching delay, which takes f down by about 185 ppm/C, so the
+   transient drift is about the DC drift less 185 ppm/C. A box figure has no sign, so a sample
+   whose transient drift lies just below zero folds onto one just above it. Over these samples
+   that gave a transient sigma of 18.8 ppm/C against 23.1 ppm/C from DC. With signs the
+   transient sigma is about 22.5 ppm/C.
+
+   Both post scripts now also print ``drift_slope_ppm_per_c``, the least-squares slope of f
+   over temperature divided by the mean f, with its sign, and the check compares those slopes.
+   The table above predates the V_HI offset of commit 5b81cea and the layout since, and the
+   check has not been rerun with slopes. It takes 8 ``drift`` runs of about 16 minutes and 8
+   ``drift_dc`` samples of under 4 minutes, about 2.5 hours of one core, or 45 minutes with the
+   target's 4 jobs.
 
 Mismatch draws of two benches
    The kit draws each device's mismatch in netlist order, so the clock load that ``drift``

@@ -374,8 +374,11 @@ Drift over a finer grid
    corner's frequencies and the box figure and slope of the whole grid beside those of the
    bench's own six temperatures, which lie on the grid. ``GRID_CORNERS``, ``GRID_CHUNK`` and
    ``GRID_JOBS`` pick corners, chunks and parallel runs, so that the grid can be spread out.
-   A temperature costs about 2.8 minutes of one core, so the grid takes about 3.6 hours of
-   one core, or about 80 minutes with three jobs.
+   A temperature costs 3 to 3.5 minutes of one core, so the grid takes about 4 hours of one
+   core, or about 90 minutes with three jobs. A chunk of two temperatures at the slow corner
+   (``make drift-grid GRID_CORNERS=slow GRID_CHUNKS=13 GRID_CHUNK=5 GRID_JOBS=1``, 2026-12-21,
+   commit 2607e6e) ran -15 and 50 C in 7 minutes, and the grid check then named the 24
+   temperatures still missing and failed, as it must.
 
 Trim operating point in power-down
    In the run of ``.ci/run`` of 2026-12-21 (commit 1f9214e) the ``trim`` bench at the fast
@@ -518,8 +521,8 @@ DC drift against transient drift
    Both post scripts now also print ``drift_slope_ppm_per_c``, the least-squares slope of f
    over temperature divided by the mean f, with its sign, and the check compares those slopes.
    The table above predates the V_HI offset of commit 5b81cea and the layout since, and the
-   check has not been rerun with slopes. It takes 8 ``drift`` runs of about 16 minutes and 8
-   ``drift_dc`` samples of under 4 minutes, about 2.5 hours of one core, or 45 minutes with the
+   check has not been rerun with slopes. It takes 8 ``drift`` runs of 16 to 20 minutes and 8
+   ``drift_dc`` samples of under 4 minutes, about 3 hours of one core, or 50 minutes with the
    target's 4 jobs.
 
 Mismatch draws of two benches

@@ -295,8 +295,9 @@ Time points of the CLK edges
    from COMPARE, CLK switches the hysteresis copies, and the power-down pull-up on COMPARE
    holds CLK low, as the NAND gate did. In the scratch copy of the first 26 us of ``trim`` at tt
    the accepted points fell from 12,311 to 10,884 and the iterations from 56,459 to 48,683,
-   and the points within 0.5 ns of a CLK edge from about 80 to 36. The period moved by 0.5 ppm,
-   and ``osc`` at tt gave 0.992154 MHz against 0.992150 MHz and the same supply current.
+   and the points within 0.5 ns of a CLK edge from about 80 to 36. The period moved by 0.5 ppm.
+   ``osc`` at tt gave 0.992154 MHz against 0.992150 MHz, the same supply current (94.73 uA)
+   and the same VCE figures, and ``startup`` at tt 2.84 us (both 2026-12-21, commit 27f01da).
 
    ``trim`` also stops 13 us after DONE rises, with ngspice's ``stop when`` and ``resume``
    in its control block, in place of running to 160 us. The post needs the code 1 us after
@@ -363,6 +364,11 @@ Reference pins at the onset of a regeneration
    new output stage alone also let that temperature run, since it changes the step sequence,
    which does not mend the cause. Whether the core should carry its own decoupling on VREFH
    and VREFL, so that its thresholds do not hang on the reference's impedance, is open.
+
+   With the new output stage and the decoupled pins, ``drift`` at tt gave 10.11 ppm/C (slope
+   +10.32 ppm/C, window change at most 1.5 ppm) against 9.82 ppm/C in the sign-off run of
+   ec0134a, every frequency about 110 ppm lower (``signoff sim signoff/derelax.toml drift
+   --corner tt``, 2026-12-21, commit 2607e6e).
 
 Drift over a finer grid
    ``drift`` takes its temperatures from deck parameters: from ``tfirst`` to ``tlast`` in

@@ -298,6 +298,9 @@ Time points of the CLK edges
    and the points within 0.5 ns of a CLK edge from about 80 to 36. The period moved by 0.5 ppm.
    ``osc`` at tt gave 0.992154 MHz against 0.992150 MHz, the same supply current (94.73 uA)
    and the same VCE figures, and ``startup`` at tt 2.84 us (both 2026-12-21, commit 27f01da).
+   The output stage alone, on a slow differential ramp with about 6 uA into IBO, trips at
+   +20.5 and +63.9 mV at tt against +20.8 and +63.7 mV before, and within 0.5 mV of its former
+   trip points at the slow and fast corners too (scratch runs of 2026-12-21).
 
    ``trim`` also stops 13 us after DONE rises, with ngspice's ``stop when`` and ``resume``
    in its control block, in place of running to 160 us. The post needs the code 1 us after

@@ -337,10 +337,12 @@ Crystal clock behind its source impedance
    Against the same copy with the digital clock it took 51,211 against 12,311 accepted time
    points, 10,832 against 5,477 rejected ones and 155,371 against 56,459 Newton iterations,
    and 777 s against 410 s. Each of the source's 128 corners a microsecond is a breakpoint,
-   after which ngspice restarts with a short step, and each cost about 12 accepted points. A
-   whole search would take about three times as long, near an hour of one core, so the
-   crystal stays digital. The trimmed code depends on the count of crystal edges, which the
-   source impedance would delay by a few ps.
+   after which ngspice restarts with a short step, and each cost about 12 accepted points.
+   A 32 MHz sine in place of the pulse has no breakpoints, but its node must still be
+   followed. With the present output stage that copy took 27,475 against 10,884 accepted
+   points and 106,677 against 48,683 iterations (2026-12-21, commit 2607e6e). Either way a
+   whole search would take 2.2 to 3 times as long, 45 minutes to an hour of one core alone,
+   so the crystal stays digital. The trimmed code depends only on the count of crystal edges.
 
 Reference pins at the onset of a regeneration
    ``drift`` at the slow corner over eleven temperatures (12.5 C apart) stopped at 47.5 C, 9.01 us
@@ -371,7 +373,9 @@ Reference pins at the onset of a regeneration
    With the new output stage and the decoupled pins, ``drift`` at tt gave 10.11 ppm/C (slope
    +10.32 ppm/C, window change at most 1.5 ppm) against 9.82 ppm/C in the sign-off run of
    ec0134a, every frequency about 110 ppm lower (``signoff sim signoff/derelax.toml drift
-   --corner tt``, 2026-12-21, commit 2607e6e).
+   --corner tt``, 2026-12-21, commit 2607e6e). ``osc`` at tt gave 0.992045 MHz against
+   0.992154 MHz without the decoupling, with the same supply current and VCE figures within
+   0.3 mV.
 
 Drift over a finer grid
    ``drift`` takes its temperatures from deck parameters: from ``tfirst`` to ``tlast`` in

@@ -328,6 +328,22 @@ Time points of the CLK edges
    (209 points a microsecond with a silent output stage) and the output stage's remaining
    stages, each of which the charge tolerance prices alike.
 
+   The decoupled reference pins (see "Reference pins at the onset of a regeneration") came
+   after these runs. From the same scratch copy on 2026-12-21 (commit 2607e6e) the search
+   then gave:
+
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+   Corner  Accepted    Rejected    Iterations  Code  f (MHz)      Run time
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+   tt      63,411      26,001      280,777     66    1.00040      1,209 s
+   slow    65,057      28,677      292,858     90    0.99977      1,315 s
+   fast    65,818      27,330      288,285     42    0.99999      1,384 s
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+
+   The pins lower f by about 110 ppm at tt and 250 ppm at the slow corner, and at the slow
+   corner that was enough to turn the last decision of the search, so it ends one code lower
+   and 0.39% lower in frequency, nearer 1 MHz.
+
 Crystal clock behind its source impedance
    The specification asks for the crystal clock through a real source impedance. In ``trim`` it
    is still an ideal digital clock (d_osc) straight into the co-simulated logic, which is a

@@ -324,9 +324,9 @@ Time points of the CLK edges
    At tt that is 17.5% fewer accepted points and 19.0% fewer iterations than before, not the
    third that was sought, with the same codes and the frequencies of the sign-off run of
    ec0134a (1.0005, 1.0037 and 1.0001 MHz). The machine was less loaded than for the run
-   before (load average about 8 against up to 20), so only the counts compare. The rest of the cost is the core's own
-   (209 points a microsecond with a silent output stage) and the output stage's remaining
-   stages, each of which the charge tolerance prices alike.
+   before (load average about 8 against up to 20), so only the counts compare. The rest of
+   the cost is the core's own (209 points a microsecond with a silent output stage) and the
+   output stage's remaining stages, each of which the charge tolerance prices alike.
 
    The decoupled reference pins (see "Reference pins at the onset of a regeneration") came
    after these runs. From the same scratch copy on 2026-12-21 (commit 2607e6e) the search
@@ -361,19 +361,20 @@ Crystal clock behind its source impedance
    so the crystal stays digital. The trimmed code depends only on the count of crystal edges.
 
 Reference pins at the onset of a regeneration
-   ``drift`` at the slow corner over eleven temperatures (12.5 C apart) stopped at 47.5 C, 9.01 us
-   into the run, with 'timestep too small' and 'trouble with node vrefh'. A scratch run of
-   that temperature alone (commit 2bb7a9c, ``--at tfirst=47.5 --at tlast=47.5``) repeated it
-   exactly. The circuit had run on 10 ns steps, the bench's maximum, along the linear ramp
+   ``drift`` at the slow corner over eleven temperatures (12.5 C apart) had stopped at one of
+   them with 'timestep too small' at VREFH, 9 us into the run. A scratch run of the five
+   temperatures between the bench's own (the circuit of commit 2bb7a9c, 2026-12-21) stopped
+   at 47.5 C, 9.01 us in, with 'trouble with node vrefh', and a run of that temperature alone
+   (``--at tfirst=47.5 --at tlast=47.5``) repeated it exactly. The circuit had run on 10 ns steps, the bench's maximum, along the linear ramp
    up to the onset of a regeneration. There the step fell to 5.4 and 3.4 ns, and the next one
    failed to converge at any size, with 1,414 iterations at that time point. Over those last
    steps the VREFH pin's current rose from 52 to 119 nA, as the V_HI cells began to switch.
 
    The reference pins were driven through 1 kOhm alone, with no capacitance to ground, so at
    each regeneration they followed the cells' currents. In a scratch copy of ``osc`` at tt VREFH
-   fell by 1.8 mV and rose by 0.6 mV at every regeneration, a current of up to 1.8 uA against
-   the pin's steady 50 nA of base current. At the slow corner
-   and 47.5 C the pins swung by 1.8 mV (VREFH) and 0.8 mV (VREFL). With 10 pF on VREFH alone
+   fell by 1.8 mV and rose by 0.6 mV at every regeneration, a current of up to 1.8 uA, where
+   the steady base current is about 50 nA. At the slow corner and 47.5 C the pins swung by
+   1.8 mV (VREFH) and 0.8 mV (VREFL). With 10 pF on VREFH alone
    the same run stopped earlier, at 5.09 us, with the trouble at VREFL. With 10 pF on both it ran
    through, and so did the bare pins with a 5 ns maximum step, so a long step into the onset of
    a regeneration fails when a reference pin can follow the cells within one step.

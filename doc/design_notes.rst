@@ -395,9 +395,25 @@ Time points of the CLK edges
    At tt that is 17.5% fewer accepted points and 19.0% fewer iterations than before, not the
    third that was sought, with the same codes and the frequencies of the sign-off run of
    ec0134a (1.0005, 1.0037 and 1.0001 MHz). The machine was less loaded than for the run
-   before (load average about 8 against up to 20), so only the counts compare. The rest of the cost is the core's own
-   (209 points a microsecond with a silent output stage) and the output stage's remaining
-   stages, each of which the charge tolerance prices alike.
+   before (load average about 8 against up to 20), so only the counts compare. The rest of
+   the cost is the core's own (209 points a microsecond with a silent output stage) and the
+   output stage's remaining stages, each of which the charge tolerance prices alike.
+
+   The decoupled reference pins (see "Reference pins at the onset of a regeneration") came
+   after these runs. From the same scratch copy on 2026-12-21 (commit 2607e6e) the search
+   then gave:
+
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+   Corner  Accepted    Rejected    Iterations  Code  f (MHz)      Run time
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+   tt      63,411      26,001      280,777     66    1.00040      1,209 s
+   slow    65,057      28,677      292,858     90    0.99977      1,315 s
+   fast    65,818      27,330      288,285     42    0.99999      1,384 s
+   ======  ==========  ==========  ==========  ====  ===========  ===========
+
+   The pins lower f by about 110 ppm at tt and 250 ppm at the slow corner, and at the slow
+   corner that was enough to turn the last decision of the search, so it ends one code lower
+   and 0.39% lower in frequency, nearer 1 MHz.
 
 Crystal clock behind its source impedance
    The specification asks for the crystal clock through a real source impedance. In ``trim`` it
@@ -408,25 +424,28 @@ Crystal clock behind its source impedance
    Against the same copy with the digital clock it took 51,211 against 12,311 accepted time
    points, 10,832 against 5,477 rejected ones and 155,371 against 56,459 Newton iterations,
    and 777 s against 410 s. Each of the source's 128 corners a microsecond is a breakpoint,
-   after which ngspice restarts with a short step, and each cost about 12 accepted points. A
-   whole search would take about three times as long, near an hour of one core, so the
-   crystal stays digital. The trimmed code depends on the count of crystal edges, which the
-   source impedance would delay by a few ps.
+   after which ngspice restarts with a short step, and each cost about 12 accepted points.
+   A 32 MHz sine in place of the pulse has no breakpoints, but its node must still be
+   followed. With the present output stage that copy took 27,475 against 10,884 accepted
+   points and 106,677 against 48,683 iterations (2026-12-21, commit 2607e6e). Either way a
+   whole search would take 2.2 to 3 times as long, 45 minutes to an hour of one core alone,
+   so the crystal stays digital. The trimmed code depends only on the count of crystal edges.
 
 Reference pins at the onset of a regeneration
-   ``drift`` at the slow corner over eleven temperatures (12.5 C apart) stopped at 47.5 C, 9.01 us
-   into the run, with 'timestep too small' and 'trouble with node vrefh'. A scratch run of
-   that temperature alone (commit 2bb7a9c, ``--at tfirst=47.5 --at tlast=47.5``) repeated it
-   exactly. The circuit had run on 10 ns steps, the bench's maximum, along the linear ramp
+   ``drift`` at the slow corner over eleven temperatures (12.5 C apart) had stopped at one of
+   them with 'timestep too small' at VREFH, 9 us into the run. A scratch run of the five
+   temperatures between the bench's own (the circuit of commit 2bb7a9c, 2026-12-21) stopped
+   at 47.5 C, 9.01 us in, with 'trouble with node vrefh', and a run of that temperature alone
+   (``--at tfirst=47.5 --at tlast=47.5``) repeated it exactly. The circuit had run on 10 ns steps, the bench's maximum, along the linear ramp
    up to the onset of a regeneration. There the step fell to 5.4 and 3.4 ns, and the next one
    failed to converge at any size, with 1,414 iterations at that time point. Over those last
    steps the VREFH pin's current rose from 52 to 119 nA, as the V_HI cells began to switch.
 
    The reference pins were driven through 1 kOhm alone, with no capacitance to ground, so at
    each regeneration they followed the cells' currents. In a scratch copy of ``osc`` at tt VREFH
-   fell by 1.8 mV and rose by 0.6 mV at every regeneration, a current of up to 1.8 uA against
-   the pin's steady 50 nA of base current. At the slow corner
-   and 47.5 C the pins swung by 1.8 mV (VREFH) and 0.8 mV (VREFL). With 10 pF on VREFH alone
+   fell by 1.8 mV and rose by 0.6 mV at every regeneration, a current of up to 1.8 uA, where
+   the steady base current is about 50 nA. At the slow corner and 47.5 C the pins swung by
+   1.8 mV (VREFH) and 0.8 mV (VREFL). With 10 pF on VREFH alone
    the same run stopped earlier, at 5.09 us, with the trouble at VREFL. With 10 pF on both it ran
    through, and so did the bare pins with a 5 ns maximum step, so a long step into the onset of
    a regeneration fails when a reference pin can follow the cells within one step.
@@ -442,7 +461,9 @@ Reference pins at the onset of a regeneration
    With the new output stage and the decoupled pins, ``drift`` at tt gave 10.11 ppm/C (slope
    +10.32 ppm/C, window change at most 1.5 ppm) against 9.82 ppm/C in the sign-off run of
    ec0134a, every frequency about 110 ppm lower (``signoff sim signoff/derelax.toml drift
-   --corner tt``, 2026-12-21, commit 2607e6e).
+   --corner tt``, 2026-12-21, commit 2607e6e). ``osc`` at tt gave 0.992045 MHz against
+   0.992154 MHz without the decoupling, with the same supply current and VCE figures within
+   0.3 mV.
 
 Drift over a finer grid
    ``drift`` takes its temperatures from deck parameters: from ``tfirst`` to ``tlast`` in

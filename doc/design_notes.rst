@@ -365,6 +365,17 @@ Fold sweep of one mismatch sample
    through, and so did a sweep with half the step, both giving 209.78 ppm/C, so the bench
    allows 500.
 
+Fold sweep of sample 20 after the power-down clamps
+   The power-down clamps add two devices to pd_switch and four to the core, and the V_LO rows
+   changed the extracted device order, so every mismatch sample of ``drift_dc`` drew anew. In
+   ``signoff sim signoff/derelax.toml drift_dc --corner tt`` of 2026-12-21 (commit 03c404c)
+   samples 1 to 19 ran, with a drift sigma of 27.8 ppm/C over those 19, and sample 20 gave no
+   value. At -40 C its operating point failed gmin stepping, source stepping and the transient
+   fallback, and the sweep stopped with 'timestep too small' at the replica diode XDR2 near zero
+   current (sweep point 0.51), the failure that 500 Newton iterations a point had cured for the
+   earlier draws. The clamps are off while the core runs, so the new draw, not the clamps, is
+   the suspect. No fix has been run yet, and the row has no value until one is.
+
 Drift window before the bias settled
    ``drift`` took its ten periods from the 4th CLK edge after enable. At tt the first periods
    after start-up run 450, 80 and 10 ppm long before they settle, so the window included the

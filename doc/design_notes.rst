@@ -381,6 +381,15 @@ Time points of the CLK edges
    A 100 ns maximum step, which would have cut the 20 ns steps between the edges, stopped the
    short copy at 4.2 us with 'timestep too small' at T13A1, so the step stays at 20 ns.
 
+   A charge tolerance of 1e-14 in ``trim`` alone, which the output stage's runs priced at less
+   than half the points of an edge, stopped the whole search at the fast corner 1.35 us in, at
+   the first regeneration after EN, with 'timestep too small' at the replica diode XDR2 (scratch
+   copy of ``trim`` with ``option chgtol=1e-14``, 2026-12-21, on the merged power-down, bench and
+   logic changes). Longer steps into a regeneration fail there as in "Start-up after a long
+   power-down", so the tolerance stays at 1e-16. With the output stage above, the 100 ns step
+   and this tolerance, three attempts are recorded, and the cut of a third stays on the pending
+   list with its best figure.
+
    With both changes the whole search, run from a scratch copy of ``trim`` with ``rusage all``
    on 2026-12-21 (commit 67b9fd4, extracted core), gave:
 

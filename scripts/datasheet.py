@@ -90,8 +90,8 @@ PINS = """\
 | VDDD | 1.08 to 1.32 V | supply | logic rail (output stage, level shifter inputs, trim logic) |
 | VSS | 0 V | ground | the one ground and substrate tie |
 | IREF | about 0.4 V | current out | 10 uA drawn out by the system's bias generator |
-| VREFH | 1.10 V | in | top of the hysteresis reference, base current only |
-| VREFL | 0.60 V | in | bottom of the hysteresis reference, sinks I0 (about 5 uA), so it must be buffered |
+| VREFH | 1.10 V | in | top of the hysteresis reference, base currents that step at each regeneration, decoupled with 10 pF |
+| VREFL | 0.60 V | in | bottom of the hysteresis reference, sinks I0 (about 5 uA), so it must be buffered and decoupled with 10 pF |
 | EN | VDDD | in | high runs the oscillator, low is power-down |
 | CAL | VDDD | in | a rising edge starts one search, with the crystal running |
 | XTAL | VDDD | in | 32 MHz crystal clock |
@@ -258,10 +258,12 @@ def plot_code(spec, out):
     plt.close(figure)
 
 
-def plot_startup(spec, out, enable=3e-6):
+def plot_startup(spec, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
     for offset, corner in enumerate(CORNERS):
-        data = measure.table(spec / "startup" / corner / "startup.dat", 2)
+        # wrdata gives the time before each vector: CLK, then EN
+        data = measure.table(spec / "startup" / corner / "startup.dat", 4)
+        enable = measure.rising_edges(data[:, 2], data[:, 3], 0.5 * data[:, 3].max())[0]
         axes.plot((data[:, 0] - enable) * 1e6, data[:, 1] + 1.6 * offset, color=COLOURS[corner], lw=0.8, label=corner)
     axes.set_xlim(-1, 8)
     axes.set_xlabel("time from the EN edge (us)")
@@ -399,6 +401,25 @@ DNL and INL are in steps of the end-point straight line through codes 0 and 127.
 ### Start-up
 
 ![Start-up from power-down](plots/startup.png)
+
+The `startup` bench powers the circuit down from its running state, holds EN low for 1.05 ms, so
+that every line settles at its power-down level, and then raises EN. The start-up time is taken
+from that EN edge to the first period within 1% of the settled period.
+
+### Test conditions
+
+The benches supply IREF from a 10 uA sink with 10 MOhm and 1 pF in parallel, and VREFH and VREFL
+each through 1 kOhm with 10 pF of decoupling at the pin. The cells draw base-current steps of up
+to 2 uA from VREFH at each regeneration, and behind 1 kOhm alone the pin dips by about 2 mV at each
+one. The logic inputs are driven through 1 kOhm with 1 ns edges, and CLK drives
+a logic input and 50 fF.
+
+The crystal clock reaches the logic in the `trim` bench as an ideal 32 MHz digital clock, not
+through a real source impedance as the specification asks. An analog crystal node behind 1 kOhm
+and a logic input's 3 fF took 2.2 to 3 times the time points of the search, which would put one
+search at 45 minutes to an hour of one core, beyond the sign-off tool's 30-minute run limit. The
+trimmed code depends only on the count of crystal edges, and this deviation stands on the
+pending list.
 
 ### Layout
 

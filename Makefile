@@ -122,8 +122,10 @@ drift-dc-check: all
 # Drift over a 5 C grid at each corner, outside CI
 # The 26 temperatures of a corner run in GRID_CHUNKS runs of their own. GRID_CHUNK picks some
 # of them, so that the grid can be spread over machines; the figures need every chunk.
+# Two temperatures a chunk keep each run near 7 minutes, well inside the 30-minute run limit
+# on a loaded machine.
 GRID_CORNERS ?= tt,slow,fast
-GRID_CHUNKS ?= 6
+GRID_CHUNKS ?= 13
 GRID_CHUNK ?= $(shell seq -s, 0 $$(($(GRID_CHUNKS) - 1)))
 GRID_JOBS ?= 3
 drift-grid: all

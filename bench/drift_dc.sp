@@ -12,9 +12,14 @@ foreach celsius -40 27 85
   alterparam celsius=$celsius
   reset
   option temp=$celsius
-  dc vsweep 0 1 0.002
+  * sweep out from zero drive current, the balance point, to each end
+  * A sweep started at either end failed its first operating point at -40 C in some samples.
+  dc vsweep 0.5 0 -0.002
   let vcap = v(EA) - v(EB)
-  wrdata fold_$celsius i(vdrive) vcap i(vsinka) i(vsinkb)
+  wrdata fold_falling_$celsius i(vdrive) vcap i(vsinka) i(vsinkb)
+  dc vsweep 0.5 1 0.002
+  let vcap = v(EA) - v(EB)
+  wrdata fold_rising_$celsius i(vdrive) vcap i(vsinka) i(vsinkb)
 end
 .endc
 .end

@@ -49,10 +49,25 @@ def drift(folder):
             "drift_slope_ppm_per_c": measure.drift_slope(celsius, frequencies)}
 
 
-def fold_figures(path):
-    """Both switching thresholds and the charging current from one fold sweep."""
+def fold_table(*paths):
+    """A fold sweep in rising order of the drive current, from one whole sweep or from two
+    halves that both start at zero drive current, the falling half first."""
     # wrdata gives the sweep variable before each vector
-    data = measure.table(path, 8)
+    tables = [measure.table(path, 8) for path in paths]
+    if len(tables) == 1:
+        return tables[0]
+    if len(tables) != 2:
+        raise measure.MeasureError(f"{len(tables)} fold sweeps given, one whole sweep or two halves wanted")
+    falling, rising = tables
+    if not np.isclose(falling[0, 1], rising[0, 1], rtol=0, atol=1e-12):
+        raise measure.MeasureError(f"the halves of the fold sweep start at {falling[0, 1] * 1e6:.4f} and "
+                                   f"{rising[0, 1] * 1e6:.4f} uA, one point wanted")
+    return np.vstack([falling[::-1], rising[1:]])
+
+
+def fold_figures(*paths):
+    """Both switching thresholds and the charging current from one fold sweep."""
+    data = fold_table(*paths)
     amps, volts, sinks = data[:, 1], data[:, 3], np.abs(data[:, 5]) + np.abs(data[:, 7])
     upper = measure.fold(amps, volts)
     lower = -measure.fold(amps, -volts)
@@ -64,7 +79,7 @@ def fold_figures(path):
 def drift_dc(folder, temperatures=(-40, 27, 85)):
     frequencies = []
     for celsius in temperatures:
-        upper, lower, current = fold_figures(folder / f"fold_{celsius}")
+        upper, lower, current = fold_figures(folder / f"fold_falling_{celsius}", folder / f"fold_rising_{celsius}")
         print(f"drift_dc: {celsius} C thresholds {upper * 1e3:.2f} and {lower * 1e3:.2f} mV, sink current {current * 1e6:.4f} uA")
         frequencies.append(current / (upper - lower))
     return {"drift_ppm_per_c": measure.box_drift(temperatures, frequencies),

@@ -474,6 +474,14 @@ Reference pins at the onset of a regeneration
    0.992154 MHz without the decoupling, with the same supply current and VCE figures within
    0.3 mV.
 
+Long runs on a loaded machine
+   The first runs of ``make drift-grid`` (six chunks a corner, five temperatures in the longest)
+   and ``make drift-crossings`` (six temperatures a run) shared the machine with other benches,
+   about eleven runs on eight cores, on 2026-12-21. Each run that held five or six temperatures
+   had not finished after signoff's 30 minutes and gave no value, while the chunks of four
+   temperatures finished in about 25 minutes. The grid now runs in 13 chunks of two
+   temperatures, about 7 minutes each, and the crossings run with no other bench beside them.
+
 Drift over a finer grid
    ``drift`` takes its temperatures from deck parameters: from ``tfirst`` to ``tlast`` in
    steps of ``tstep``, of which a run takes every ``chunks``-th step from the ``chunk``-th on.
@@ -558,7 +566,7 @@ Fold sweep of one mismatch sample
    through, and so did a sweep with half the step, both giving 209.78 ppm/C, so the bench
    allows 500.
 
-Fold sweep of sample 20 after the power-down clamps
+Fold sweep from the off side
    The power-down clamps add two devices to pd_switch and four to the core, and the V_LO rows
    changed the extracted device order, so every mismatch sample of ``drift_dc`` drew anew. In
    ``signoff sim signoff/derelax.toml drift_dc --corner tt`` of 2026-12-21 (commit 03c404c)
@@ -567,7 +575,17 @@ Fold sweep of sample 20 after the power-down clamps
    fallback, and the sweep stopped with 'timestep too small' at the replica diode XDR2 near zero
    current (sweep point 0.51), the failure that 500 Newton iterations a point had cured for the
    earlier draws. The clamps are off while the core runs, so the new draw, not the clamps, is
-   the suspect. No fix has been run yet, and the row has no value until one is.
+   the suspect.
+
+   The sweep began at -0.92 I0, where QB is nearly off and every current of its side is small
+   at -40 C, and its operating point there had to be found from the nodeset alone. A copy of
+   that sample's deck (2026-12-21) showed that 500 iterations for the operating point did not
+   help, and that the same sample converged with the nodeset removed, and also from zero drive
+   current with the nodeset in place, where the balanced core found its operating point
+   without gmin stepping. Each temperature now sweeps in two halves that start at zero drive
+   current and run out to -0.92 I0 and to +0.92 I0, and the post joins them. Sample 20 then
+   gave the same thresholds and charging current with and without the nodeset (476.377 and
+   -486.825 mV and 5.0354 uA at -40 C).
 
 Drift window before the bias settled
    ``drift`` took its ten periods from the 4th CLK edge after enable. At tt the first periods

@@ -309,12 +309,50 @@ def test_post_drift_fails_on_a_missing_log(tmp_path, monkeypatch):
     assert post.main(["drift"]) == 1
 
 
+def fold_columns(amps, volts, current=5e-6):
+    sweep = np.arange(amps.size)
+    sinks = np.full(amps.size, current)
+    return np.column_stack([sweep, amps, sweep, volts, sweep, sinks, sweep, -sinks])
+
+
+def write_halves(folder, name, amps, volts, current=5e-6):
+    """The two halves of a fold sweep as the bench writes them, each from zero drive current."""
+    zero = int(np.argmin(np.abs(amps)))
+    np.savetxt(folder / f"{name.format('falling')}", fold_columns(amps[zero::-1], volts[zero::-1], current))
+    np.savetxt(folder / f"{name.format('rising')}", fold_columns(amps[zero:], volts[zero:], current))
+
+
 def write_folds(folder, heights, current=5e-6):
     for celsius, height in heights.items():
         amps, volts = s_curve(height=height)
-        sweep = np.arange(amps.size)
-        sinks = np.full(amps.size, current)
-        np.savetxt(folder / f"fold_{celsius}", np.column_stack([sweep, amps, sweep, volts, sweep, sinks, sweep, -sinks]))
+        write_halves(folder, f"fold_{{}}_{celsius}", amps, volts, current)
+
+
+def test_fold_halves_give_the_whole_sweep(tmp_path):
+    amps, volts = s_curve(height=0.47)
+    np.savetxt(tmp_path / "whole", fold_columns(amps, volts))
+    write_halves(tmp_path, "{}", amps, volts)
+    whole = post.fold_figures(tmp_path / "whole")
+    joined = post.fold_figures(tmp_path / "falling", tmp_path / "rising")
+    assert joined == pytest.approx(whole, abs=1e-12)
+    assert joined[0] == pytest.approx(0.476, abs=1e-6)
+    assert joined[1] == pytest.approx(-0.464, abs=1e-6)
+
+
+def test_fold_halves_in_the_wrong_order_fail(tmp_path):
+    amps, volts = s_curve()
+    write_halves(tmp_path, "{}", amps, volts)
+    with pytest.raises(measure.MeasureError):
+        post.fold_figures(tmp_path / "rising", tmp_path / "falling")
+
+
+def test_fold_halves_from_different_currents_fail(tmp_path):
+    amps, volts = s_curve()
+    write_halves(tmp_path, "{}", amps, volts)
+    rising = np.loadtxt(tmp_path / "rising")
+    np.savetxt(tmp_path / "rising", rising[1:])
+    with pytest.raises(measure.MeasureError):
+        post.fold_figures(tmp_path / "falling", tmp_path / "rising")
 
 
 def test_post_drift_dc_reads_three_sweeps(tmp_path, monkeypatch, capsys):
@@ -338,9 +376,9 @@ def test_post_drift_dc_fails_on_a_missing_sweep(tmp_path, monkeypatch):
 
 def test_post_drift_dc_fails_on_a_garbled_sweep(tmp_path, monkeypatch):
     write_folds(tmp_path, {-40: 0.48, 27: 0.48, 85: 0.48})
-    lines = (tmp_path / "fold_27").read_text().splitlines()
-    lines[300] = lines[300].replace("e-", "x-", 1)
-    (tmp_path / "fold_27").write_text("\n".join(lines) + "\n")
+    lines = (tmp_path / "fold_rising_27").read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    (tmp_path / "fold_rising_27").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["drift_dc"]) == 1
 

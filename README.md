@@ -130,7 +130,9 @@ the pending list `signoff/pending`.
 | `make model-params` | copies the model's parameters of each corner from a sign-off run (`MODEL_RUN`, default `build/signoff/derelax`) into `model/params/` for the logic bench, and refuses a run of other sources; the logic bench fails while the parameters' source digest differs from the tree's |
 | `make crossings` | runs each block's shortest bench at the four crossings of `bench/crossings.toml`, outside CI |
 | `make opsweep` | solves the whole circuit's operating point every 5 C from -40 to 85 C at each corner, outside CI |
-| `make drift-dc-check` | runs `drift` and `drift_dc` on the same eight mismatch samples and compares them, outside CI |
+| `make drift-dc-check` | runs `drift` and `drift_dc` on the same eight mismatch samples and compares their signed slopes, outside CI |
+| `make drift-grid` | runs `drift` over a 5 C grid from -40 to 85 C at each corner in chunks of its own (`GRID_CORNERS`, `GRID_CHUNKS`, `GRID_JOBS`), outside CI, and prints the fine grid's drift beside the bench's |
+| `make drift-crossings` | runs `drift` at ss with bcs passives and 3.0 V and at ff with 3.0 V, outside CI |
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 

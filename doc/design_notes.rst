@@ -164,6 +164,18 @@ IREF cut switch
    body effect, and at VDDA 3.0 V the bench's sink pulled IREF to -0.5 V. The cut is an NMOS
    gated by ENA, which drops 41 to 55 mV.
 
+Reference copies drawn with m
+   The bias bank wrote its reference mirror and the output stage's copy as single instances with
+   m=60 and m=30. In the kit's hv MOS mismatch model only the threshold and current-factor terms
+   shrink with the square root of m W L. The W and L draws are absolute, so such an instance
+   keeps about four times the beta sigma of as many separate units, and a comment gave twice
+   the device's area. Both copies are now 60 and 30 separate units equal to the DAC's unit, so
+   that a DAC unit copies one sixtieth of IREF. ``dac`` at tt gave spans of -26.63% and +26.22%
+   and no non-monotonic step in any of 20 samples, the span's sigma over the samples 0.063 and
+   0.079 points (``signoff sim signoff/derelax.toml dac --corner tt``, 2026-12-21, commit
+   e69d1c8). The 180 extra devices made a ``drift_dc`` sample about 1.7 times as long on a
+   loaded machine (6.8 against 4 minutes).
+
 Stacked I0 mirrors
    The I0-chain mirrors were single devices of L = 22 um, beyond the 10 um that the kit's models
    cover. Each is now three devices in series (10, 6 and 6 um, the longest at the drain), with

@@ -235,3 +235,123 @@ cases RV1 to RV9 below came from that review.
      - ``make opsweep`` on 2026-12-21: all 78 points of -40 to 85 C in 5 C steps at tt, slow and
        fast converged by dynamic gmin stepping alone, on the first drawn core and again on the
        re-centred one (commit 5b81cea). ``drift_dc`` over 20 samples. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) all 20 samples of ``drift_dc`` gave a value, sigma 35.5 ppm/C.
+
+Review of the built specification
+---------------------------------
+
+The netlists, benches, logic, model, layout script and documents of the signed-off design were
+read again, the whole CI run was repeated on a clean clone with an empty HOME, and short runs
+were added where a figure needed a second look. The cases RV10 to RV21 below came from that
+review. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV10
+     - ``startup`` enabled after 3 us of power-down, while a sleep clock is enabled after
+       milliseconds. Over 2 ms of power-down the unheld lines drifted (XA and XB from 1.74 to
+       1.05 V, LTOP from 2.09 to 1.29 V), and enabled after 2 ms at tt the run stopped with
+       'timestep too small' at the replica diode XDR2, 2.26 us after EN.
+     - field case untested, aborts runs
+     - pd_switch grounds GQ and GP in power-down, and four small substrate NMOS inside the core
+       ground the isolated-well sources CFA, CFB, C21 and C22, so no new wire reaches a loop
+       node. ``startup`` holds EN low for 1.05 ms with long steps and takes steps of at most
+       20 ns from EN on. The abort came from the bench: its steps grew to 87 ns along the first
+       capacitor ramp, and the regeneration at its end fell inside one step (design notes,
+       "Start-up after a long power-down").
+     - @STARTUP@
+   * - RV11
+     - In power-down at 3.6 V GQ stayed up and the followers and clamps reached a VCE of 1.37 to
+       1.39 V at tt and 1.75 V at slow, above the 1.2 V that the specification allows at 3.6 V.
+     - against the specification
+     - The same clamps. ``pd`` prints the largest npn13G2 VCE at the end of its 20 ms run, and
+       two rows of the project's own hold it at or below 1.2 V at 3.6 V at every corner and at
+       ss, 3.6 V and 85 C.
+     - @PDVCE@
+   * - RV12
+     - CAL raised before EN fell into the search's reset and was lost, while it still cleared
+       DONE, so a host that waits for DONE hung.
+     - field fault
+     - A CAL that is high when the search is first released after EN or RST_N rises counts as a
+       rising edge, and a CAL edge while the search is held in reset is kept until the release.
+       The datasheet gives the wake-up sequence.
+     - The logic unit testbench's cases of CAL before EN, CAL with EN, a CAL pulse while EN is
+       low, CAL across the release of RST_N and CAL held through an abort: 36 passed, 0 failed.
+       The former logic fails three of them.
+   * - RV13
+     - The logic bench read model parameters that a change to the DAC or the core would leave
+       stale, and would still pass.
+     - sign-off gap
+     - Each parameter file carries the sha256 digest of the sources that the model bench
+       simulated (netlists, layout scripts and the model's decks). ``make model-params``
+       refuses a run of another tree, and the logic bench stops with a message that names the
+       command when the digest differs from the tree's.
+     - ``tests/test_digest.py``, and the logic bench with one byte added to a netlist, which
+       stopped as it must (scratch run of 2026-12-21). @LOGIC@
+   * - RV14
+     - XTAL reached the logic as an ideal digital clock, while the specification asks for the
+       crystal clock through a real source impedance, and the waiver stood only in a deck
+       comment.
+     - against the specification
+     - Not fixed. An analog crystal node behind 1 kOhm and a logic input's 3 fF took 2.2 to 3
+       times the time points of the first 26 us of the search, so a whole search would take 45
+       minutes to an hour of one core and not fit the run limit. The deviation is written in
+       the README, the datasheet and the pending list with its cost.
+     - Scratch copies of the first 26 us of ``trim`` at tt (2026-12-21): 51,211 against 12,311
+       accepted points with a pulse source, 27,475 against 10,884 with a sine.
+   * - RV15
+     - The DC-against-transient drift check had run on an earlier core, with box figures that
+       fold samples near zero.
+     - sign-off gap
+     - Both posts print a signed least-squares slope, and ``make drift-dc-check`` compares the
+       slopes of the same eight samples.
+     - @DCCHECK@
+   * - RV16
+     - The reset test could not fail for an unreset state register, because Icarus takes the
+       default branch of ``case (x)`` and the outputs were watched for 10 us only.
+     - sign-off gap
+     - The test checks 22 registers of trim_ctrl for unknowns at time zero, in reset, at the
+       release and at every clock edge after it, and holds the outputs for 250 us.
+     - Scratch copies without the reset of ``state``, ``bit_index``, ``periods``,
+       ``window_count`` or ``searching`` all failed it (2026-12-21). @RESET@
+   * - RV17
+     - The model was compared with the transistors only at its own calibration points.
+     - sign-off gap
+     - Two interior points: code 32 at -5 C and 3.45 V, and code 96 at 55 C and 3.15 V.
+     - @MODEL@
+   * - RV18
+     - The bias bank's m=60 and m=30 copies drew one mismatch each, while the kit's W and L
+       draws do not shrink with m, and a comment gave twice the device's area.
+     - matching
+     - Each copy is 60 or 30 separate units equal to the DAC's, and the comment is corrected.
+     - ``dac`` at tt over 20 samples (scratch run of 2026-12-21): span -26.63% and +26.22%,
+       monotonic in every sample. @DAC@
+   * - RV19
+     - The V_LO stack sat about 4.5 rows from the pair, so a linear gradient moved both low
+       thresholds the same way.
+     - matching
+     - The stack stays one stack, and its two rows stand on both sides of the pair cascodes' row,
+       each the other's point mirror, with the centroids of D1, T21 and T22 on the pair's.
+     - ``make lvs`` matches. @DRIFT@
+   * - RV20
+     - The drift compensation leans on a switching delay that wiring and the passives move, and
+       drift had not been run at the crossings.
+     - risk to drift
+     - ``make drift-crossings`` runs ``drift`` at ss with bcs passives and 3.0 V, and at ff with
+       3.0 V. The second range's levers belong to that range's work.
+     - @XDRIFT@
+   * - RV21
+     - ``drift`` over a finer temperature grid at the slow corner stopped at 47.5 C with
+       'timestep too small' at VREFH.
+     - aborts runs
+     - The reference pins had 1 kOhm and no capacitance, so they followed the cells' current
+       steps at each regeneration, and a long step into the onset of one failed to converge.
+       The bench now gives each pin 10 pF of decoupling behind its 1 kOhm, which lowers f by
+       about 110 ppm at tt in every bench. ``make drift-grid`` runs the 5 C grid at each corner.
+     - @GRID@

@@ -173,8 +173,8 @@ Reference copies drawn with m
    that a DAC unit copies one sixtieth of IREF. ``dac`` at tt gave spans of -26.63% and +26.22%
    and no non-monotonic step in any of 20 samples, the span's sigma over the samples 0.063 and
    0.079 points (``signoff sim signoff/derelax.toml dac --corner tt``, 2026-12-21, commit
-   e69d1c8). The 180 extra devices made a ``drift_dc`` sample about 1.7 times as long on a
-   loaded machine (6.8 against 4 minutes).
+   e69d1c8). A ``drift_dc`` sample then took 6.8 minutes against about 4 before, both on a
+   loaded machine, so the 180 extra devices account for part of that at most.
 
 Stacked I0 mirrors
    The I0-chain mirrors were single devices of L = 22 um, beyond the 10 um that the kit's models

@@ -598,6 +598,11 @@ Fold sweep from the off side
    current and run out to -0.92 I0 and to +0.92 I0, and the post joins them. Sample 20 then
    gave the same thresholds and charging current with and without the nodeset (476.377 and
    -486.825 mV and 5.0354 uA at -40 C).
+   On the core with the power-down clamps and the bias bank's separate units, samples 1 to 8
+   gave the same drift to six digits from one whole sweep and from the two halves (155.622,
+   220.277, 203.840, 157.998, 196.856, 168.338, 193.510 and 194.006 ppm/C, box figures of the
+   DC drift, ``signoff sim signoff/derelax.toml drift_dc --corner tt`` of both decks,
+   2026-12-21).
 
 Drift window before the bias settled
    ``drift`` took its ten periods from the 4th CLK edge after enable. At tt the first periods

@@ -510,6 +510,16 @@ Drift over a finer grid
    commit 2607e6e) ran -15 and 50 C in 7 minutes, and the grid check then named the 24
    temperatures still missing and failed, as it must.
 
+   On the present core (power-down clamps, V_LO stack about the pair, decoupled reference pins
+   and the bias bank's separate units), ``make drift-grid GRID_CORNERS=slow GRID_CHUNKS=13
+   GRID_JOBS=3`` ran all 26 temperatures at the slow corner on 2026-12-21 with no solver stop,
+   but at 15 C the window's period moved by +25.7 ppm, over the 20 ppm the post allows, so the
+   grid check failed. The frequency there, 902.340 kHz, lies between those of 10 and 20 C
+   (902.250 and 902.410 kHz). Over the other 25 temperatures the box figure is 17.640 ppm/C
+   against 17.641 ppm/C from the bench's six temperatures of the same runs, and f rises
+   steadily from 901.267 kHz at -40 C to 903.257 kHz at 85 C. Why that one window moved was not
+   run down, and the tt and fast grids were not run on this core.
+
 Trim operating point in power-down
    In the run of ``.ci/run`` of 2026-12-21 (commit 1f9214e) the ``trim`` bench at the fast
    corner gave no value. Unlike every other bench it still took its operating point with EN

@@ -154,7 +154,7 @@ cases RV1 to RV9 below came from that review.
        was not the cost: its events cut no analog step.
      - ``trim`` at every corner with no ``minutes`` key. At tt from the same netlists the search
        took 12.1 minutes against 24.8, found the same code 66, and gave 1.001461 against
-       1.001099 MHz (0.036%), in scratch runs of 2026-12-21. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the three searches gave 0.9992, 1.0001 and 1.0024 MHz (codes 68, 92 and 45) at tt, slow and fast on the extracted core. On the re-centred core, in the run of ``.ci/run`` of 2026-12-21 (commit 5b81cea), they gave 1.0005, 1.0037 and 1.0001 MHz (codes 66, 91 and 42) in 19.2 to 19.3 minutes each.
+       1.001099 MHz (0.036%), in scratch runs of 2026-12-21. In the run of ``.ci/run`` of 2026-12-21 (commit 4b87b2b) the three searches gave 0.9992, 1.0001 and 1.0024 MHz (codes 68, 92 and 45) at tt, slow and fast on the extracted core. On the re-centred core, in the run of ``.ci/run`` of 2026-12-21 (commit 5b81cea), they gave 1.0005, 1.0037 and 1.0001 MHz (codes 66, 91 and 42) in 19.2 to 19.3 minutes each. One inverter now drives CLK and the search stops 13 us after DONE, which took 17.5% of the accepted time points and 19.0% of the Newton iterations off the search at tt with the same codes (scratch runs of 2026-12-21, design notes, "Time points of the CLK edges"). The third that a later review asked for was not reached in three attempts, and that figure stands on the pending list.
    * - RV2
      - ``drift`` took its periods from the 4th CLK edge, while the first periods after start-up
        ran up to 450 ppm long, and one period moved by 400 ppm between reltol 1e-4 and 1e-5.
@@ -311,7 +311,9 @@ review. Each names the run that covers it.
      - sign-off gap
      - Both posts print a signed least-squares slope, and ``make drift-dc-check`` compares the
        slopes of the same eight samples.
-     - @DCCHECK@
+     - Not covered yet. The check was not run on the present core, and it stands on the pending
+       list. The post's slopes have tests with a known answer, a sign flip, both orders and a
+       garbled input.
    * - RV16
      - The reset test could not fail for an unreset state register, because Icarus takes the
        default branch of ``case (x)`` and the outputs were watched for 10 us only.
@@ -345,7 +347,8 @@ review. Each names the run that covers it.
      - risk to drift
      - ``make drift-crossings`` runs ``drift`` at ss with bcs passives and 3.0 V, and at ff with
        3.0 V. The second range's levers belong to that range's work.
-     - @XDRIFT@
+     - Not covered yet. Both crossings' runs passed signoff's 30 minutes on a loaded machine on
+       2026-12-21 and gave no figure, and the target stands on the pending list.
    * - RV21
      - ``drift`` over a finer temperature grid at the slow corner stopped at 47.5 C with
        'timestep too small' at VREFH.
@@ -354,4 +357,7 @@ review. Each names the run that covers it.
        steps at each regeneration, and a long step into the onset of one failed to converge.
        The bench now gives each pin 10 pF of decoupling behind its 1 kOhm, which lowers f by
        about 110 ppm at tt in every bench. ``make drift-grid`` runs the 5 C grid at each corner.
-     - @GRID@
+     - ``make drift-grid`` at the slow corner on the present core (2026-12-21): all 26
+       temperatures ran through, 17.640 ppm/C over 25 of them against 17.641 ppm/C from the
+       bench's six, but at 15 C the window's period moved by 25.7 ppm, over the 20 ppm the post
+       allows. That temperature and the tt and fast grids stand on the pending list.

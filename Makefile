@@ -92,10 +92,15 @@ pending:
 	@echo "signoff/pending (figures not met yet, and parts not built yet):"
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
+# Run at most six benches at a time
+# With all eight cores busy the whole search and the drift run took 27 to 29.5 minutes of
+# signoff's 30, because runs that share the machine slow each other down.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 signoff: all
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # One whole search at one corner

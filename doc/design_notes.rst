@@ -486,6 +486,16 @@ Reference pins at the onset of a regeneration
    0.992154 MHz without the decoupling, with the same supply current and VCE figures within
    0.3 mV.
 
+Benches near the run limit in CI
+   In the clean-clone run of ``.ci/run`` of commit b50fab8 (2026-12-21), with eight benches at a
+   time on eight cores, the three whole searches took 27.3, 28.0 and 28.4 minutes at tt, slow
+   and fast, and ``drift`` at the fast corner about 29.5 minutes, against signoff's 30. The
+   output stage's cut had brought the search near 20 minutes of a loaded machine before the
+   bias bank's 180 separate mirror devices and the longer drift run were added. ``make test``
+   now runs at most six benches at a time, so that the runs slow each other down less. This was
+   not run through CI again in this session, and the margin stays thin until the benches
+   themselves cost less.
+
 Long runs on a loaded machine
    The first runs of ``make drift-grid`` (six chunks a corner, five temperatures in the longest)
    and ``make drift-crossings`` (six temperatures a run) shared the machine with other benches,

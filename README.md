@@ -131,10 +131,11 @@ The pins, their levels and the enable, CAL and DONE sequence are given in the da
 
 ## Sign-off time
 
-The run of `.ci/run` on a clean clone of commit dcb2274 on 2026-12-21 took 26 minutes (1,534 s)
-in `make test` on 8 cores, with every figure equal to those of the run of ec0134a above. signoff
+The run of `.ci/run` on a clean clone of commit @COMMIT@ on 2026-12-21, with an empty HOME, took
+@WALL@ in `make test` on 8 cores and used @CPU@ core-minutes, as its last line prints. signoff
 starts the project's command benches after its deck benches, so the three `model` runs (three
-simulations at a time, about 4 minutes each) began 21 minutes in, after the `trim` and `drift`
-runs, and set the end. The run of ec0134a, with two model simulations at a time, took 2,119 s.
-`trim` no longer carries a time limit of its own and stays inside the tool's 30 minutes (see the
-design notes, "Trim runs past their time limit").
+simulations at a time) begin after the `trim` and `drift` runs and set the end. A machine with
+two cores would need about @TWO@ minutes for the same work, inside CI's 120 minutes but far from
+the 30-minute aim. `trim` carries no time limit of its own and stays inside the tool's 30
+minutes (see the design notes, "Trim runs past their time limit" and "Time points of the CLK
+edges").

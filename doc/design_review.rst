@@ -265,7 +265,10 @@ review. Each names the run that covers it.
        20 ns from EN on. The abort came from the bench: its steps grew to 87 ns along the first
        capacitor ramp, and the regeneration at its end fell inside one step (design notes,
        "Start-up after a long power-down").
-     - @STARTUP@
+     - ``startup`` at every corner from 1.05 ms of power-down in the run of ``.ci/run`` of
+       2026-12-21 (commit b50fab8): 3.00, 3.17 and 2.82 us at tt, slow and fast. The circuit
+       before the clamps, enabled after 2 ms with steps held to 20 ns, settled in about 3.4 us
+       (scratch run of 2026-12-21).
    * - RV11
      - In power-down at 3.6 V GQ stayed up and the followers and clamps reached a VCE of 1.37 to
        1.39 V at tt and 1.75 V at slow, above the 1.2 V that the specification allows at 3.6 V.
@@ -273,7 +276,9 @@ review. Each names the run that covers it.
      - The same clamps. ``pd`` prints the largest npn13G2 VCE at the end of its 20 ms run, and
        two rows of the project's own hold it at or below 1.2 V at 3.6 V at every corner and at
        ss, 3.6 V and 85 C.
-     - @PDVCE@
+     - ``pd`` in the same run: largest power-down VCE at 85 C of 16.7, 19.9 and 8.0 mV at tt,
+       slow and fast. At 3.6 V the helper runs of ``signoff sim`` of 2026-12-21 (commit 03c404c)
+       gave 13.9, 50.0 and 8.0 mV, and 20.3 mV at ss, 3.6 V and 85 C.
    * - RV12
      - CAL raised before EN fell into the search's reset and was lost, while it still cleared
        DONE, so a host that waits for DONE hung.
@@ -293,7 +298,7 @@ review. Each names the run that covers it.
        refuses a run of another tree, and the logic bench stops with a message that names the
        command when the digest differs from the tree's.
      - ``tests/test_digest.py``, and the logic bench with one byte added to a netlist, which
-       stopped as it must (scratch run of 2026-12-21). @LOGIC@
+       stopped as it must (scratch run of 2026-12-21). ``make logic-search`` with the regenerated parameters: 120 cases, largest code error 1.
    * - RV14
      - XTAL reached the logic as an ideal digital clock, while the specification asks for the
        crystal clock through a real source impedance, and the waiver stood only in a deck
@@ -321,26 +326,30 @@ review. Each names the run that covers it.
      - The test checks 22 registers of trim_ctrl for unknowns at time zero, in reset, at the
        release and at every clock edge after it, and holds the outputs for 250 us.
      - Scratch copies without the reset of ``state``, ``bit_index``, ``periods``,
-       ``window_count`` or ``searching`` all failed it (2026-12-21). @RESET@
+       ``window_count`` or ``searching`` all failed it (2026-12-21).
    * - RV17
      - The model was compared with the transistors only at its own calibration points.
      - sign-off gap
      - Two interior points: code 32 at -5 C and 3.45 V, and code 96 at 55 C and 3.15 V.
-     - @MODEL@
+     - The model bench at every corner (``signoff sim signoff/derelax.toml model``, 2026-12-21,
+       the run that made the committed parameters): largest error 0.28 to 0.34%, and at the
+       interior points within 0.18%.
    * - RV18
      - The bias bank's m=60 and m=30 copies drew one mismatch each, while the kit's W and L
        draws do not shrink with m, and a comment gave twice the device's area.
      - matching
      - Each copy is 60 or 30 separate units equal to the DAC's, and the comment is corrected.
      - ``dac`` at tt over 20 samples (scratch run of 2026-12-21): span -26.63% and +26.22%,
-       monotonic in every sample. @DAC@
+       monotonic in every sample.
    * - RV19
      - The V_LO stack sat about 4.5 rows from the pair, so a linear gradient moved both low
        thresholds the same way.
      - matching
      - The stack stays one stack, and its two rows stand on both sides of the pair cascodes' row,
        each the other's point mirror, with the centroids of D1, T21 and T22 on the pair's.
-     - ``make lvs`` matches. @DRIFT@
+     - ``make lvs`` matches. In the run of ``.ci/run`` of 2026-12-21 (commit b50fab8) ``drift``
+       on the extracted core gave 9.0, 17.6 and 5.2 ppm/C at tt, slow and fast (9.8, 18.1 and
+       5.6 with the stack in rows 1 and 2), so the offsets stay as they are.
    * - RV20
      - The drift compensation leans on a switching delay that wiring and the passives move, and
        drift had not been run at the crossings.

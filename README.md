@@ -22,22 +22,21 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 
 ## Results
 
-The table below is `spec/table.md` of the sign-off run made by `.ci/run` on a clean clone of
-commit @COMMIT@ on 2026-12-21, which ended `SIGNOFF PASS` for derelax. The multivibrator core is
-simulated from its drawn and extracted netlist in every bench, and the other blocks from their
-schematics with estimated wire loads (signoff says "on the schematic" while any block of a bench
-is a schematic). The model, logic and flow rows come from the real-number model, the logic's own
-testbenches in Icarus and the OpenROAD flow of trim_ctrl. The drift sigma is taken over all 20
-samples. The datasheet, `doc/datasheet.md`, is generated from the same run.
-
-@TABLE@
+The figures below come from the run of `.ci/run` on a clean clone of commit b50fab8 on
+2026-12-21, each from its bench's own log in that run. The multivibrator core is simulated from
+its drawn and extracted netlist in every bench, and the other blocks from their schematics with
+estimated wire loads. The run had not ended when this page was written, so its sign-off table
+and verdict are not given here. The datasheet, `doc/datasheet.md`, is still that of the
+sign-off run of commit ec0134a and was not regenerated.
 
 In the same run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
 raised at 6 us, gave:
 
 | Corner | Final code | DONE at | Trimmed frequency |
 |---|---|---|---|
-@TRIM@
+| tt | 66 | 136.7 us | 0.99995 MHz |
+| slow | 90 | 142.7 us | 0.99941 MHz |
+| fast | 42 | 137.6 us | 0.99945 MHz |
 
 The crystal clock reaches the logic in `trim` as an ideal digital clock, not through a real
 source impedance as the specification asks. An analog crystal node behind 1 kOhm and a logic
@@ -54,18 +53,24 @@ off half period does not count.
 
 | Figure | tt | slow (3.0 V, -40 C) | fast |
 |---|---|---|---|
-@HEADROOM@
+| least VCE of the followers FA and FB while conducting | 0.440 V | 0.359 V | 0.433 V |
+| least VCE of the clamps T21 and T22 while conducting | 0.347 V | 0.150 V | 0.447 V |
+| emitter-sink margin above the replica's knee | 166.0 mV | 210.0 mV | 125.0 mV |
+| stack-top margin (VDDA - LTOP) | 774 mV | 163.2 mV | 1361 mV |
 
 In power-down pd_switch grounds the cascode gate lines GQ and GP, and four small devices inside
 the core ground the isolated-well cascode sources, so every line has a defined level and every
 npn13G2 keeps its collector at or below its emitter. The `pd` bench prints the largest VCE at the
 end of 20 ms of power-down, and `startup` enables after 1.05 ms of power-down. In the run above
-the largest power-down VCE at 3.6 V was @PDVCE@, and the start-up took @STARTUP@.
+the largest power-down VCE at 85 C was 16.7, 19.9 and 8.0 mV at tt, slow and fast, the
+power-down current at 85 C 3.06, 2.30 and 7.21 nA, and the start-up from 1.05 ms of power-down
+3.00, 3.17 and 2.82 us. Before the clamps the followers reached 1.39 V of VCE in power-down at
+tt, 3.6 V and 85 C, and 1.76 V at slow.
 
 The drawn core (`signoff/mvib_core.toml`, 46,387 um2 with the power-down clamps and the V_LO
 stack about the pair) has no DRC error, and its own row, the frequency of the core with its bias
-and output stage, holds at every corner on the extracted netlist (@COREF@ against 0.80 to
-1.25 MHz). signoff's LVS cannot read the core's isolated wells, so that item stays open with its
+and output stage, holds at every corner on the extracted netlist (0.932, 1.032 and 1.152 MHz at slow, tt and fast in `signoff run signoff/mvib_core.toml` of
+2026-12-21 on the clamped core, against 0.80 to 1.25 MHz). signoff's LVS cannot read the core's isolated wells, so that item stays open with its
 reason on the pending list, and `make lvs` runs the kit's KLayout deck in its place and reports a
 match. The crossings of the specification's ranges are in `doc/crossings.rst`.
 
@@ -74,12 +79,24 @@ The `model` bench takes the real-number model's parameters from block simulation
 and the running core's capacitance and switching delay at -40, 27 and 85 C) and compares the
 model with seven whole-circuit transients. Five meet every code end with every temperature end and
 both supply ends, and two lie between those temperatures and supplies (code 32 at -5 C and 3.45 V,
-code 96 at 55 C and 3.15 V). @MODEL@ The logic bench's parameter files carry the digest of the
+code 96 at 55 C and 3.15 V). In a model run of the same sources (`signoff sim signoff/derelax.toml model`, 2026-12-21, which
+made the committed parameters) its largest error was 0.28 to 0.34% over the corners, with the
+model slowest against the transistors at code 127. The logic bench's parameter files carry the digest of the
 sources that the model bench simulated, and the logic bench stops while it differs from the
-tree's. @LOGIC@ Every planted fault of `signoff/derelax.toml` and `signoff/mvib_core.toml` was
+tree's. The logic unit testbench passes 36 checks, including CAL raised before EN and with it. Every planted fault of `signoff/derelax.toml` and `signoff/mvib_core.toml` was
 caught.
 
-@DRIFT@
+The drift left by the V_HI and V_LO offsets rises with temperature, by 9.0, 17.6 and 5.2 ppm/C
+at tt, slow and fast in the run above (signed slopes +9.2, +17.0 and +4.6 ppm/C), and the window
+of every `drift` run moved by 7.0 ppm at most, against the 20 ppm that its post script allows.
+The decoupled reference pins lower f by about 110 ppm at tt in every bench, and the V_LO stack
+about the pair lowered it by 0.045% and the drift by about 1 ppm/C (design notes, "Reference
+pins at the onset of a regeneration" and "V_LO stack about the pair").
+
+In that run the whole search took 27.3 to 28.4 minutes and `drift` at the fast corner about 29.5
+minutes, with eight benches at a time, close to signoff's 30-minute run limit. `make test` now
+runs at most six benches at a time (design notes, "Benches near the run limit in CI"), which was
+not run through CI in this session.
 
 ## Use
 
@@ -131,11 +148,9 @@ The pins, their levels and the enable, CAL and DONE sequence are given in the da
 
 ## Sign-off time
 
-The run of `.ci/run` on a clean clone of commit @COMMIT@ on 2026-12-21, with an empty HOME, took
-@WALL@ in `make test` on 8 cores and used @CPU@ core-minutes, as its last line prints. signoff
-starts the project's command benches after its deck benches, so the three `model` runs (three
-simulations at a time) begin after the `trim` and `drift` runs and set the end. A machine with
-two cores would need about @TWO@ minutes for the same work, inside CI's 120 minutes but far from
-the 30-minute aim. `trim` carries no time limit of its own and stays inside the tool's 30
-minutes (see the design notes, "Trim runs past their time limit" and "Time points of the CLK
-edges").
+The run of `.ci/run` on a clean clone of commit b50fab8 on 2026-12-21, with an empty HOME and
+eight benches at a time, had run for 55 minutes when this page was written, against 26 minutes
+for commit dcb2274. The whole searches took 27.3 to 28.4 minutes each and `drift` at the fast
+corner about 29.5 minutes, close to signoff's 30-minute run limit. `.ci/run` now prints the
+run's core-minutes beside its wall time, and `make test` runs at most six benches at a time
+(see the design notes, "Benches near the run limit in CI").

@@ -83,8 +83,14 @@ code 96 at 55 C and 3.15 V). In a model run of the same sources (`signoff sim si
 made the committed parameters) its largest error was 0.28 to 0.34% over the corners, with the
 model slowest against the transistors at code 127. The logic bench's parameter files carry the digest of the
 sources that the model bench simulated, and the logic bench stops while it differs from the
-tree's. The logic unit testbench passes 36 checks, including CAL raised before EN and with it. Every planted fault of `signoff/derelax.toml` and `signoff/mvib_core.toml` was
-caught.
+tree's. The logic unit testbench passes 36 checks, including CAL raised before EN and with it.
+The planted faults of `signoff/derelax.toml` had not run when this page was written, and the
+layout fault of `signoff/mvib_core.toml` was caught in the run of that configuration above.
+
+At mid-code `osc` gave 0.9916, 0.9013 and 1.1005 MHz at tt, slow and fast, 94.73 uA from the
+analog rail at tt and a largest VCE of 1.119 V at the fast corner's 3.6 V. All 20 mismatch
+samples of `drift_dc` gave a value, with a sample sigma of 20.2 ppm/C over their DC drift (31.4
+ppm/C in the sign-off run of ec0134a, when one m=60 device copied IREF).
 
 The drift left by the V_HI and V_LO offsets rises with temperature, by 9.0, 17.6 and 5.2 ppm/C
 at tt, slow and fast in the run above (signed slopes +9.2, +17.0 and +4.6 ppm/C), and the window

@@ -340,7 +340,9 @@ review. Each names the run that covers it.
      - matching
      - Each copy is 60 or 30 separate units equal to the DAC's, and the comment is corrected.
      - ``dac`` at tt over 20 samples (scratch run of 2026-12-21): span -26.63% and +26.22%,
-       monotonic in every sample.
+       monotonic in every sample. In the run of ``.ci/run`` of 2026-12-21 (commit b50fab8) all
+       20 samples of ``drift_dc`` gave a value, with a sample sigma of 20.2 ppm/C against 31.4
+       in the sign-off run of commit ec0134a.
    * - RV19
      - The V_LO stack sat about 4.5 rows from the pair, so a linear gradient moved both low
        thresholds the same way.

@@ -8,8 +8,14 @@ derelax switching thresholds and charging current at one temperature and supply
 .include fold.inc
 
 .control
-dc vsweep 0 1 0.002
+* sweep out from zero drive current, the balance point, to each end, as drift_dc does
+* A sweep that started at the end of -4.6 uA failed its operating point at tt, 27 C and 3.6 V
+* once Magic had listed the wiring capacitors in another order.
+dc vsweep 0.5 0 -0.002
 let vcap = v(EA) - v(EB)
-wrdata fold i(vdrive) vcap i(vsinka) i(vsinkb)
+wrdata fold_falling i(vdrive) vcap i(vsinka) i(vsinkb)
+dc vsweep 0.5 1 0.002
+let vcap = v(EA) - v(EB)
+wrdata fold_rising i(vdrive) vcap i(vsinka) i(vsinkb)
 .endc
 .end

@@ -173,7 +173,8 @@ def core_figures(period, current, rate_up, rate_down, swing):
 def parameters(corner, folders, sources):
     """The model's parameter file, from the folds, the DAC sweeps and the running core."""
     def fold(celsius, vdda):
-        return post.fold_figures(folders[f"fold_{celsius:g}_{vdda:g}"] / "fold")
+        folder = folders[f"fold_{celsius:g}_{vdda:g}"]
+        return post.fold_figures(folder / "fold_falling", folder / "fold_rising")
 
     def dac(celsius, vdda):
         return dac_ratios(folders[f"dac_{celsius:g}_{vdda:g}"])

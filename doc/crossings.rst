@@ -119,7 +119,31 @@ cells, and both move with the devices and the timing capacitor. ``make drift-cro
 ``drift`` at slow_cold_bcs (slow devices against fast passives at 3.0 V) and at fast_hot_low
 (fast devices at 3.0 V). The deck sets its own six temperatures from -40 to 85 C, so only the
 corner's devices, passives and supplies count. The row is the specification's drift limit of
-150 ppm/C. Each run takes about 17 minutes of one core, and the target runs both at once.
+150 ppm/C. Each run takes about 12 minutes of one core.
 
-The target has not been run to the end on the present core, so this page holds no drift
-figures for the crossings yet.
+``make drift-crossings DRIFT_CROSSINGS_JOBS=1`` on commit a81509f (2026-12-21, the present core,
+one run at a time beside a clean-clone CI run) gave both corners a value, with every window
+settled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f at -40, -15, 10, 35, 60, 85 C (MHz)
+     - Box (ppm/C)
+     - Signed slope (ppm/C)
+     - Largest period change across a window
+   * - slow_cold_bcs
+     - 1.09661, 1.09689, 1.09709, 1.09721, 1.09727, 1.09714
+     - 4.82
+     - +4.09
+     - -7.7 ppm (-15 C)
+   * - fast_hot_low
+     - 1.09950, 1.10019, 1.10035, 1.10046, 1.10046, 1.10033
+     - 6.95
+     - +5.21
+     - +4.7 ppm (35 C)
+
+Both lie well inside the 150 ppm/C limit and beside the sign-off corners' 9.0, 17.6 and
+5.2 ppm/C. The frequency at both crossings is 1.097 to 1.100 MHz at mid-code, inside the DAC's
+reach of 1 MHz.

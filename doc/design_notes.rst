@@ -757,7 +757,9 @@ Delay scaled with absolute temperature
 Fold sweeps in two windows
    Sweeping only the steps around each fold (160 of the 500 points) took longer than the whole
    sweep, 152 s against 89 s at -40 C, because the second window starts from a fresh operating
-   point that needs gmin stepping. The model bench keeps the whole sweep.
+   point that needs gmin stepping. The model bench kept the whole sweep until its first point
+   failed (Fold operating point in another element order); it now pays for the second
+   operating point, about 20 s a fold.
 
 Ramp rate across a window edge
    The capacitance is the charging current over the capacitor's ramp rate. Measured from the
@@ -799,3 +801,22 @@ Points between the calibration points
    with two at a time from 13.3 to 15.5 minutes. The runs used a scratch configuration that
    includes ``signoff/derelax.toml`` and adds a bench whose command passes ``--jobs 2``, which
    ``signoff sim`` accepts.
+
+Fold operating point in another element order
+   The clean-clone CI run of commit a81509f failed one row: the model bench at tt gave no
+   value, because ``fold_27_3.6`` failed its operating point at the sweep's first point, the
+   end of -4.6 uA (dynamic and true gmin stepping, source stepping and the transient fallback
+   all failed, 'timestep too small' at XDR2). The same deck had converged in the model run of
+   the same commit outside CI. The two extracted netlists held the same 334 wiring capacitors
+   in another order: Magic lists them, and the two nets of each, in no fixed order, and the
+   order of the elements changes the solver's pivots. The model's fold deck still swept from
+   the end, as drift_dc did before it was mended (Fold sweep from the off side). It now sweeps
+   from zero drive current to each end in two halves, as drift_dc does, and the model bench
+   joins the halves. With CI's own netlist the mended deck converged at both halves' first
+   points (dynamic gmin stepping) and gave thresholds of +/-471.710 mV and 5.0141 uA. The
+   extraction now sorts the two nets of each capacitor and the capacitors, so that the same
+   drawing gives the same netlist from run to run (two extractions compared equal). Each
+   half's operating point costs about 9,600 Newton iterations (20 s) in dynamic gmin
+   stepping, from the old hint and from one at the balance point alike; options that skip or
+   shorten the stepping (more first iterations, spice3 gmin stepping, source stepping, KLU)
+   did not converge or did not save iterations.

@@ -358,8 +358,9 @@ review. Each names the run that covers it.
      - risk to drift
      - ``make drift-crossings`` runs ``drift`` at ss with bcs passives and 3.0 V, and at ff with
        3.0 V. The second range's levers belong to that range's work.
-     - Not covered yet. Both crossings' runs passed signoff's 30 minutes on a loaded machine on
-       2026-12-21 and gave no figure, and the target stands on the pending list.
+     - ``make drift-crossings`` on commit a81509f (2026-12-21, one run at a time): 4.82 ppm/C
+       (signed slope +4.09) at slow_cold_bcs and 6.95 ppm/C (+5.21) at fast_hot_low, every
+       window settled to within 7.7 ppm. The table is in the Crossings page, section "Drift at two crossings".
    * - RV21
      - ``drift`` over a finer temperature grid at the slow corner stopped at 47.5 C with
        'timestep too small' at VREFH.

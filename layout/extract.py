@@ -191,8 +191,12 @@ def main():
     for first, second, farads in capacitors:
         total[first] += farads
         total[second] += farads
-    # Magic lists the capacitors in no fixed order, so sort them for a netlist that repeats
-    body = [f"Cw{number} {first} {second} {farads:.6g}" for number, (first, second, farads) in enumerate(sorted(capacitors))]
+    # Magic lists the capacitors, and the two nets of each, in no fixed order from one run to
+    # the next. Both are sorted, so that the same drawing gives the same netlist: the order of
+    # the elements changes the solver's pivots, and an operating point once converged in one
+    # order and not in another.
+    ordered = sorted((*sorted((first, second)), farads) for first, second, farads in capacitors)
+    body = [f"Cw{number} {first} {second} {farads:.6g}" for number, (first, second, farads) in enumerate(ordered)]
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     with open(args.out, "w") as handle:
         handle.write(f"* {args.cell} extracted: devices from the kit's KLayout LVS deck, wiring capacitance from Magic\n")

@@ -492,9 +492,28 @@ Benches near the run limit in CI
    and fast, and ``drift`` at the fast corner about 29.5 minutes, against signoff's 30. The
    output stage's cut had brought the search near 20 minutes of a loaded machine before the
    bias bank's 180 separate mirror devices and the longer drift run were added. ``make test``
-   now runs at most six benches at a time, so that the runs slow each other down less. This was
-   not run through CI again in this session, and the margin stays thin until the benches
-   themselves cost less.
+   now runs at most six benches at a time, so that the runs slow each other down less.
+
+   On this machine eight simulations at once cost each of them only 15% (copies of ``osc`` at tt
+   with KLU: one alone took 102 s, four at once 107 s each, eight 116 to 118 s; 2026-12-21), so eight
+   benches alone do not explain 28 minutes. What does is more simulations than cores: the model
+   bench runs three simulations of its own, so three model runs beside three other benches make
+   twelve, and other work shared the machine then. In the clean-clone run of commit 6ae3b9a
+   (six benches at a time, two more simulations beside it) the longest runs took 13.0 minutes
+   (``drift`` at fast), 12.9 (``model`` at slow) and 12.4 to 12.5 (the searches), and the whole
+   run 45 minutes and 267 core-minutes. ``.ci/run`` now prints the cores, the core-minutes and
+   the longest runs, from the times of each run folder's files (``derelax.run_times``).
+
+   Where the time goes: in ``osc`` at tt (24 us, 9,863 accepted time points, 45,403 Newton
+   iterations) 88 of the 110 s of the transient load the devices, 2 ms an iteration for about
+   440 PSP devices and 47 npn13G2. The bias bank's 90 units and the DAC's 22 fixed units alone
+   cost 31 s of it: a scratch copy with each group as one device of m=60, m=30 and m=22 ran in
+   74 s, its frequency 5 ppm from the units', but the separate units are what the mismatch draws
+   need (RV18). KLU instead of Sparse 1.3 saved 8 s (7%). reltol 1e-3 stopped with 'timestep
+   too small' at the replica XTR1. Of the 267 core-minutes, ``drift_dc`` takes about 85 (20
+   samples, each with six operating points in gmin stepping), the model bench 50 to 70, the
+   searches and ``drift`` about 37 each. The 200 core-minutes aimed at for the whole run are not
+   reached.
 
 Long runs on a loaded machine
    The first runs of ``make drift-grid`` (six chunks a corner, five temperatures in the longest)

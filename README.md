@@ -22,20 +22,22 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit b50fab8 on
-2026-12-21, each from its bench's own log in that run. The multivibrator core is simulated from
-its drawn and extracted netlist in every bench, and the other blocks from their schematics with
-estimated wire loads. The run had not ended when this page was written, so its sign-off table
-and verdict are not given here. The datasheet, `doc/datasheet.md`, is still that of the
-sign-off run of commit ec0134a and was not regenerated.
+The figures below come from the run of `.ci/run` on a clean clone of commit 6ae3b9a, started on
+2026-12-21 with an empty HOME on a machine of 8 cores, each from its bench's own log in that
+run. `signoff run signoff/derelax.toml` ended `SIGNOFF PASS`: all 24 rows were met at every
+corner they name, and the three planted faults were caught. `signoff run
+signoff/mvib_core.toml` ended `SIGNOFF OPEN`, with only its LVS item open (the `tool:` row of
+the pending list). The multivibrator core is simulated from its drawn and extracted netlist in
+every bench, and the other blocks from their schematics with estimated wire loads. The
+datasheet, `doc/datasheet.md`, was generated from the same run.
 
-In the same run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
+In that run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
 raised at 6 us, gave:
 
 | Corner | Final code | DONE at | Trimmed frequency |
 |---|---|---|---|
 | tt | 66 | 136.7 us | 0.99995 MHz |
-| slow | 90 | 142.7 us | 0.99941 MHz |
+| slow | 90 | 142.7 us | 0.99940 MHz |
 | fast | 42 | 137.6 us | 0.99945 MHz |
 
 The crystal clock reaches the logic in `trim` as an ideal digital clock, not through a real
@@ -54,55 +56,51 @@ off half period does not count.
 | Figure | tt | slow (3.0 V, -40 C) | fast |
 |---|---|---|---|
 | least VCE of the followers FA and FB while conducting | 0.440 V | 0.359 V | 0.433 V |
-| least VCE of the clamps T21 and T22 while conducting | 0.347 V | 0.150 V | 0.447 V |
+| least VCE of the clamps T21 and T22 while conducting | 0.347 V | 0.150 V | 0.446 V |
 | emitter-sink margin above the replica's knee | 166.0 mV | 210.0 mV | 125.0 mV |
 | stack-top margin (VDDA - LTOP) | 774 mV | 163.2 mV | 1361 mV |
+
+At mid-code `osc` gave 0.9916, 0.9013 and 1.1005 MHz at tt, slow and fast, 94.73 uA from the
+analog rail at tt, and a largest VCE of 1.119 V at the fast corner's 3.6 V (1.153 V at ss, 3.6 V
+and 85 C).
 
 In power-down pd_switch grounds the cascode gate lines GQ and GP, and four small devices inside
 the core ground the isolated-well cascode sources, so every line has a defined level and every
 npn13G2 keeps its collector at or below its emitter. The `pd` bench prints the largest VCE at the
 end of 20 ms of power-down, and `startup` enables after 1.05 ms of power-down. In the run above
-the largest power-down VCE at 85 C was 16.7, 19.9 and 8.0 mV at tt, slow and fast, the
-power-down current at 85 C 3.06, 2.30 and 7.21 nA, and the start-up from 1.05 ms of power-down
-3.00, 3.17 and 2.82 us. Before the clamps the followers reached 1.39 V of VCE in power-down at
-tt, 3.6 V and 85 C, and 1.76 V at slow.
+the largest power-down VCE at 3.6 V was 13.9, 49.8 and 8.0 mV at tt, slow and fast (20.3 mV at
+ss, 3.6 V and 85 C), the power-down current at 85 C 3.06, 2.30 and 7.21 nA, and the start-up
+from 1.05 ms of power-down 3.00, 3.17 and 2.82 us. Before the clamps the followers reached
+1.39 V of VCE in power-down at tt, 3.6 V and 85 C, and 1.76 V at slow.
+
+The drift left by the V_HI and V_LO offsets rises with temperature, by 9.0, 17.6 and 5.3 ppm/C
+at tt, slow and fast in the run above (signed slopes +9.2, +17.0 and +4.6 ppm/C), and the window
+of every `drift` run moved by 7.6 ppm at most, against the 20 ppm that its post script allows.
+All 20 mismatch samples of `drift_dc` gave a value, with a sample sigma of 20.2 ppm/C. The
+decoupled reference pins lower f by about 110 ppm at tt in every bench (design notes,
+"Reference pins at the onset of a regeneration"). The supply sensitivity at tt was 0.0103 %/V.
 
 The drawn core (`signoff/mvib_core.toml`, 46,387 um2 with the power-down clamps and the V_LO
 stack about the pair) has no DRC error, and its own row, the frequency of the core with its bias
-and output stage, holds at every corner on the extracted netlist (0.932, 1.032 and 1.152 MHz at slow, tt and fast in `signoff run signoff/mvib_core.toml` of
-2026-12-21 on the clamped core, against 0.80 to 1.25 MHz). signoff's LVS cannot read the core's isolated wells, so that item stays open with its
-reason on the pending list, and `make lvs` runs the kit's KLayout deck in its place and reports a
-match. The crossings of the specification's ranges are in `doc/crossings.rst`.
+and output stage, holds at every corner on the extracted netlist. signoff's LVS cannot read the
+core's isolated wells, so that item stays open with its reason on the pending list, and `make
+lvs` runs the kit's KLayout deck in its place and reports a match. The crossings of the
+specification's ranges are in `doc/crossings.rst`.
 
 The `model` bench takes the real-number model's parameters from block simulations at each corner
 (the DAC's current over code, fold sweeps of both switching thresholds and the charging current,
 and the running core's capacitance and switching delay at -40, 27 and 85 C) and compares the
 model with seven whole-circuit transients. Five meet every code end with every temperature end and
 both supply ends, and two lie between those temperatures and supplies (code 32 at -5 C and 3.45 V,
-code 96 at 55 C and 3.15 V). In a model run of the same sources (`signoff sim signoff/derelax.toml model`, 2026-12-21, which
-made the committed parameters) its largest error was 0.28 to 0.34% over the corners, with the
-model slowest against the transistors at code 127. The logic bench's parameter files carry the digest of the
-sources that the model bench simulated, and the logic bench stops while it differs from the
-tree's. The logic unit testbench passes 36 checks, including CAL raised before EN and with it.
-The planted faults of `signoff/derelax.toml` had not run when this page was written, and the
-layout fault of `signoff/mvib_core.toml` was caught in the run of that configuration above.
-
-At mid-code `osc` gave 0.9916, 0.9013 and 1.1005 MHz at tt, slow and fast, 94.73 uA from the
-analog rail at tt and a largest VCE of 1.119 V at the fast corner's 3.6 V. All 20 mismatch
-samples of `drift_dc` gave a value, with a sample sigma of 20.2 ppm/C over their DC drift (31.4
-ppm/C in the sign-off run of ec0134a, when one m=60 device copied IREF).
-
-The drift left by the V_HI and V_LO offsets rises with temperature, by 9.0, 17.6 and 5.2 ppm/C
-at tt, slow and fast in the run above (signed slopes +9.2, +17.0 and +4.6 ppm/C), and the window
-of every `drift` run moved by 7.0 ppm at most, against the 20 ppm that its post script allows.
-The decoupled reference pins lower f by about 110 ppm at tt in every bench, and the V_LO stack
-about the pair lowered it by 0.045% and the drift by about 1 ppm/C (design notes, "Reference
-pins at the onset of a regeneration" and "V_LO stack about the pair").
-
-In that run the whole search took 27.3 to 28.4 minutes and `drift` at the fast corner about 29.5
-minutes, with eight benches at a time, close to signoff's 30-minute run limit. `make test` now
-runs at most six benches at a time (design notes, "Benches near the run limit in CI"), which was
-not run through CI in this session.
+code 96 at 55 C and 3.15 V). In the run above its largest error was 0.283, 0.311 and 0.343% at
+fast, tt and slow, with the model slowest against the transistors at code 127. The committed
+parameters come from a model run of the same sources (`signoff sim signoff/derelax.toml model`
+on commit 72cbd92), and the logic bench's parameter files carry the digest of the sources that
+the model bench simulated, so the logic bench stops while it differs from the tree's. The logic
+bench gave 120 cases with a largest code error of 1, the reset test no unknown output or state,
+and the logic unit testbench passes 36 checks, including CAL raised before EN and with it. The
+flow closes trim_ctrl with 0.3078 and 0.1002 ns of slack at its slow and fast corners and no
+violation.
 
 ## Use
 
@@ -154,9 +152,11 @@ The pins, their levels and the enable, CAL and DONE sequence are given in the da
 
 ## Sign-off time
 
-The run of `.ci/run` on a clean clone of commit b50fab8 on 2026-12-21, with an empty HOME and
-eight benches at a time, had run for 55 minutes when this page was written, against 26 minutes
-for commit dcb2274. The whole searches took 27.3 to 28.4 minutes each and `drift` at the fast
-corner about 29.5 minutes, close to signoff's 30-minute run limit. `.ci/run` now prints the
-run's core-minutes beside its wall time, and `make test` runs at most six benches at a time
-(see the design notes, "Benches near the run limit in CI").
+The run of `.ci/run` above took 2,716 s (45 minutes) of wall time for `make test` and used 267
+core-minutes, on a machine of 8 cores with `signoff run` holding six benches at a time, beside
+two runs of `make drift-dc-check` for most of its length. The longest runs, against signoff's
+30-minute run limit, were `drift` at fast (13.0 minutes), `model` at slow (12.9) and the three
+whole searches (12.4 to 12.5). `.ci/run` prints the number of cores, the wall time, the
+core-minutes and the longest runs at its end. The core-minutes lie over the 200 aimed at for the
+whole run (design notes, "Benches near the run limit in CI"); on a machine of 2 cores the run
+would take over two hours.

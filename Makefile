@@ -133,9 +133,14 @@ GRID_CORNERS ?= tt,slow,fast
 GRID_CHUNKS ?= 13
 GRID_CHUNK ?= $(shell seq -s, 0 $$(($(GRID_CHUNKS) - 1)))
 GRID_JOBS ?= 3
+# GRID_TIGHT=1 runs the grid at the bench's tight tolerance (reltol 2e-5, 5 ns steps), to show
+# how far the figures move with it. Neither tolerance gives every temperature yet: at the
+# sign-off tolerance period hops of 30 to 60 ps moved the windows at -30 and -25 C at the fast
+# corner by up to 55 ppm, and the tight runs stop soon after EN falls at 9 temperatures.
+GRID_TIGHT ?= 0
 drift-grid: all
 	signoff sim signoff/derelax.toml drift --corner $(GRID_CORNERS) --at tstep=5 --at chunks=$(GRID_CHUNKS) \
-		--at chunk=$(GRID_CHUNK) -j $(GRID_JOBS) --out build/drift_grid
+		--at chunk=$(GRID_CHUNK) --at tight=$(GRID_TIGHT) -j $(GRID_JOBS) --out build/drift_grid
 	$(PYTHON) -m derelax.drift_grid build/drift_grid $(foreach corner,$(subst $(comma), ,$(GRID_CORNERS)),--corner $(corner))
 
 # Drift at the crossings of slow devices with fast passives and of fast devices at 3.0 V, outside CI

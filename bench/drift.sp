@@ -4,7 +4,10 @@ derelax fixed-code drift over temperature
 .include stimulus.inc
 .include code.inc
 .param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n tight=0
-* tight=1 reruns the bench with reltol 1e-5 and half the maximum step
+* tight=1 reruns the bench with reltol 2e-5 and half the maximum step
+* Both stop at some temperatures soon after EN falls at 50 ns, with 'timestep too small' at
+* the replica XTR1: reltol 1e-5 57 ns in at tt and 75 C, reltol 2e-5 59 to 61 ns in at 9 of
+* the 78 temperatures of the 5 C grid (2026-12-22).
 .csparam tight={tight}
 
 * temperatures from tfirst to tlast in steps of tstep
@@ -42,7 +45,7 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 * time (slow corner, 10 C, 30 us, 2026-12-21: 173 s each).
 set maxstep = 10n
 if tight > 0
-  option reltol=1e-5
+  option reltol=2e-5
   set maxstep = 5n
 end
 let celsius = tfirst + tstep*chunk

@@ -542,12 +542,34 @@ Drift over a finer grid
    On the present core (power-down clamps, V_LO stack about the pair, decoupled reference pins
    and the bias bank's separate units), ``make drift-grid GRID_CORNERS=slow GRID_CHUNKS=13
    GRID_JOBS=3`` ran all 26 temperatures at the slow corner on 2026-12-21 with no solver stop,
-   but at 15 C the window's period moved by +25.7 ppm, over the 20 ppm the post allows, so the
-   grid check failed. The frequency there, 902.340 kHz, lies between those of 10 and 20 C
-   (902.250 and 902.410 kHz). Over the other 25 temperatures the box figure is 17.640 ppm/C
-   against 17.641 ppm/C from the bench's six temperatures of the same runs, and f rises
-   steadily from 901.267 kHz at -40 C to 903.257 kHz at 85 C. Why that one window moved was not
-   run down, and the tt and fast grids were not run on this core.
+   but at 15 C the window's period moved by +25.7 ppm, over the 20 ppm the post allows.
+
+   With the extraction's capacitors in a fixed order (commit 6ae3b9a), ``make drift-grid
+   GRID_JOBS=6`` ran the 5 C grid at all three corners at the sign-off tolerance on 2026-12-22.
+   tt and slow gave all 26 temperatures with settled windows (the slow 15 C window now moved
+   +14.9 ppm, the largest elsewhere -19.5 ppm at tt and 75 C). The fast corner gave 24: at -30
+   and -25 C the window's period moved by -55.3 and -47.1 ppm, where single edges jump by 30 to
+   60 ps against their neighbours, the period hops of "Period hops in the drift window" grown
+   past the post's limit. Over the grid the box figure is 9.35 ppm/C at tt (9.04 from the
+   bench's six temperatures of the same runs) and 17.65 ppm/C at slow (17.65).
+
+   The same grid with ``tight=1`` (``GRID_TIGHT=1 GRID_JOBS=8``, reltol 2e-5 and 5 ns steps;
+   reltol 1e-5 had stopped a single run at tt and 75 C) settled every window that it reached to
+   within 6.9 ppm, and slow gave all 26 temperatures: 15.86 ppm/C over the grid and over the
+   bench's six. At nine temperatures the run stopped 59 to 61 ns in, soon after EN falls at
+   50 ns, with 'timestep too small' at the replica XTR1: tt at -40 C, and fast at -40, -35, -30, -25, -20, -10, -5 and
+   10 C. Over the 69 temperatures that both tolerances gave, the tight runs lie 226 to 515 ppm
+   lower in frequency, and the figures move little: box 9.08 to 8.76 ppm/C at tt (25
+   temperatures), 17.65 to 15.86 at slow (26) and 4.46 to 3.98 at fast (18), signed slope
+   +9.16 to +9.00, +16.12 to +15.61 and +2.85 to +3.47 ppm/C. At tt and 75 C alone the
+   frequency's offset from 1 MHz was -8,034 Hz at reltol 1e-4, -8,371 Hz at 3e-5 and -8,433 Hz
+   at 2e-5, so the absolute frequency of every bench carries a few hundred ppm of the
+   simulator's error, which the trim takes out and the drift figures barely see.
+
+   No single tolerance yet gives every temperature of the grid at every corner, so the grid
+   stays on the pending list: the hops at the fast corner's cold end, and the stop after EN
+   falls at the tight tolerance, are faults of the bench or the circuit still to be run down.
+   Each tight temperature took about 3.3 minutes with eight runs at a time.
 
 Trim operating point in power-down
    In the run of ``.ci/run`` of 2026-12-21 (commit 1f9214e) the ``trim`` bench at the fast
@@ -715,10 +737,31 @@ DC drift against transient drift
 
    Both post scripts now also print ``drift_slope_ppm_per_c``, the least-squares slope of f
    over temperature divided by the mean f, with its sign, and the check compares those slopes.
-   The table above predates the V_HI offset of commit 5b81cea and the layout since, and the
-   check has not been rerun with slopes. It takes 8 ``drift`` runs of 16 to 20 minutes and 8
-   ``drift_dc`` samples of under 4 minutes, about 3 hours of one core, or 50 minutes with the
-   target's 4 jobs.
+   The table above predates the V_HI offset of commit 5b81cea and the layout since.
+
+   On the present core (commit 6ae3b9a, 2026-12-21, run as ``signoff sim bench/drift_check.toml
+   drift drift_dc --corner tt -j 2`` and ``python3 -m derelax.drift_check --samples 8``, the
+   target's commands with two jobs instead of four, beside a CI run), the signed slopes are:
+
+   ======  =========================  ==================  ==================
+   Sample  Transient slope (ppm/C)    DC slope (ppm/C)    Difference (ppm/C)
+   ======  =========================  ==================  ==================
+   1       -26.0                      +155.6              -181.6
+   2       +29.0                      +220.2              -191.2
+   3       +17.6                      +203.7              -186.2
+   4       -23.4                      +157.9              -181.3
+   5       +15.2                      +196.8              -181.5
+   6       -13.1                      +168.3              -181.4
+   7       +8.8                       +193.4              -184.6
+   8       +7.2                       +193.9              -186.7
+   ======  =========================  ==================  ==================
+
+   The sigma is 20.3 ppm/C from the transients and 23.1 ppm/C from DC, and the difference is
+   -184.3 ppm/C with a spread of 3.6 ppm/C (correlation 1.00): the switching delay takes the
+   same share from every sample, so the DC sweeps rank and spread the samples as the transients
+   do, and the DC sigma of the sign-off row lies about 3 ppm/C above the transient one. Four of
+   the eight samples drift down with temperature, which the box figures had folded upward.
+   The drift runs took about 12 minutes each and the DC samples about 4.5.
 
 Mismatch draws of two benches
    The kit draws each device's mismatch in netlist order, so the clock load that ``drift``

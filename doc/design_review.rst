@@ -316,9 +316,11 @@ review. Each names the run that covers it.
      - sign-off gap
      - Both posts print a signed least-squares slope, and ``make drift-dc-check`` compares the
        slopes of the same eight samples.
-     - Not covered yet. The check was not run on the present core, and it stands on the pending
-       list. The post's slopes have tests with a known answer, a sign flip, both orders and a
-       garbled input.
+     - ``make drift-dc-check``'s commands on commit 6ae3b9a (2026-12-21): over the same eight
+       samples the signed slopes give a sigma of 20.3 ppm/C from the transients and 23.1 ppm/C
+       from DC, with a difference of -184.3 +- 3.6 ppm/C (correlation 1.00); the table is in the
+       design notes ("DC drift against transient drift"). The post's slopes have tests with a
+       known answer, a sign flip, both orders and a garbled input.
    * - RV16
      - The reset test could not fail for an unreset state register, because Icarus takes the
        default branch of ``case (x)`` and the outputs were watched for 10 us only.
@@ -369,7 +371,10 @@ review. Each names the run that covers it.
        steps at each regeneration, and a long step into the onset of one failed to converge.
        The bench now gives each pin 10 pF of decoupling behind its 1 kOhm, which lowers f by
        about 110 ppm at tt in every bench. ``make drift-grid`` runs the 5 C grid at each corner.
-     - ``make drift-grid`` at the slow corner on the present core (2026-12-21): all 26
-       temperatures ran through, 17.640 ppm/C over 25 of them against 17.641 ppm/C from the
-       bench's six, but at 15 C the window's period moved by 25.7 ppm, over the 20 ppm the post
-       allows. That temperature and the tt and fast grids stand on the pending list.
+     - Partly covered. ``make drift-grid`` on the core of commit 6ae3b9a (2026-12-22): no stop
+       at VREFH at any of the 78 temperatures. At the sign-off tolerance tt and slow gave all 26
+       temperatures (box 9.35 and 17.65 ppm/C over the grid, 9.04 and 17.65 from the bench's
+       six), but at the fast corner the windows at -30 and -25 C moved by 55 and 47 ppm with
+       period hops. At reltol 2e-5 slow gave all 26 (15.86 ppm/C), and nine temperatures stopped
+       soon after EN falls at XTR1. The grid stays on the pending list (design notes, "Drift
+       over a finer grid").

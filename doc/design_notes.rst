@@ -566,9 +566,19 @@ Drift over a finer grid
    at 2e-5, so the absolute frequency of every bench carries a few hundred ppm of the
    simulator's error, which the trim takes out and the drift figures barely see.
 
+   A scratch run of the fast corner at -40 C to 120 ns at the sign-off tolerance (2026-12-22)
+   shows the event behind the tight stop. When EN falls, pd_switch pulls GP from 2.6 V to 0 V
+   within 2 ns, and through XMCR's gate capacitance GP drags the replica's collector CR from
+   1.39 V to 0.31 V by 54 ns and 0.19 V by 58 ns, while XTR1's base stays on VREFH (1.08 V) and
+   its emitter YR falls to 0.18 V. XTR1 then sits deep in saturation with about 0.9 V on both
+   junctions and draws a pulse from VREFH, which dips by 18 mV behind the bench's 1 kOhm and
+   10 pF. That is a fault of the circuit's power-down entry, not only of the solver: CR has no
+   clamp of its own and GP falls much faster than the lines it couples to. It is not mended
+   yet: a fix (a clamp on CR, or a slower fall of GP) changes the drawn core and every bench.
+
    No single tolerance yet gives every temperature of the grid at every corner, so the grid
-   stays on the pending list: the hops at the fast corner's cold end, and the stop after EN
-   falls at the tight tolerance, are faults of the bench or the circuit still to be run down.
+   stays on the pending list, with the hops at the fast corner's cold end and the power-down
+   entry above still to mend.
    Each tight temperature took about 3.3 minutes with eight runs at a time.
 
 Trim operating point in power-down

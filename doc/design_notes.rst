@@ -502,7 +502,8 @@ Benches near the run limit in CI
    (six benches at a time, two more simulations beside it) the longest runs took 13.0 minutes
    (``drift`` at fast), 12.9 (``model`` at slow) and 12.4 to 12.5 (the searches), and the whole
    run 45 minutes and 267 core-minutes. ``.ci/run`` now prints the cores, the core-minutes and
-   the longest runs, from the times of each run folder's files (``derelax.run_times``).
+   the longest runs, from the times of each run folder's files (``derelax.run_times``), because
+   signoff's report.json carries no run times.
 
    Where the time goes: in ``osc`` at tt (24 us, 9,863 accepted time points, 45,403 Newton
    iterations) 88 of the 110 s of the transient load the devices, 2 ms an iteration for about

@@ -204,5 +204,5 @@ The items below stand on the pending list `signoff/pending`, with their reasons:
 | `mvib_core:lvs` | tool: signoff's LVS does not read the isolbox of the schematic ("XWFA uses isolbox, which is neither a defined subcircuit nor a device of the kit"), which the four isolated-well cascodes need; make lvs (the kit's KLayout LVS deck, with the isolbox tub tied to its ring) stands in and reports a match |
 | `second_range` | the second frequency range by switching the timing capacitor |
 | `xtal_source_impedance` | the crystal clock reaches the logic in trim as an ideal digital clock, not through a real source impedance; an analog crystal node behind 1 kOhm and a logic input's 3 fF took 2.2 to 3 times the time points of the first 26 us of the search (51,211 against 12,311 accepted points with a pulse source, 27,475 against 10,884 with a sine), so one search would take 45 minutes to an hour of one core, beyond the 30-minute run limit |
-| `trim_cost` | the whole search's cost was to fall by a third; best 17.5% fewer accepted time points and 19.0% fewer Newton iterations at tt (one inverter driving CLK and the run stopped 13 us after DONE); a 100 ns maximum step stopped with 'timestep too small' at T13A1, and chgtol 1e-14 in trim stopped the fast corner 1.35 us in at XDR2; in the clean-clone CI run of commit 6ae3b9a the three searches took 12.4 to 12.5 minutes of the 30-minute run limit with six benches at a time on 8 cores, and the whole run 267 core-minutes against the 200 aimed at |
+| `trim_cost` | the whole search's cost was to fall by a third; best 17.5% fewer accepted time points and 19.0% fewer Newton iterations at tt (one inverter driving CLK and the run stopped 13 us after DONE); a 100 ns maximum step stopped with 'timestep too small' at T13A1, and chgtol 1e-14 in trim stopped the fast corner 1.35 us in at XDR2; in the clean-clone CI run of commit 6ae3b9a the three searches took 12.4 to 12.5 minutes of the 30-minute run limit with six benches at a time on 8 cores, and the whole run 267 core-minutes (305 in the run of f5dc709, whose searches took 14.0 to 14.7 minutes) against the 200 aimed at |
 | `drift_fine_grid` | make drift-grid (2026-12-22, commit 6ae3b9a's core) at the sign-off tolerance gave all 26 temperatures at tt and slow but 24 at fast: at -30 and -25 C period hops of 30 to 60 ps moved the window by -55.3 and -47.1 ppm, over the 20 ppm the post allows; with GRID_TIGHT=1 (reltol 2e-5) slow gave all 26, but at 9 temperatures (tt -40 C, fast -40 to -20, -10, -5 and 10 C) the runs stopped about 10 ns after EN falls with 'timestep too small' at XTR1 (GP's fall drags the replica's collector CR to 0.19 V and drives XTR1 into saturation from VREFH, seen in a scratch run and not yet mended); best figures: grid box 9.35 ppm/C at tt and 17.65 ppm/C at slow (sign-off tolerance), 15.86 ppm/C at slow (tight) |

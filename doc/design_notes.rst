@@ -562,7 +562,7 @@ Drift over a finer grid
    10 C. Over the 69 temperatures that both tolerances gave, the tight runs lie 226 to 515 ppm
    lower in frequency, and the figures move little: box 9.08 to 8.76 ppm/C at tt (25
    temperatures), 17.65 to 15.86 at slow (26) and 4.46 to 3.98 at fast (18), signed slope
-   +9.16 to +9.00, +16.12 to +15.61 and +2.85 to +3.47 ppm/C. At tt and 75 C alone the
+   +9.16 to +9.00, +16.12 to +15.61 and +2.85 to +3.47 ppm/C. In single-temperature scratch runs at tt and 75 C (2026-12-22) the
    frequency's offset from 1 MHz was -8,034 Hz at reltol 1e-4, -8,371 Hz at 3e-5 and -8,433 Hz
    at 2e-5, so the absolute frequency of every bench carries a few hundred ppm of the
    simulator's error, which the trim takes out and the drift figures barely see.
@@ -885,10 +885,11 @@ Fold operating point in another element order
    order of the elements changes the solver's pivots. The model's fold deck still swept from
    the end, as drift_dc did before it was mended (Fold sweep from the off side). It now sweeps
    from zero drive current to each end in two halves, as drift_dc does, and the model bench
-   joins the halves. With CI's own netlist the mended deck converged at both halves' first
+   joins the halves. With CI's own netlist the mended deck (scratch run of 2026-12-21) converged at both halves' first
    points (dynamic gmin stepping) and gave thresholds of +/-471.710 mV and 5.0141 uA. The
    extraction now sorts the two nets of each capacitor and the capacitors, so that the same
-   drawing gives the same netlist from run to run (two extractions compared equal). Each
+   drawing gives the same netlist from run to run (two extractions of commit 72cbd92 compared
+   equal). Each
    half's operating point costs about 9,600 Newton iterations (20 s) in dynamic gmin
    stepping, from the old hint and from one at the balance point alike; options that skip or
    shorten the stepping (more first iterations, spice3 gmin stepping, source stepping, KLU)

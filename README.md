@@ -160,7 +160,8 @@ whole searches (12.4 to 12.5). `.ci/run` prints the number of cores, the wall ti
 core-minutes and the longest runs at its end. The core-minutes lie over the 200 aimed at for the
 whole run (design notes, "Benches near the run limit in CI"); on a machine of 2 cores the run
 would take over two hours. A second clean-clone run, of commit f5dc709 (the same circuit and
-benches, with documents and outside-CI targets changed), gave the same 26 sign-off figures
-to the last digit and the same verdicts, in 2,976 s and 305 core-minutes with one
-short scratch simulation beside it; its longest runs were `drift` at fast (14.9 minutes) and the searches (14.0 to
-14.7).
+benches, with documents and outside-CI targets changed), gave the same 26 sign-off figures to
+the last digit and the same verdicts, in 2,976 s (50 minutes) of wall time for `make test` and
+305 core-minutes, with one short scratch simulation beside it. Its longest runs were `drift` at
+fast (14.9 minutes) and the searches (14.0 to 14.7). It is the last clean-clone run; the commits
+after it change only documents and rows of the pending list.

@@ -24,7 +24,7 @@ iibo VDDA IBO 5u
 ribosource VDDA IBO 10meg
 cibosource VDDA IBO 1p
 
-xbias VDDA 0 IM NM PM EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP core_bias
+xbias VDDA 0 IM NM PM EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP NT core_bias
 xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP 0 mvib_core
 xout VDDA VDDD 0 IBO OUTP OUTN EN CLK out_stage
 

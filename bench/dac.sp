@@ -5,10 +5,10 @@ derelax charging current over every code
 .param vdd=3.3 vddd=1.2
 
 * bias chain, DAC and core bias, the core side held at its running levels
-xpd ENA ENAB VDDA 0 PB PC NM PM IREF CGDRAIN GQ GP pd_switch
+xpd ENA ENAB VDDA 0 PB PC NM PM IREF CGDRAIN GQ GP NT pd_switch
 xbank VDDA 0 VREFH IREF PB PC IBO CGDRAIN bias_bank
 xdac VDDA 0 PB PC IM DH0 DH1 DH2 DH3 DH4 DH5 DH6 DL0 DL1 DL2 DL3 DL4 DL5 DL6 trim_dac
-xcb VDDA 0 IM NM PM SA SB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP core_bias
+xcb VDDA 0 IM NM PM SA SB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP NT core_bias
 vibo IBO 0 0.8
 vsa SA 0 0.9
 vsb SB 0 0.9

@@ -23,7 +23,7 @@ vkneelt kneeltop 0 {vdd-0.3}
 vkneerq kneerq 0 1.8
 vkneeyr kneeyr 0 0.45
 xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb kneeya kneeyb
-+ kneeltop kneerq kneeyr kneegq kneegp core_bias
++ kneeltop kneerq kneeyr kneegq kneegp kneent core_bias
 
 .save v(CLK) i(vdda) v(VDDA) v(VREFH) v(VREFL) v(kneesa) i(vkneesa) v(xdut.ltop)
 .save v(xdut.ea) v(xdut.eb) v(xdut.outp) v(xdut.outn) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.yr)
@@ -67,7 +67,8 @@ meas tran vce_t18_max max vce_t18 from=tstart to=tstop
 meas tran vce_t21_max max vce_t21 from=tstart to=tstop
 meas tran vce_t22_max max vce_t22 from=tstart to=tstop
 meas tran vce_tr_max max vce_tr from=tstart to=tstop
-compose vce_peaks values $&vce_qa_max $&vce_qb_max $&vce_fa_max $&vce_fb_max $&vce_t13_max $&vce_t18_max $&vce_t21_max $&vce_t22_max $&vce_tr_max
+* in parentheses, as in pd: compose would read a negative value as a subtraction
+compose vce_peaks values ($&vce_qa_max) ($&vce_qb_max) ($&vce_fa_max) ($&vce_fb_max) ($&vce_t13_max) ($&vce_t18_max) ($&vce_t21_max) ($&vce_t22_max) ($&vce_tr_max)
 let vce_max_v = vecmax(vce_peaks)
 print vce_max_v
 
@@ -90,14 +91,14 @@ meas tran vce_fa_on_v min conducting_fa from=tstart to=tstop
 meas tran vce_fb_on_v min conducting_fb from=tstart to=tstop
 meas tran vce_t21_on_v min conducting_t21 from=tstart to=tstop
 meas tran vce_t22_on_v min conducting_t22 from=tstart to=tstop
-compose vce_on values $&vce_fa_on_v $&vce_fb_on_v $&vce_t21_on_v $&vce_t22_on_v
+compose vce_on values ($&vce_fa_on_v) ($&vce_fb_on_v) ($&vce_t21_on_v) ($&vce_t22_on_v)
 let vce_on_min_v = vecmin(vce_on)
 print vce_fa_on_v vce_fb_on_v vce_t21_on_v vce_t22_on_v vce_on_min_v
 
 * emitter sinks against the replica knee
 meas tran ea_min min v(xdut.ea) from=tstart to=tstop
 meas tran eb_min min v(xdut.eb) from=tstart to=tstop
-compose emitter_lows values $&ea_min $&eb_min
+compose emitter_lows values ($&ea_min) ($&eb_min)
 let sink_margin_mv = (vecmin(emitter_lows) - knee_v)*1000
 print sink_margin_mv
 

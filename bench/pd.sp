@@ -16,9 +16,10 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 .control
 * run 20 ms after power-down and average the last half
-* Run this long because the cell tail line NT and the core nodes float once EN falls. NT drains
-* only through its own diode, so its five mirrors draw a VDDA current that falls about as 1/t and
-* is still 3 to 9 times the floor at 10 us. Nothing switches, so the step grows to 100 us.
+* Run this long because the core nodes float once EN falls and settle through their junctions'
+* leakage. Before pd_switch clamped the tail line NT, NT drained only through its own diode, and
+* its five mirrors drew a VDDA current that fell about as 1/t and was still 3 to 9 times the
+* floor at 10 us. Nothing switches, so the step grows to 100 us.
 tran 10u 20m 0 100u
 meas tran iddavg avg i(vdda) from=10m to=20m
 let idd_na = -iddavg*1e9
@@ -72,7 +73,9 @@ meas tran vce_d2_end max vce_d2 from=10m to=20m
 meas tran vce_d3_end max vce_d3 from=10m to=20m
 meas tran vce_dr1_end max vce_dr1 from=10m to=20m
 meas tran vce_dr2_end max vce_dr2 from=10m to=20m
-compose vce_ends values $&vce_qa_end $&vce_qb_end $&vce_fa_end $&vce_fb_end $&vce_t13_end $&vce_t18_end $&vce_t21_end $&vce_t22_end $&vce_tr_end $&vce_t10_end $&vce_t11_end $&vce_t12_end $&vce_t15_end $&vce_t16_end $&vce_t17_end $&vce_d1_end $&vce_d2_end $&vce_d3_end $&vce_dr1_end $&vce_dr2_end
+* Each value stands in parentheses: compose reads '0.01 -0.03' as one difference, and without
+* them the list of 20 became the sum of the runs of values joined by minus signs.
+compose vce_ends values ($&vce_qa_end) ($&vce_qb_end) ($&vce_fa_end) ($&vce_fb_end) ($&vce_t13_end) ($&vce_t18_end) ($&vce_t21_end) ($&vce_t22_end) ($&vce_tr_end) ($&vce_t10_end) ($&vce_t11_end) ($&vce_t12_end) ($&vce_t15_end) ($&vce_t16_end) ($&vce_t17_end) ($&vce_d1_end) ($&vce_d2_end) ($&vce_d3_end) ($&vce_dr1_end) ($&vce_dr2_end)
 let vce_max_v = vecmax(vce_ends)
 print vce_fa_end vce_fb_end vce_t21_end vce_t22_end vce_max_v
 .endc

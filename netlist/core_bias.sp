@@ -9,7 +9,7 @@ XM upper G lower B sg13_hv_nmos w=10u l=6u
 XS lower G S B sg13_hv_nmos w=10u l=6u
 .ends core_bias_mirror
 
-.subckt core_bias VDDA VSS IM NM PM SA SB BA BB XA XB YA YB LTOP RQ YR GQ GP
+.subckt core_bias VDDA VSS IM NM PM SA SB BA BB XA XB YA YB LTOP RQ YR GQ GP NT
 
 * input diode
 * the resistor keeps NM a separate line, so that power-down can clamp it while IM floats

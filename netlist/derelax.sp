@@ -24,10 +24,10 @@ xld5 D5 DH5 DL5 VDDA VDDD VSS level_up
 xld6 D6 DH6 DL6 VDDA VDDD VSS level_up
 
 * reference, trim and core currents
-xpd ENA ENAB VDDA VSS PB PC NM PM IREF CGDRAIN GQ GP pd_switch
+xpd ENA ENAB VDDA VSS PB PC NM PM IREF CGDRAIN GQ GP NT pd_switch
 xbank VDDA VSS VREFH IREF PB PC IBO CGDRAIN bias_bank
 xdac VDDA VSS PB PC IM DH0 DH1 DH2 DH3 DH4 DH5 DH6 DL0 DL1 DL2 DL3 DL4 DL5 DL6 trim_dac
-xcb VDDA VSS IM NM PM SA SB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP core_bias
+xcb VDDA VSS IM NM PM SA SB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP NT core_bias
 
 .ends derelax_bias
 

@@ -516,6 +516,19 @@ Benches near the run limit in CI
    searches and ``drift`` about 37 each. The 200 core-minutes aimed at for the whole run are not
    reached.
 
+Negative values in a compose list
+   ``pd`` took the largest power-down VCE with ``compose vce_ends values $&a $&b ...`` and
+   ``vecmax``. ngspice reads such a list as expressions, so ``0.01 -0.03`` became one value,
+   0.01 - 0.03, and the 20 values collapsed into a few sums of runs of them. The figure it
+   printed was not the largest VCE: in the clean-clone run of commit 6ae3b9a it gave 13.9, 49.8
+   and 8.0 mV at 3.6 V at tt, slow and fast, where the largest of the 20 values printed beside
+   it were 23.5 mV (the replica XTR1), 49.8 mV (XDR2) and 126.6 mV (the stack's top diode D3).
+   The row's bound of 1.2 V was never near, so its verdict stood. A one-line ngspice deck
+   showed the reading (``values 0.5 -0.25 -0.125 0.01`` gave two values, 0.125 and 0.01).
+   Every value in the benches' compose lists now stands in parentheses, which ngspice keeps
+   apart; ``osc`` had the same form, but its peaks and headroom values were all positive, so
+   its figures were right (checked against each printed value of the same run).
+
 Long runs on a loaded machine
    The first runs of ``make drift-grid`` (six chunks a corner, five temperatures in the longest)
    and ``make drift-crossings`` (six temperatures a run) shared the machine with other benches,
@@ -573,9 +586,23 @@ Drift over a finer grid
    1.39 V to 0.31 V by 54 ns and 0.19 V by 58 ns, while XTR1's base stays on VREFH (1.08 V) and
    its emitter YR falls to 0.18 V. XTR1 then sits deep in saturation with about 0.9 V on both
    junctions and draws a pulse from VREFH, which dips by 18 mV behind the bench's 1 kOhm and
-   10 pF. That is a fault of the circuit's power-down entry, not only of the solver: CR has no
-   clamp of its own and GP falls much faster than the lines it couples to. It is not mended
-   yet: a fix (a clamp on CR, or a slower fall of GP) changes the drawn core and every bench.
+   10 pF. That is a fault of the circuit's power-down entry, not only of the solver.
+
+   Its cause is the order in which the lines fall. pd_switch grounded GP within 2 ns, but the
+   tail line NT had no clamp: it drained only through its own diode, so the replica's tail
+   went on sinking from YR for microseconds after XMCR was cut, and pulled CR down until XTR1
+   saturated (the cells' collectors C13A and C18B under the same GP saw the same). pd_switch
+   now grounds NT as well, through a 4/0.5 um NMOS gated by ENAB, which takes NT below
+   threshold within 2 ns, ahead of GP. Nothing in the drawn core changes. The same scratch
+   deck at reltol 2e-5 and 5 ns steps (fast, -40 C, 2026-12-22) stopped at 59.3 ns without the
+   clamp; with it NT was at 4 mV 2 ns after EN fell, CR settled at 0.45 V with no current
+   through XTR1, and the run went on to its end at 200 ns. The reference dip at the pin stays
+   about 18 mV: it comes from the gate capacitance of the reference's common-gate device and
+   of the cascodes as IREF and GP fall, and recovers within 50 ns (a 0.6/8 um GP clamp, which
+   slows GP's fall to about 20 ns, made it 14.6 mV and was not kept). ``drift`` with
+   ``tight=1`` then ran through -40 C at tt and fast, where it had stopped (``signoff sim``
+   of 2026-12-22). ``pd`` at tt gave 3.06 nA at 85 C as before, and ``startup`` at slow
+   3.17 us as before (the same day's scratch runs).
 
    No single tolerance yet gives every temperature of the grid at every corner, so the grid
    stays on the pending list, with the hops at the fast corner's cold end and the power-down
@@ -791,6 +818,8 @@ Power-down current after the operating-point change
    prints how far the second half of that window differs from the first. At 85 C that gave
    2.55, 1.88 and 6.68 nA at tt, slow and fast, each flat within 0.4% (scratch runs of
    2026-12-21, 12 to 16 s each).
+   pd_switch has since grounded NT in power-down (see "Drift over a finer grid"), so the tails
+   stop at once; the bench keeps its 20 ms for the floating core nodes.
 
 Start-up after a long power-down
    ``startup`` enabled after 3 us of power-down, while a sleep clock is enabled after

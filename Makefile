@@ -133,11 +133,11 @@ GRID_CORNERS ?= tt,slow,fast
 GRID_CHUNKS ?= 13
 GRID_CHUNK ?= $(shell seq -s, 0 $$(($(GRID_CHUNKS) - 1)))
 GRID_JOBS ?= 3
-# GRID_TIGHT=1 runs the grid at the bench's tight tolerance (reltol 2e-5, 5 ns steps), to show
-# how far the figures move with it. Neither tolerance gives every temperature yet: at the
-# sign-off tolerance period hops of 30 to 60 ps moved the windows at -30 and -25 C at the fast
-# corner by up to 55 ppm, and the tight runs stop soon after EN falls at 9 temperatures.
-GRID_TIGHT ?= 0
+# The grid runs at the bench's tight tolerance (reltol 2e-5, 5 ns steps), which gave every
+# temperature at every corner with each window settled to 7.5 ppm. GRID_TIGHT=0 runs it at the
+# sign-off tolerance, where period hops of 30 to 60 ps moved the windows at -30 and -25 C at
+# the fast corner by up to 55 ppm (design notes, "Drift over a finer grid").
+GRID_TIGHT ?= 1
 drift-grid: all
 	signoff sim signoff/derelax.toml drift --corner $(GRID_CORNERS) --at tstep=5 --at chunks=$(GRID_CHUNKS) \
 		--at chunk=$(GRID_CHUNK) --at tight=$(GRID_TIGHT) -j $(GRID_JOBS) --out build/drift_grid

@@ -5,9 +5,9 @@ derelax fixed-code drift over temperature
 .include code.inc
 .param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n tight=0
 * tight=1 reruns the bench with reltol 2e-5 and half the maximum step
-* Both stop at some temperatures soon after EN falls at 50 ns, with 'timestep too small' at
-* the replica XTR1: reltol 1e-5 57 ns in at tt and 75 C, reltol 2e-5 59 to 61 ns in at 9 of
-* the 78 temperatures of the 5 C grid (2026-12-22).
+* Before pd_switch clamped the tail line NT, it stopped at 9 of the 78 temperatures of the 5 C
+* grid soon after EN falls at 50 ns, with 'timestep too small' at the replica XTR1; with the
+* clamp it gave all 78 (2026-12-22).
 .csparam tight={tight}
 
 * temperatures from tfirst to tlast in steps of tstep

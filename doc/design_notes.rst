@@ -604,9 +604,57 @@ Drift over a finer grid
    of 2026-12-22). ``pd`` at tt gave 3.06 nA at 85 C as before, and ``startup`` at slow
    3.17 us as before (the same day's scratch runs).
 
-   No single tolerance yet gives every temperature of the grid at every corner, so the grid
-   stays on the pending list, with the hops at the fast corner's cold end and the power-down
-   entry above still to mend.
+   With NT clamped (commit 7cb3a0d), ``make drift-grid GRID_TIGHT=1 GRID_JOBS=8`` (2026-12-22,
+   41 minutes of wall time for 39 runs of two temperatures, eight at a time) gave all 78
+   temperatures of the grid, with no solver stop and every window settled: its period moved by
+   7.5 ppm at most (tt, 80 C), against the 20 ppm the post allows. ``make drift-grid`` now runs
+   at this tolerance unless ``GRID_TIGHT=0`` is given, since at the sign-off tolerance the
+   period hops at the fast corner's cold end left two windows unsettled in the grid of 6ae3b9a. Box figure and signed
+   slope over the grid, beside those of the bench's six temperatures taken from the same runs:
+
+   ======  ===============  ==================  ================  ===================
+   corner  box, 5 C grid    box, bench's six    slope, 5 C grid   slope, bench's six
+   ======  ===============  ==================  ================  ===================
+   tt      8.96 ppm/C       8.72 ppm/C          +9.22 ppm/C       +8.97 ppm/C
+   slow    15.86 ppm/C      15.86 ppm/C         +15.61 ppm/C      +15.77 ppm/C
+   fast    4.93 ppm/C       4.88 ppm/C          +4.96 ppm/C       +4.77 ppm/C
+   ======  ===============  ==================  ================  ===================
+
+   The finer grid moves the box figure by at most 0.24 ppm/C: the curve has no bend between
+   the bench's temperatures that the six miss. Against the sign-off tolerance of CI's ``drift``
+   the tight figures lie lower at slow (15.86 against 17.65 ppm/C in the grid of 6ae3b9a), as
+   the earlier tight runs showed. The frequencies of the grid, at mid-code (code 64):
+
+   ::
+
+      T (C)   tt (MHz)   slow (MHz)  fast (MHz)
+        -40   0.990482   0.901063    1.099448
+        -35   0.990552   0.901196    1.099495
+        -30   0.990617   0.901327    1.099547
+        -25   0.990682   0.901438    1.099594
+        -20   0.990746   0.901515    1.099640
+        -15   0.990805   0.901604    1.099686
+        -10   0.990866   0.901687    1.099728
+         -5   0.990927   0.901769    1.099775
+          0   0.990985   0.901851    1.099817
+          5   0.991041   0.901931    1.099855
+         10   0.991100   0.902005    1.099891
+         15   0.991151   0.902079    1.099931
+         20   0.991202   0.902156    1.099964
+         25   0.991255   0.902232    1.100000
+         30   0.991302   0.902302    1.100026
+         35   0.991341   0.902365    1.100051
+         40   0.991382   0.902436    1.100074
+         45   0.991419   0.902494    1.100091
+         50   0.991455   0.902548    1.100103
+         55   0.991484   0.902602    1.100115
+         60   0.991517   0.902654    1.100119
+         65   0.991537   0.902712    1.100126
+         70   0.991564   0.902763    1.100115
+         75   0.991567   0.902781    1.100113
+         80   0.991592   0.902809    1.100097
+         85   0.991563   0.902851    1.100074
+
    Each tight temperature took about 3.3 minutes with eight runs at a time.
 
 Trim operating point in power-down

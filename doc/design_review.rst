@@ -371,10 +371,12 @@ review. Each names the run that covers it.
        steps at each regeneration, and a long step into the onset of one failed to converge.
        The bench now gives each pin 10 pF of decoupling behind its 1 kOhm, which lowers f by
        about 110 ppm at tt in every bench. ``make drift-grid`` runs the 5 C grid at each corner.
-     - Partly covered. ``make drift-grid`` on the core of commit 6ae3b9a (2026-12-22): no stop
-       at VREFH at any of the 78 temperatures. At the sign-off tolerance tt and slow gave all 26
-       temperatures (box 9.35 and 17.65 ppm/C over the grid, 9.04 and 17.65 from the bench's
-       six), but at the fast corner the windows at -30 and -25 C moved by 55 and 47 ppm with
-       period hops. At reltol 2e-5 slow gave all 26 (15.86 ppm/C), and nine temperatures stopped
-       soon after EN falls at XTR1. The grid stays on the pending list (design notes, "Drift
-       over a finer grid").
+       pd_switch grounds the tail line NT in power-down, ahead of the cascode gate line GP.
+     - ``make drift-grid`` (reltol 2e-5, 5 ns steps) on commit 7cb3a0d (2026-12-22): all 78
+       temperatures at tt, slow and fast, every window settled to within 7.5 ppm; box 8.96,
+       15.86 and 4.93 ppm/C over the grid against 8.72, 15.86 and 4.88 from the bench's six
+       temperatures in the same runs. The tight runs had first stopped at nine temperatures
+       soon after EN fell: the tail line NT had no power-down clamp, so the tails drove the
+       replica's collector into saturation once GP cut its cascode; pd_switch now grounds NT.
+       At the sign-off tolerance (grid of commit 6ae3b9a) period hops moved the fast corner's
+       windows at -30 and -25 C by 55 and 47 ppm (design notes, "Drift over a finer grid").

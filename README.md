@@ -124,7 +124,7 @@ the pending list `signoff/pending`.
 | `make crossings` | runs each block's shortest bench at the four crossings of `bench/crossings.toml`, outside CI |
 | `make opsweep` | solves the whole circuit's operating point every 5 C from -40 to 85 C at each corner, outside CI |
 | `make drift-dc-check` | runs `drift` and `drift_dc` on the same eight mismatch samples and compares their signed slopes, outside CI |
-| `make drift-grid` | runs `drift` over a 5 C grid from -40 to 85 C at each corner in chunks of its own (`GRID_CORNERS`, `GRID_CHUNKS`, `GRID_JOBS`), outside CI, and prints the fine grid's drift beside the bench's |
+| `make drift-grid` | runs `drift` over a 5 C grid from -40 to 85 C at each corner in chunks of its own (`GRID_CORNERS`, `GRID_CHUNKS`, `GRID_JOBS`), at the bench's tight tolerance unless `GRID_TIGHT=0`, outside CI, and prints the fine grid's drift beside the bench's |
 | `make drift-crossings` | runs `drift` at ss with bcs passives and 3.0 V and at ff with 3.0 V, outside CI |
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.

@@ -43,6 +43,14 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 * up to 19 ppm at the slow corner. With a 2 ns print step and a 10 ns maximum step they
 * alternate, and the period moved by 1.1 ppm at most over any 11 edges of 19, for the same run
 * time (slow corner, 10 C, 30 us, 2026-12-21: 173 s each).
+* At the fast corner's cold end the sign-off reltol of 1e-4 still let single edges hop by 30 to
+* 50 ps, which moved the window's period by up to 22 ppm: the capacitor ramps at about 2 mV/ns,
+* so the 0.1 mV that reltol allows on a 1 V node is 50 ps of an edge. Maximum steps of 5 and
+* 3 ns still left edges 27 to 65 ps off; reltol 5e-5 kept every edge within 7 ps and the
+* window within 1.2 ppm at -40 and -30 C, for about 20% more run time (fast corner, scratch
+* runs of 2026-12-22). The same edges sit 54 ps off at the capacitor's zero crossings, so the
+* hops are the simulated period's and not the output stage's.
+option reltol=5e-5
 set maxstep = 10n
 if tight > 0
   option reltol=2e-5

@@ -621,9 +621,9 @@ Drift over a finer grid
    ======  ===============  ==================  ================  ===================
 
    The finer grid moves the box figure by at most 0.24 ppm/C: the curve has no bend between
-   the bench's temperatures that the six miss. Against the sign-off tolerance of CI's ``drift``
-   the tight figures lie lower at slow (15.86 against 17.65 ppm/C in the grid of 6ae3b9a), as
-   the earlier tight runs showed. The frequencies of the grid, at mid-code (code 64):
+   the bench's temperatures that the six miss. Against reltol 1e-4, at which CI's ``drift``
+   ran until then, the tight figures lie lower at slow (15.86 against 17.65 ppm/C in the grid
+   of 6ae3b9a), as the earlier tight runs showed. The frequencies of the grid, at mid-code (code 64):
 
    ::
 
@@ -796,6 +796,37 @@ Period hops in the drift window
    tight run takes about 36 minutes of one core, beyond the tool's run limit, so it was run
    from its deck by hand. Both runs predate the finer steps below: ``tight=1`` now halves the
    bench's 10 ns maximum step to 5 ns, and was not rerun.
+
+   The clean-clone run of ``.ci/run`` of commit 4c83692 (2026-12-22, the tail-line clamp)
+   passed, but ``drift`` at the fast corner moved its window at -40 C by +19.3 ppm, against
+   the 20 ppm its post script allows: single edges stood up to 50 ps off the straight line
+   through the window, where tt and slow stayed within 8 ps. The same hops had left the
+   fast windows at -30 and -25 C unsettled in the grid at the sign-off tolerance. Their size
+   follows from the tolerance: the capacitor ramps at about 2 mV/ns, and the 0.1 mV that
+   reltol 1e-4 allows on a 1 V node is 50 ps of an edge. Runs of that deck at -40 and -30 C
+   (fast corner, 2026-12-22, one core each, six at a time):
+
+   =====================================  ==============  ==============  ===========
+   settings                               window, -40 C   window, -30 C   run time
+   =====================================  ==============  ==============  ===========
+   reltol 1e-4, 10 ns steps (as in CI)    +19.3 ppm       +21.6 ppm       350 s
+   reltol 1e-4, 5 ns steps                -34.9 ppm       -31.4 ppm       387 s
+   reltol 1e-4, 3 ns steps                -9.1 ppm        -0.7 ppm        409 s
+   reltol 5e-5, 10 ns steps               +0.7 ppm        +1.2 ppm        427 s
+   reltol 2e-5, 10 ns steps               -0.4 ppm        +1.2 ppm        522 s
+   =====================================  ==============  ==============  ===========
+
+   Shorter steps do not quiet the hops; a tighter reltol does. The hops are the simulated
+   period's: in the same run at -40 C the capacitor voltage's zero crossings stood up to 54 ps
+   off the straight line, as the CLK edges did. At reltol 5e-5 a maximum step of 20 or 40 ns
+   saved no time (417 and 407 s against 405 s for -40 and 85 C), since the steps are set by the
+   error control and not by the bound. ``drift`` now runs at reltol 5e-5 with 10 ns steps, for
+   about 20% more run time, and ``tight=1`` still takes 2e-5 and 5 ns steps. The whole
+   ``drift`` at the fast corner then moved no window by more than 3.2 ppm and gave 4.87 ppm/C
+   (4.88 from the bench's six temperatures in the grid at 2e-5, 5.26 at 1e-4), in 21.8 minutes
+   beside two other simulations (``signoff sim`` of 2026-12-22). The frequency
+   at -40 C moved from 1.099948 to 1.099691 MHz (-234 ppm) with it, as every tighter run has
+   lowered the absolute frequency; the drift figures take only differences.
 
 DC drift against transient drift
    ``make drift-dc-check`` runs ``drift`` and ``drift_dc`` on the same eight mismatch samples

@@ -516,6 +516,13 @@ Benches near the run limit in CI
    searches and ``drift`` about 37 each. The 200 core-minutes aimed at for the whole run are not
    reached.
 
+   ``drift`` at reltol 5e-5 (see "Period hops in the drift window") made it the longest bench:
+   in the clean-clone run of commit dbd37ab (2026-12-22, six benches at a time, nothing else
+   running) it took 19.4, 17.1 and 15.5 minutes at fast, tt and slow, against 15.0, 14.0 and
+   12.5 at reltol 1e-4 in the run of 4c83692, and the whole run 298 core-minutes against 284.
+   19.4 minutes is two thirds of the run limit; on a machine that loads as the one of commit
+   b50fab8 did, it would come near the limit again.
+
 Negative values in a compose list
    ``pd`` took the largest power-down VCE with ``compose vce_ends values $&a $&b ...`` and
    ``vecmax``. ngspice reads such a list as expressions, so ``0.01 -0.03`` became one value,
@@ -885,6 +892,20 @@ Mismatch draws of two benches
    instanced before the circuit shifted every draw of the circuit against ``drift_dc``, where
    the same seed then gave other devices. The load now follows the circuit, so that a sample of
    ``drift`` and the same sample of ``drift_dc`` hold the same bias chain and core.
+
+Mismatch draws after the tail-line clamp
+   In the clean-clone runs of commits 4c83692 and dbd37ab, the first with the tail-line clamp
+   in pd_switch, the sigma of ``drift_dc`` over its 20 samples rose from 20.2 to 37.2 ppm/C,
+   against the 40 ppm/C the specification allows. The kit draws each device's mismatch in
+   netlist order, and the clamp sits in pd_switch ahead of the bias chain and the core, so
+   every later device drew another value: the 20 samples are another 20. A scratch copy with
+   the clamp moved to the end of the fold deck, where every other device keeps its draw, gave
+   each sample's drift within 0.001 ppm/C of the run of 6ae3b9a and a sigma of 20.16 ppm/C
+   (``signoff sim`` of 2026-12-22, 20 samples at tt). The clamp itself therefore moves no
+   sample; the two sigmas are two estimates from 20 samples each. Pooled, the 40 samples give
+   29.6 ppm/C; 20 samples of a spread of 29.6 ppm/C come out above 40 about once in 70 sets
+   (chi-square with 19 degrees of freedom). The row is met, with less room than the first set
+   of draws showed.
 
 Power-down current after the operating-point change
    With the operating point in power-down, a scratch run of ``pd`` at tt and 85 C gave 5.5 nA,

@@ -276,9 +276,11 @@ review. Each names the run that covers it.
      - The same clamps. ``pd`` prints the largest npn13G2 VCE at the end of its 20 ms run, and
        two rows of the project's own hold it at or below 1.2 V at 3.6 V at every corner and at
        ss, 3.6 V and 85 C.
-     - ``pd`` in the same run: largest power-down VCE at 85 C of 16.7, 19.9 and 8.0 mV at tt,
-       slow and fast. At 3.6 V the helper runs of ``signoff sim`` of 2026-12-21 (commit 03c404c)
-       gave 13.9, 50.0 and 8.0 mV, and 20.3 mV at ss, 3.6 V and 85 C.
+     - ``pd`` in the clean-clone run of ``.ci/run`` of commit dbd37ab (2026-12-22): largest
+       power-down VCE at 3.6 V of 13.2, 25.7 and 126.6 mV at tt, slow and fast, and 51.1 mV at
+       ss, 3.6 V and 85 C. The figures first given here (13.9, 50.0 and 8.0 mV) came from a deck
+       whose compose list read negative values as subtractions, so they were not the largest
+       VCE; the row's bound was never near (design notes, "Negative values in a compose list").
    * - RV12
      - CAL raised before EN fell into the search's reset and was lost, while it still cleared
        DONE, so a host that waits for DONE hung.

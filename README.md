@@ -22,8 +22,8 @@ f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the 
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 6ae3b9a, started on
-2026-12-21 with an empty HOME on a machine of 8 cores, each from its bench's own log in that
+The figures below come from the run of `.ci/run` on a clean clone of commit dbd37ab, started on
+2026-12-22 with an empty HOME on a machine of 8 cores, each from its bench's own log in that
 run. `signoff run signoff/derelax.toml` ended `SIGNOFF PASS`: all 24 rows were met at every
 corner they name, and the three planted faults were caught. `signoff run
 signoff/mvib_core.toml` ended `SIGNOFF OPEN`, with only its LVS item open (the `tool:` row of
@@ -68,17 +68,29 @@ In power-down pd_switch grounds the cascode gate lines GQ and GP, and four small
 the core ground the isolated-well cascode sources, so every line has a defined level and every
 npn13G2 keeps its collector at or below its emitter. The `pd` bench prints the largest VCE at the
 end of 20 ms of power-down, and `startup` enables after 1.05 ms of power-down. In the run above
-the largest power-down VCE at 3.6 V was 13.9, 49.8 and 8.0 mV at tt, slow and fast (20.3 mV at
-ss, 3.6 V and 85 C), the power-down current at 85 C 3.06, 2.30 and 7.21 nA, and the start-up
+the largest power-down VCE at 3.6 V was 13.2, 25.7 and 126.6 mV at tt, slow and fast (51.1 mV at
+ss, 3.6 V and 85 C), the power-down current at 85 C 3.06, 2.30 and 7.25 nA, and the start-up
 from 1.05 ms of power-down 3.00, 3.17 and 2.82 us. Before the clamps the followers reached
-1.39 V of VCE in power-down at tt, 3.6 V and 85 C, and 1.76 V at slow.
+1.39 V of VCE in power-down at tt, 3.6 V and 85 C, and 1.76 V at slow. pd_switch also grounds the
+tail line NT, ahead of GP, so that no tail goes on sinking from a collector whose cascode is
+already cut (design notes, "Drift over a finer grid"). Runs before commit 7cb3a0d printed a
+wrong largest power-down VCE, a sum of some of the values, since ngspice's compose read a
+negative value as a subtraction (design notes, "Negative values in a compose list").
 
-The drift left by the V_HI and V_LO offsets rises with temperature, by 9.0, 17.6 and 5.3 ppm/C
-at tt, slow and fast in the run above (signed slopes +9.2, +17.0 and +4.6 ppm/C), and the window
-of every `drift` run moved by 7.6 ppm at most, against the 20 ppm that its post script allows.
-All 20 mismatch samples of `drift_dc` gave a value, with a sample sigma of 20.2 ppm/C. The
+The drift left by the V_HI and V_LO offsets rises with temperature, by 8.9, 16.5 and 4.9 ppm/C
+at tt, slow and fast in the run above (signed slopes +9.1, +16.4 and +4.7 ppm/C), and the window
+of every `drift` run moved by 4.0 ppm at most, against the 20 ppm that its post script allows.
+`drift` runs at reltol 5e-5, since at the sign-off tolerance of 1e-4 single edges at the fast
+corner's cold end hopped by up to 50 ps (design notes, "Period hops in the drift window"). Over
+the 5 C grid of `make drift-grid` (reltol 2e-5) every temperature gave a settled value, and the
+box figure was 8.96, 15.86 and 4.93 ppm/C (design notes, "Drift over a finer grid").
+All 20 mismatch samples of `drift_dc` gave a value, with a sample sigma of 37.2 ppm/C. The
+samples before the tail-line clamp gave 20.2 ppm/C: the clamp shifted every later device's
+mismatch draw, and with the draws kept each sample moved by at most 0.001 ppm/C, so the two are
+two sets of 20 samples, 29.6 ppm/C pooled (design notes, "Mismatch draws after the tail-line
+clamp"). The
 decoupled reference pins lower f by about 110 ppm at tt in every bench (design notes,
-"Reference pins at the onset of a regeneration"). The supply sensitivity at tt was 0.0103 %/V.
+"Reference pins at the onset of a regeneration"). The supply sensitivity at tt was 0.0109 %/V.
 
 The drawn core (`signoff/mvib_core.toml`, 46,387 um2 with the power-down clamps and the V_LO
 stack about the pair) has no DRC error, and its own row, the frequency of the core with its bias
@@ -92,10 +104,10 @@ The `model` bench takes the real-number model's parameters from block simulation
 and the running core's capacitance and switching delay at -40, 27 and 85 C) and compares the
 model with seven whole-circuit transients. Five meet every code end with every temperature end and
 both supply ends, and two lie between those temperatures and supplies (code 32 at -5 C and 3.45 V,
-code 96 at 55 C and 3.15 V). In the run above its largest error was 0.283, 0.311 and 0.343% at
+code 96 at 55 C and 3.15 V). In the run above its largest error was 0.286, 0.311 and 0.343% at
 fast, tt and slow, with the model slowest against the transistors at code 127. The committed
 parameters come from a model run of the same sources (`signoff sim signoff/derelax.toml model`
-on commit 72cbd92), and the logic bench's parameter files carry the digest of the sources that
+on commit 7cb3a0d), and the logic bench's parameter files carry the digest of the sources that
 the model bench simulated, so the logic bench stops while it differs from the tree's. The logic
 bench gave 120 cases with a largest code error of 1, the reset test no unknown output or state,
 and the logic unit testbench passes 36 checks, including CAL raised before EN and with it. The
@@ -152,16 +164,13 @@ The pins, their levels and the enable, CAL and DONE sequence are given in the da
 
 ## Sign-off time
 
-The run of `.ci/run` above took 2,716 s (45 minutes) of wall time for `make test` and used 267
-core-minutes, on a machine of 8 cores with `signoff run` holding six benches at a time, beside
-two runs of `make drift-dc-check` for most of its length. The longest runs, against signoff's
-30-minute run limit, were `drift` at fast (13.0 minutes), `model` at slow (12.9) and the three
-whole searches (12.4 to 12.5). `.ci/run` prints the number of cores, the wall time, the
+The run of `.ci/run` above took 2,919 s (49 minutes) of wall time for `make test` and used 298
+core-minutes, on a machine of 8 cores with `signoff run` holding six benches at a time and
+nothing else running. The longest runs, against signoff's 30-minute run limit, were `drift` at
+fast (19.4 minutes), tt (17.1) and slow (15.5), and the three whole searches (15.7 to 16.3).
+`drift` costs about a fifth more than before since it runs at reltol 5e-5; the run of commit
+4c83692, the same circuit with `drift` at reltol 1e-4, took 2,788 s and 284 core-minutes, with
+`drift` at fast 15.0 minutes. `.ci/run` prints the number of cores, the wall time, the
 core-minutes and the longest runs at its end. The core-minutes lie over the 200 aimed at for the
 whole run (design notes, "Benches near the run limit in CI"); on a machine of 2 cores the run
-would take over two hours. A second clean-clone run, of commit f5dc709 (the same circuit and
-benches, with documents and outside-CI targets changed), gave the same 26 sign-off figures to
-the last digit and the same verdicts, in 2,976 s (50 minutes) of wall time for `make test` and
-305 core-minutes, with one short scratch simulation beside it. Its longest runs were `drift` at
-fast (14.9 minutes) and the searches (14.0 to 14.7). It is the last clean-clone run; the commits
-after it change only documents and rows of the pending list.
+would take over two hours.

@@ -807,7 +807,7 @@ Period hops in the drift window
    The clean-clone run of ``.ci/run`` of commit 4c83692 (2026-12-22, the tail-line clamp)
    passed, but ``drift`` at the fast corner moved its window at -40 C by +19.3 ppm, against
    the 20 ppm its post script allows: single edges stood up to 50 ps off the straight line
-   through the window, where tt and slow stayed within 8 ps. The same hops had left the
+   through the window, where tt stayed within 8 ps and slow within 24 ps. The same hops had left the
    fast windows at -30 and -25 C unsettled in the grid at the sign-off tolerance. Their size
    follows from the tolerance: the capacitor ramps at about 2 mV/ns, and the 0.1 mV that
    reltol 1e-4 allows on a 1 V node is 50 ps of an edge. Runs of that deck at -40 and -30 C
@@ -894,8 +894,8 @@ Mismatch draws of two benches
    ``drift`` and the same sample of ``drift_dc`` hold the same bias chain and core.
 
 Mismatch draws after the tail-line clamp
-   In the clean-clone runs of commits 4c83692 and dbd37ab, the first with the tail-line clamp
-   in pd_switch, the sigma of ``drift_dc`` over its 20 samples rose from 20.2 to 37.2 ppm/C,
+   In the clean-clone runs of commits 4c83692 and dbd37ab, the first runs with the tail-line
+   clamp in pd_switch, the sigma of ``drift_dc`` over its 20 samples rose from 20.2 to 37.2 ppm/C,
    against the 40 ppm/C the specification allows. The kit draws each device's mismatch in
    netlist order, and the clamp sits in pd_switch ahead of the bias chain and the core, so
    every later device drew another value: the 20 samples are another 20. A scratch copy with

@@ -835,6 +835,13 @@ Period hops in the drift window
    at -40 C moved from 1.099948 to 1.099691 MHz (-234 ppm) with it, as every tighter run has
    lowered the absolute frequency; the drift figures take only differences.
 
+   Two cheaper ways were tried and dropped. Setting ``option reltol=5e-5`` after a ``stop when
+   time=8u`` and resuming did not give the whole tight run's window: at -40 C it moved by
+   -12.5 ppm with edges 31 ps off, and the frequency stayed near the reltol 1e-4 value, so the
+   tighter tolerance did not take effect the way a whole run at it does. ``option trtol=1``
+   (at reltol 1e-4) left the core at its balance point: no CLK edge in 23 us, about 500 time
+   points in all.
+
 DC drift against transient drift
    ``make drift-dc-check`` runs ``drift`` and ``drift_dc`` on the same eight mismatch samples
    (``bench/drift_check.toml``). On 2026-12-21 (commit 4c97eb2, the final core of that day) it

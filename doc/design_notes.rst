@@ -839,8 +839,8 @@ Period hops in the drift window
    time=8u`` and resuming did not give the whole tight run's window: at -40 C it moved by
    -12.5 ppm with edges 31 ps off, and the frequency stayed near the reltol 1e-4 value, so the
    tighter tolerance did not take effect the way a whole run at it does. ``option trtol=1``
-   (at reltol 1e-4) left the core at its balance point: no CLK edge in 23 us, about 500 time
-   points in all.
+   (at reltol 1e-4) gave no CLK edge in 23 us at -40 and -30 C, with about 500 time points in
+   all; why was not looked into.
 
 DC drift against transient drift
    ``make drift-dc-check`` runs ``drift`` and ``drift_dc`` on the same eight mismatch samples

@@ -135,8 +135,9 @@ GRID_CHUNK ?= $(shell seq -s, 0 $$(($(GRID_CHUNKS) - 1)))
 GRID_JOBS ?= 3
 # The grid runs at the bench's tight tolerance (reltol 2e-5, 5 ns steps), which gave every
 # temperature at every corner with each window settled to 7.5 ppm. GRID_TIGHT=0 runs it at the
-# sign-off tolerance, where period hops of 30 to 60 ps moved the windows at -30 and -25 C at
-# the fast corner by up to 55 ppm (design notes, "Drift over a finer grid").
+# bench's own reltol of 5e-5, which no grid has used yet; at the sign-off tolerance of 1e-4,
+# period hops of 30 to 60 ps moved the windows at -30 and -25 C at the fast corner by up to
+# 55 ppm (design notes, "Drift over a finer grid").
 GRID_TIGHT ?= 1
 drift-grid: all
 	signoff sim signoff/derelax.toml drift --corner $(GRID_CORNERS) --at tstep=5 --at chunks=$(GRID_CHUNKS) \

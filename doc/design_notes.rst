@@ -616,7 +616,9 @@ Drift over a finer grid
    temperatures of the grid, with no solver stop and every window settled: its period moved by
    7.5 ppm at most (tt, 80 C), against the 20 ppm the post allows. ``make drift-grid`` now runs
    at this tolerance unless ``GRID_TIGHT=0`` is given, since at the sign-off tolerance the
-   period hops at the fast corner's cold end left two windows unsettled in the grid of 6ae3b9a. Box figure and signed
+   period hops at the fast corner's cold end left two windows unsettled in the grid of 6ae3b9a.
+   ``GRID_TIGHT=0`` now takes the bench's own reltol of 5e-5 (see "Period hops in the drift
+   window"), at which no grid has been run. Box figure and signed
    slope over the grid, beside those of the bench's six temperatures taken from the same runs:
 
    ======  ===============  ==================  ================  ===================

@@ -82,12 +82,12 @@ at tt, slow and fast in the run above (signed slopes +9.1, +16.4 and +4.7 ppm/C)
 of every `drift` run moved by 4.0 ppm at most, against the 20 ppm that its post script allows.
 `drift` runs at reltol 5e-5, since at the sign-off tolerance of 1e-4 single edges at the fast
 corner's cold end hopped by up to 50 ps (design notes, "Period hops in the drift window"). Over
-the 5 C grid of `make drift-grid` (reltol 2e-5) every temperature gave a settled value, and the
-box figure was 8.96, 15.86 and 4.93 ppm/C (design notes, "Drift over a finer grid").
+the 5 C grid of `make drift-grid` (reltol 2e-5; run of 2026-12-22 on commit 7cb3a0d) every
+temperature gave a settled value, and the box figure was 8.96, 15.86 and 4.93 ppm/C (design notes, "Drift over a finer grid").
 All 20 mismatch samples of `drift_dc` gave a value, with a sample sigma of 37.2 ppm/C. The
-samples before the tail-line clamp gave 20.2 ppm/C: the clamp shifted every later device's
+samples before the tail-line clamp gave 20.2 ppm/C (clean-clone run of commit 6ae3b9a): the clamp shifted every later device's
 mismatch draw, and with the draws kept each sample moved by at most 0.001 ppm/C, so the two are
-two sets of 20 samples, 29.6 ppm/C pooled (design notes, "Mismatch draws after the tail-line
+two sets of 20 samples, 29.6 ppm/C pooled over both runs (design notes, "Mismatch draws after the tail-line
 clamp"). The
 decoupled reference pins lower f by about 110 ppm at tt in every bench (design notes,
 "Reference pins at the onset of a regeneration"). The supply sensitivity at tt was 0.0109 %/V.

@@ -173,4 +173,7 @@ fast (19.4 minutes), tt (17.1) and slow (15.5), and the three whole searches (15
 `drift` at fast 15.0 minutes. `.ci/run` prints the number of cores, the wall time, the
 core-minutes and the longest runs at its end. The core-minutes lie over the 200 aimed at for the
 whole run (design notes, "Benches near the run limit in CI"); on a machine of 2 cores the run
-would take over two hours.
+would take over two hours. A confirming clean-clone run of commit 266e37d (the same circuit and
+benches; later commits change only documents, a Makefile comment and a pending row) ended
+derelax `SIGNOFF PASS` and mvib_core `SIGNOFF OPEN` (LVS only) in 2,694 s (45 minutes) of wall
+time for `make test` and 272 core-minutes, with `drift` at fast its longest run (17.5 minutes).

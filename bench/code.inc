@@ -21,3 +21,10 @@ rd3 d3source D3 1k
 rd4 d4source D4 1k
 rd5 d5source D5 1k
 rd6 d6source D6 1k
+
+* range through 1 kOhm: range2 from the start, and a pulse to the other range from trange_up
+* to trange_down for the RANGE edge bench
+.param trange_up=1 trange_down=2
+vrange rangesource 0 pwl(0 {vddd*range2} {trange_up} {vddd*range2} {trange_up+1n} {vddd*(1-range2)}
++ {trange_down} {vddd*(1-range2)} {trange_down+1n} {vddd*range2})
+rrange rangesource RANGE 1k

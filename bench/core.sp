@@ -25,7 +25,7 @@ ribosource VDDA IBO 10meg
 cibosource VDDA IBO 1p
 
 xbias VDDA 0 IM NM PM EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP NT core_bias
-xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP 0 mvib_core
+xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP 0 0 VDDA VDDA mvib_core
 xout VDDA VDDD 0 IBO OUTP OUTN EN CLK out_stage
 
 .save v(CLK) v(EA) v(EB)

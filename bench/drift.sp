@@ -3,7 +3,7 @@ derelax fixed-code drift over temperature
 .include ../netlist/derelax.sp
 .include stimulus.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n tight=0
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n tight=0 range2=0
 * tight=1 reruns the bench with reltol 2e-5 and half the maximum step
 * Before pd_switch clamped the tail line NT, it stopped at 9 of the 78 temperatures of the 5 C
 * grid soon after EN falls at 50 ns, with 'timestep too small' at the replica XTR1; with the
@@ -25,8 +25,10 @@ derelax fixed-code drift over temperature
 * mid-code frequency from which the DAC still reaches 1 MHz.
 .param fmin=0.8e6
 .csparam tstop={9u + 11.5/fmin}
+.csparam fmin={fmin}
+.csparam range2={range2}
 
-xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 * The load comes after the circuit, so that a mismatch sample draws the same values for the
 * bias chain and the core as the same sample of drift_dc.
@@ -50,15 +52,25 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
 * window within 1.2 ppm at -40 and -30 C, for about 20% more run time (fast corner, scratch
 * runs of 2026-12-22). The same edges sit 54 ps off at the capacitor's zero crossings, so the
 * hops are the simulated period's and not the output stage's.
+* Range 2 ramps four times slower, so its steps may be four times longer for the same share
+* of a period.
 option reltol=5e-5
 set maxstep = 10n
+if range2 > 0
+  set maxstep = 40n
+end
 if tight > 0
   option reltol=2e-5
   set maxstep = 5n
+  if range2 > 0
+    set maxstep = 20n
+  end
 end
 let celsius = tfirst + tstep*chunk
 let planned = floor((tlast - celsius)/(tstep*chunks) + 1e-6) + 1
-echo drift_plan $&planned
+* each frequency is printed as its offset from the range's nominal frequency
+let nominal = 1e6/(1 + 3*range2)
+echo drift_plan $&planned $&nominal
 while celsius <= tlast + 1e-6
   option temp=$&celsius
   tran 2n $&tstop 0 $maxstep
@@ -71,11 +83,11 @@ while celsius <= tlast + 1e-6
     let edges[k] = tedge
     let k = k + 1
   end
-  * echo keeps six digits, so print the offset from 1 MHz in Hz, and each edge as its
+  * echo keeps six digits, so print the offset from the nominal frequency in Hz, and each edge as its
   * distance in ps from the straight line through the first and last edges. A quadratic fit
   * of those distances gives the change of the period across the window (derelax/post.py):
   * it takes all 11 edges, where the means of two halves take three.
-  let offset = 10/(edges[10] - edges[0]) - 1e6
+  let offset = 10/(edges[10] - edges[0]) - nominal
   let bow = (edges - edges[0] - (edges[10] - edges[0])*vector(11)/10)*1e12
   echo drift_point $&celsius $&offset
   echo drift_edges $&celsius $&bow

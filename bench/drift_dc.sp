@@ -3,7 +3,7 @@ derelax drift from DC sweeps of the charging current and both switching threshol
 .include ../netlist/derelax.sp
 .include stimulus.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=100n
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=100n range2=0
 
 .include fold.inc
 

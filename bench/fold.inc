@@ -1,9 +1,10 @@
 * derelax core in its bias, driven by a current across the emitters
 
 * bias chain and core, the emitter sinks reached through ammeters
-xbias VDDA VDDD 0 IREF VREFH EN D0 D1 D2 D3 D4 D5 D6 IBO SA SB OUTP OUTN
-+ XA XB YA YB LTOP RQ YR GQ GP ENAB derelax_bias
-xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB mvib_core
+xbias VDDA VDDD 0 IREF VREFH EN RANGE D0 D1 D2 D3 D4 D5 D6 IBO SA SB OUTP OUTN
++ XA XB YA YB LTOP RQ YR GQ GP ENAB CON CONB HOLD derelax_bias
+xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB CON CONB HOLD
++ mvib_core
 vibo IBO 0 0.8
 vsinka EA SA 0
 vsinkb EB SB 0

@@ -3,12 +3,13 @@ derelax timing capacitance and switching delay of the running core
 .include ../netlist/derelax.sp
 .include stimulus.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n range2=0
 
 * whole circuit, the emitter sinks reached through ammeters
-xbias VDDA VDDD 0 IREF VREFH EN D0 D1 D2 D3 D4 D5 D6 IBO SA SB OUTP OUTN
-+ XA XB YA YB LTOP RQ YR GQ GP ENAB derelax_bias
-xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB mvib_core
+xbias VDDA VDDD 0 IREF VREFH EN RANGE D0 D1 D2 D3 D4 D5 D6 IBO SA SB OUTP OUTN
++ XA XB YA YB LTOP RQ YR GQ GP ENAB CON CONB HOLD derelax_bias
+xcore VDDA 0 VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB CON CONB HOLD
++ mvib_core
 xout VDDA VDDD 0 IBO OUTP OUTN EN CLK out_stage
 vsinka EA SA 0
 vsinkb EB SB 0

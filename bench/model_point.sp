@@ -4,10 +4,10 @@ derelax frequency of the whole circuit at one code, temperature and supply
 .include stimulus.inc
 .include load.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n stop=14u
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n stop=14u range2=0
 .csparam stop={stop}
 
-xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 .save v(CLK)
 

@@ -4,9 +4,9 @@ derelax oscillator at mid-code
 .include stimulus.inc
 .include load.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=400n range2=0
 
-xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 * sink knee replica at the top code's current, its drain ramped slowly
 vkneesupply kneevdda 0 {vdd}
@@ -25,6 +25,9 @@ vkneeyr kneeyr 0 0.45
 xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb kneeya kneeyb
 + kneeltop kneerq kneeyr kneegq kneegp kneent core_bias
 
+* range 2 runs nine periods of 4 us after three for start-up
+.csparam range2={range2}
+
 .save v(CLK) i(vdda) v(VDDA) v(VREFH) v(VREFL) v(kneesa) i(vkneesa) v(xdut.ltop)
 .save v(xdut.ea) v(xdut.eb) v(xdut.outp) v(xdut.outn) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.yr)
 .save v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.cfa) v(xdut.xcore.cfb) v(xdut.xcore.c13a)
@@ -33,10 +36,17 @@ xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb 
 .save @q.xdut.xcore.xt21_1.qnpn13g2[ic] @q.xdut.xcore.xt22_1.qnpn13g2[ic]
 
 .control
-tran 20n 24u 0 20n
-meas tran tstart when v(CLK)=0.5 rise=4
-meas tran tstop when v(CLK)=0.5 rise=16
-let f_mhz = 12/(tstop - tstart)/1e6
+if range2 > 0
+  tran 20n 54u 0 20n
+  meas tran tstart when v(CLK)=0.5 rise=4
+  meas tran tstop when v(CLK)=0.5 rise=13
+  let f_mhz = 9/(tstop - tstart)/1e6
+else
+  tran 20n 24u 0 20n
+  meas tran tstart when v(CLK)=0.5 rise=4
+  meas tran tstop when v(CLK)=0.5 rise=16
+  let f_mhz = 12/(tstop - tstart)/1e6
+end
 print f_mhz
 meas tran iddavg avg i(vdda) from=tstart to=tstop
 let idd_ua = -iddavg*1e6

@@ -4,9 +4,9 @@ derelax power-down current
 .include stimulus.inc
 .include load.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=0 ten=100n
+.param vdd=3.3 vddd=1.2 code=64 enable=0 ten=100n range2=0
 
-xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 .save i(vdda) v(CLK) v(xdut.xcore.ca) v(xdut.ea) v(xdut.xcore.cb) v(xdut.eb) v(xdut.xcore.cfa)
 .save v(xdut.outn) v(xdut.xcore.cfb) v(xdut.outp) v(xdut.xcore.c13a) v(xdut.ya) v(xdut.xcore.c18b)

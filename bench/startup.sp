@@ -4,10 +4,10 @@ derelax start-up from power-down
 .include stimulus.inc
 .include load.inc
 .include code.inc
-.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=1.05m
+.param vdd=3.3 vddd=1.2 code=64 enable=1 ten=1.05m range2=0
 .csparam tstop={ten+20u}
 
-xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 * time-step grid from the enable edge on
 * Each corner of this source is a breakpoint, so the solver takes steps of at most 20 ns once EN

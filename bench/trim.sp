@@ -3,15 +3,19 @@ derelax one full search with the trim logic co-simulated
 .include ../netlist/derelax.sp
 .include stimulus.inc
 .include load.inc
-.param vdd=3.3 vddd=1.2 tcal=6u
+.param vdd=3.3 vddd=1.2 tcal=6u range2=0
 * the run ends this long after DONE rises, or at tlimit
-.param tafter=13u tlimit=160u
+* Range 2's search waits 2 and 1 periods of 4 us where range 1 waits 8 and 2 of 1 us, and its
+* post needs nine periods of 4 us after DONE.
+.param tafter={13u + 29u*range2} tlimit={160u + 70u*range2} tmax={20n + 20n*range2}
+.csparam range2={range2}
+.csparam tmax={tmax}
 .csparam tafter={tafter}
 .csparam tlimit={tlimit}
 .csparam tcal={tcal}
 .csparam doneset={vddd/2}
 
-xdut VDDA VDDD 0 IREF VREFH VREFL EN D0 D1 D2 D3 D4 D5 D6 CLK derelax
+xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 
 * enable, reset and calibrate, each through 1 kOhm
 * EN is high at the operating point and low from 50 to 100 ns. The operating point in
@@ -22,6 +26,8 @@ vrst rstsource 0 pwl(0 0 1u 0 1.001u {vddd})
 rrst rstsource RST_N 1k
 vcal calsource 0 pwl(0 0 {tcal} 0 {tcal+1n} {vddd})
 rcal calsource CAL 1k
+vrange rangesource 0 {vddd*range2}
+rrange rangesource RANGE 1k
 
 * The crystal clock reaches only the co-simulated logic, so it is a digital clock here, not an
 * analog node behind the buffer's source impedance as the specification asks. Through 1 kOhm
@@ -40,8 +46,8 @@ axtal xtalcontrol xtal_d crystal
 * The code lines change only between counts. With 1 ns edges from the bridge, the level
 * shifters' first flip stopped the slow and fast corners with 'timestep too small'.
 .model to_pins dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
-abridgein [EN RST_N CAL CLK] [en_d rst_n_d cal_d clk_d] to_logic
-atrim [en_d rst_n_d cal_d clk_d xtal_d] [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] trim_logic
+abridgein [RANGE EN RST_N CAL CLK] [range_d en_d rst_n_d cal_d clk_d] to_logic
+atrim [range_d en_d rst_n_d cal_d clk_d xtal_d] [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] trim_logic
 abridgeout [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [done code6 code5 code4 code3 code2 code1 code0] to_pins
 
 * logic outputs through 1 kOhm into the code pins
@@ -64,7 +70,7 @@ set xtrtol=7
 * The post reads the code 1 us after DONE and needs 9 periods from 2 us after it, so the run
 * stops when DONE rises and resumes for tafter. The slowest corner raises DONE near 143 us.
 stop when v(DONE) > $&doneset
-tran 20n $&tlimit 0 20n
+tran 20n $&tlimit 0 $&tmax
 let stopped = time[length(time) - 1]
 delete all
 if stopped < tlimit - 1n

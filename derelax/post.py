@@ -19,7 +19,7 @@ def run_folder():
 
 def drift_points(folder, edges=11, settled_ppm=20.0):
     """Temperatures and frequencies of one drift run, each window checked for settling."""
-    plan = measure.tagged(folder / "run.log", "drift_plan", 1)
+    plan = measure.tagged(folder / "run.log", "drift_plan", 2)
     points = measure.tagged(folder / "run.log", "drift_point", 2)
     bows = measure.tagged(folder / "run.log", "drift_edges", 1 + edges)
     if len(plan) != 1:
@@ -30,8 +30,11 @@ def drift_points(folder, edges=11, settled_ppm=20.0):
                                    f"{planned} of each planned and at least 2 wanted")
     if np.any(points[:, 0] != bows[:, 0]):
         raise measure.MeasureError("the edge lines do not follow the drift points' temperatures")
-    # the deck prints each frequency as its offset from 1 MHz, and the edges in ps
-    celsius, frequencies = points[:, 0], 1e6 + points[:, 1]
+    # the deck prints each frequency as its offset from the range's nominal frequency, and the edges in ps
+    nominal = plan[0, 1]
+    if nominal not in (1e6, 250e3):
+        raise measure.MeasureError(f"nominal frequency {nominal:g} Hz in drift_plan, 1e6 or 250e3 wanted")
+    celsius, frequencies = points[:, 0], nominal + points[:, 1]
     change = np.array([measure.window_change(bow * 1e-12, 1.0 / frequency)
                        for bow, frequency in zip(bows[:, 1:], frequencies)])
     worst = np.argmax(np.abs(change))
@@ -107,6 +110,23 @@ def startup(folder, level):
     return {"t_settle_us": measure.settle_time(edges, enables[0]) * 1e6}
 
 
+def range_edge(folder, level):
+    # wrdata gives the time before each vector: CLK, then RANGE
+    data = measure.table(folder / "range_edge.dat", 4)
+    rises = measure.rising_edges(data[:, 2], data[:, 3], level)
+    falls = measure.rising_edges(data[:, 2], -data[:, 3], -level)
+    if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0]:
+        raise measure.MeasureError(f"RANGE rises {rises.size} and falls {falls.size} times, "
+                                   "once each and in that order wanted")
+    edges = measure.rising_edges(data[:, 0], data[:, 1], level)
+    print(f"range_edge: RANGE up at {rises[0] * 1e6:.3f} us and down at {falls[0] * 1e6:.3f} us, "
+          f"{len(edges)} rising edges of CLK")
+    to_range2 = measure.settle_time(edges[edges < falls[0]], rises[0])
+    to_range1 = measure.settle_time(edges, falls[0])
+    return {"t_to_range2_us": to_range2 * 1e6, "t_to_range1_us": to_range1 * 1e6,
+            "t_range_edge_us": max(to_range2, to_range1) * 1e6}
+
+
 def dac_currents(path, hold=0.5e-6, codes=128):
     data = measure.table(path, 2)
     # sample each code near the end of its hold time
@@ -122,7 +142,7 @@ def dac(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["drift", "drift_dc", "startup", "dac", "trim"])
+    parser.add_argument("bench", choices=["drift", "drift_dc", "startup", "range_edge", "dac", "trim"])
     parser.add_argument("--level", type=float, default=0.6, help="edge level of CLK and EN in volts")
     options = parser.parse_args(argv)
     folder = run_folder()
@@ -135,6 +155,8 @@ def main(argv=None):
             figures = trim(folder)
         elif options.bench == "startup":
             figures = startup(folder, options.level)
+        elif options.bench == "range_edge":
+            figures = range_edge(folder, options.level)
         else:
             figures = dac(folder)
     except measure.MeasureError as error:

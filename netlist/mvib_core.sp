@@ -1,6 +1,7 @@
 * derelax multivibrator core
 
 .subckt mvib_core VDDA VSS VREFH VREFL EA EB OUTP OUTN XA XB YA YB LTOP RQ YR GQ GP ENAB
++ CON CONB HOLD
 
 * Every npn13G2 is a unit of Nx=4 in its own instance, so that area mismatch averages.
 * selft=0 on all of them: they dissipate under 10 uW (below 0.05 K of self-heating),
@@ -43,6 +44,15 @@ XT13A2 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A3 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A4 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A5 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
+* switched units, on in range 2 only
+* With C four times larger the delay's share falls to a quarter, so range 2 moves the product
+* to 8*2*2 / (2*2*2) = 4.00. Off, a unit's base sits on its own emitter. The switches carry
+* base current only.
+XT13A6 C13A BA YA VSS npn13G2 Nx=4 selft=0
+XT13A7 C13A BA YA VSS npn13G2 Nx=4 selft=0
+XT13A8 C13A BA YA VSS npn13G2 Nx=4 selft=0
+XSA1 VREFH CON BA VSS sg13_hv_nmos w=0.6u l=0.45u
+XSA0 BA HOLD YA VSS sg13_hv_nmos w=0.6u l=0.45u
 XT10A1 XA XA HA1 VSS npn13G2 Nx=4 selft=0
 XT10A2 XA XA HA1 VSS npn13G2 Nx=4 selft=0
 XT11A1 HA1 HA1 HA2 VSS npn13G2 Nx=4 selft=0
@@ -59,6 +69,11 @@ XT18B2 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B3 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B4 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B5 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
+XT18B6 C18B BB YB VSS npn13G2 Nx=4 selft=0
+XT18B7 C18B BB YB VSS npn13G2 Nx=4 selft=0
+XT18B8 C18B BB YB VSS npn13G2 Nx=4 selft=0
+XSB1 VREFH CON BB VSS sg13_hv_nmos w=0.6u l=0.45u
+XSB0 BB HOLD YB VSS sg13_hv_nmos w=0.6u l=0.45u
 XT15B1 XB XB HB1 VSS npn13G2 Nx=4 selft=0
 XT15B2 XB XB HB1 VSS npn13G2 Nx=4 selft=0
 XT16B1 HB1 HB1 HB2 VSS npn13G2 Nx=4 selft=0
@@ -75,6 +90,11 @@ XD1_1 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
 XD1_2 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
 XD1_3 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
 XD1_4 L1 L1 VREFL VSS npn13G2 Nx=4 selft=0
+* switched units, on in range 2 only: 6*3*3 / (2*2*2) = 6.75, the cell's 16 units
+XD1_5 L1 BD VREFL VSS npn13G2 Nx=4 selft=0
+XD1_6 L1 BD VREFL VSS npn13G2 Nx=4 selft=0
+XSD1 L1 CON BD VSS sg13_hv_nmos w=0.6u l=0.45u
+XSD0 BD HOLD VREFL VSS sg13_hv_nmos w=0.6u l=0.45u
 XD2_1 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
 XD2_2 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
 XD2_3 L2 L2 L1 VSS npn13G2 Nx=4 selft=0
@@ -111,6 +131,23 @@ XMCR VDDA GP CR VSS sg13_hv_nmos w=2u l=4u
 * timing capacitor
 * 2.51 pF for 0.99 MHz at typical with I0 = 5 uA
 XC EA EB cap_cmim w=40.9u l=40.9u
+
+* range-2 capacitor
+* 3 C would be 70.8 um a side. The switched units widen the swing by about 2.5% and the gates
+* add their resistance to the delay, and 70 um puts range 2 at 250 kHz at typical.
+XC2 PA PB cap_cmim w=70u l=70u
+
+* transmission gates
+* The NMOS is weakest at the 1.6 V emitter peak, where the PMOS is strongest: about 240 and
+* 180 Ohm at 3.0 and 3.6 V. In range 1 their drains add about 25 fF to each emitter.
+XNA EA CON PA VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XPA EA CONB PA VDDA sg13_hv_pmos w=20u l=0.45u ng=2
+XNB EB CON PB VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XPB EB CONB PB VDDA sg13_hv_pmos w=20u l=0.45u ng=2
+
+* hold both plates at ground in range 1
+XHA PA HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u
+XHB PB HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 
 .ends mvib_core

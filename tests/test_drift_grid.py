@@ -19,7 +19,7 @@ def write_chunks(folder, corner="slow", chunks=6, skip=()):
         temperatures = [celsius for celsius in GRID[chunk::chunks] if celsius not in skip]
         run = folder / "spec" / "drift" / f"{corner}_chunk_{chunk}_chunks_{chunks}_tstep_5"
         run.mkdir(parents=True)
-        lines = [f"drift_plan {len(temperatures)}"]
+        lines = [f"drift_plan {len(temperatures)} 1e6"]
         for celsius in temperatures:
             offset = frequency(celsius) - 1e6
             lines += [f"drift_point {celsius:g} {offset:.6g}", f"drift_edges {celsius:g} " + " ".join(["0"] * 11)]

@@ -204,7 +204,7 @@ def bow_ps(change_ppm, frequency, edges=11):
 
 
 def drift_log(offsets=DRIFT_OFFSETS, changes=DRIFT_CHANGES, planned=None):
-    lines = [f"drift_plan {len(offsets) if planned is None else planned}"]
+    lines = [f"drift_plan {len(offsets) if planned is None else planned} 1e6"]
     for celsius, offset in offsets.items():
         bow = " ".join(f"{value:.6g}" for value in bow_ps(changes[celsius], 1e6 + offset))
         lines += [f"Doing analysis at TEMP = {celsius:.6f} and TNOM = 27.000000",

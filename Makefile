@@ -6,7 +6,7 @@ comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_ctrl.sv rtl/trim_ctrl_cosim.sv
 
-.PHONY: all test pytest logic pending signoff trim crossings drift-dc-check drift-grid drift-crossings clean
+.PHONY: all test pytest logic pending signoff trim crossings drift-dc-check drift-grid drift-crossings range2-corners clean
 
 all: build/trim_ctrl.vvp
 
@@ -148,3 +148,13 @@ drift-grid: all
 DRIFT_CROSSINGS_JOBS ?= 2
 drift-crossings: all
 	signoff sim bench/crossings.toml drift --corner slow_cold_bcs,fast_hot_low -j $(DRIFT_CROSSINGS_JOBS) --out build/drift_crossings
+
+# Range 2's drift and search at the slow and fast corners, outside CI
+# CI runs both at typical only. The design notes record these results against 150 ppm/C and 1%.
+RANGE2_CORNERS ?= slow,fast
+RANGE2_JOBS ?= 4
+range2-corners: all
+	signoff sim signoff/derelax.toml drift --corner $(RANGE2_CORNERS) --at range2=1 --at fmin=2e5 \
+		-j $(RANGE2_JOBS) --out build/range2_corners/drift
+	signoff sim signoff/derelax.toml trim --corner $(RANGE2_CORNERS) --at range2=1 \
+		-j $(RANGE2_JOBS) --out build/range2_corners/trim

@@ -154,7 +154,7 @@ drift-crossings: all
 RANGE2_CORNERS ?= slow,fast
 RANGE2_JOBS ?= 4
 range2-corners: all
-	signoff sim signoff/derelax.toml drift --corner $(RANGE2_CORNERS) --at range2=1 --at fmin=2e5 \
+	signoff sim signoff/derelax.toml drift --corner $(RANGE2_CORNERS) --at range2=1 --at fmin=2e5 --at tstep=41.66667 \
 		-j $(RANGE2_JOBS) --out build/range2_corners/drift
 	signoff sim signoff/derelax.toml trim --corner $(RANGE2_CORNERS) --at range2=1 \
 		-j $(RANGE2_JOBS) --out build/range2_corners/trim

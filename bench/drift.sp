@@ -67,11 +67,12 @@ if tight > 0
   end
 end
 let celsius = tfirst + tstep*chunk
-let planned = floor((tlast - celsius)/(tstep*chunks) + 1e-6) + 1
+* A step such as 41.66667 that does not divide the span exactly still reaches tlast.
+let planned = floor((tlast - celsius)/(tstep*chunks) + 1e-4) + 1
 * each frequency is printed as its offset from the range's nominal frequency
 let nominal = 1e6/(1 + 3*range2)
 echo drift_plan $&planned $&nominal
-while celsius <= tlast + 1e-6
+while celsius <= tlast + 1e-3
   option temp=$&celsius
   tran 2n $&tstop 0 $maxstep
   * the 11 rising CLK edges of the window, kept in full precision

@@ -17,6 +17,7 @@ from lvs import read_subckt  # noqa: E402
 
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
 LOOP = ["XA", "XB", "EA", "EB", "OUTP", "OUTN", "CA", "CB"]
+PLATES = ["PA", "PB"]
 
 MAGIC_SCRIPT = """crashbackups stop
 drc off
@@ -205,7 +206,7 @@ def main():
         handle.write(f".ends {args.cell}\n")
     print(f"wrote {args.out}: {count} devices, {len(body)} capacitors, "
           f"{sum(farads for *_, farads in capacitors) * 1e15:.1f} fF of wiring")
-    for net in LOOP:
+    for net in LOOP + PLATES:
         print(f"  {net:5s} {total[net] * 1e15:6.1f} fF")
     return 0
 

@@ -16,7 +16,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "ThickGateOx": (44, 0), "Metal4.label": (50, 25), "Metal4.pin": (50, 2),
+    "TopMetal1": (126, 0), "ThickGateOx": (44, 0), "NWell": (31, 0), "Metal4.label": (50, 25), "Metal4.pin": (50, 2),
 }
 
 # Unit npn13G2 of Nx=4: terminal strips and the pSD ring, from the PCell
@@ -32,6 +32,9 @@ TRACK_PITCH = 0.9
 SPINE_PITCH = 0.8
 CHANNEL_MARGIN = 0.8
 
+# Plate bar of the range gates, below their PMOS
+PLATE_BAR = -3.5
+
 # Devices of the schematic: collector, base, emitter
 NPN = {
     "QA": ("CA", "OUTP", "EA"), "QB": ("CB", "OUTN", "EB"),
@@ -41,6 +44,7 @@ NPN = {
     "T18B": ("C18B", "VREFH", "YB"), "T15B": ("XB", "XB", "HB1"),
     "T16B": ("HB1", "HB1", "HB2"), "T17B": ("HB2", "HB2", "YB"),
     "D1": ("L1", "L1", "VREFL"), "D2": ("L2", "L2", "L1"), "D3": ("LTOP", "LTOP", "L2"),
+    "T13S": ("C13A", "BA", "YA"), "T18S": ("C18B", "BB", "YB"), "D1S": ("L1", "BD", "VREFL"),
     "T21": ("C21", "LTOP", "XA"), "T22": ("C22", "LTOP", "XB"),
     "TR1": ("CR", "VREFH", "YR"), "DR1": ("R1", "R1", "YR"), "DR2": ("RQ", "RQ", "R1"),
 }
@@ -60,34 +64,41 @@ MOS = {
     "KFB": ("CFB", "ENAB", "VSS", "0.6u", "1u", 1, None),
     "K21": ("C21", "ENAB", "VSS", "0.6u", "1u", 1, None),
     "K22": ("C22", "ENAB", "VSS", "0.6u", "1u", 1, None),
+    "SA1": ("VREFH", "CON", "BA", "0.6u", "0.45u", 1, None),
+    "SA0": ("BA", "HOLD", "YA", "0.6u", "0.45u", 1, None),
+    "SB1": ("VREFH", "CON", "BB", "0.6u", "0.45u", 1, None),
+    "SB0": ("BB", "HOLD", "YB", "0.6u", "0.45u", 1, None),
+    "SD1": ("L1", "CON", "BD", "0.6u", "0.45u", 1, None),
+    "SD0": ("BD", "HOLD", "VREFL", "0.6u", "0.45u", 1, None),
+    "NA": ("EA", "CON", "PA", "10u", "0.45u", 2, None),
+    "PA": ("EA", "CONB", "PA", "20u", "0.45u", 2, None),
+    "HA": ("PA", "HOLD", "VSS", "1u", "0.45u", 1, None),
 }
 
 # Rows from the bottom up. Each npn array is common-centroid with a dummy (D) at both ends.
-# The V_HI cells interleave A and B point-symmetrically about the centre of the pair cascodes' row,
-# so every device of both cells and the switching quad share one centroid. T13A and T18B have five
-# units each: four in point-symmetric pairs, and a lone one in the outer V_HI rows, where each
-# stands at the other's mirror point beside a dummy. Their offsets from the centroid are then
-# opposite, and a linear gradient moves the two thresholds apart but not their sum, which sets
-# the frequency. The rows that hold T10A and T15B sit next to the pair, because XA and XB set
-# the switching delay.
-# The V_LO stack is one stack shared by both clamps, and its two rows stand outside the V_HI rows,
-# one on each side of the pair, each the other's point mirror about the same centre. The stack
-# and both clamps then share the loop's centroid, and a linear gradient moves the two low
-# thresholds no more than the high ones. T21 and T22 sit beside the axis, so that each clamp's
-# pair of units keeps the centroid. D2 and D3 have odd counts, so their lone units share the axis
-# column, one in each row, and their opposite vertical offsets cancel in the stack voltage.
+# The V_HI cells interleave A and B about the centre of the pair cascodes' row, and each device of both
+# cells and of the switching quad is point-symmetric about it, except two pairs of lone units on the
+# axis: the fifth fixed units of T13A and T18B in the outer V_HI rows, and the switched units (T13S,
+# T18S) in the inner ones. The two units of a pair stand at each other's mirror point, so in
+# either range the thresholds of A and B move apart under a linear gradient but their sum, which sets
+# the frequency, does not. The rows that hold T10A and T15B sit next to the pair, because XA and XB
+# set the switching delay.
+# The V_LO stack is one stack shared by both clamps. Its two rows stand outside the V_HI rows, each the
+# other's point mirror about the same centre, so the stack and both clamps share the loop's centroid.
+# T21 and T22 sit beside the axis. D2 and D3 have odd counts, and their lone units stand at each
+# other's mirror point at the ends, where their offsets cancel in the stack voltage.
 ROWS = [
-    ("mos", ["KFA", "K21", "K22", "KFB"]),
+    ("mos", ["SA1", "SA0", "SD1", "KFA", "K21", "K22", "KFB", "SD0", "SB0", "SB1"]),
     ("mos", ["MFA", "M21", "M22", "MFB"]),
-    ("npn", ["D", "D1", "D2", "T21", "D2", "T22", "D3", "D1", "D"]),
-    ("npn", ["D", "T16B", "T11A", "T18B", "D", "T12A", "T17B", "D"]),
-    ("npn", ["D", "T13A", "T18B", "T10A", "T15B", "T13A", "T18B", "D"]),
+    ("npn", ["D", "D1", "D2", "D1S", "T21", "T22", "D3", "D1", "D2", "D"]),
+    ("npn", ["D", "T16B", "T11A", "D", "T18B", "D", "T12A", "T17B", "D"]),
+    ("npn", ["D", "T13A", "T18B", "T10A", "T13S", "T15B", "T13A", "T18B", "D"]),
     ("npn", ["D", "QA", "QB", "FB", "FA", "D"]),
     ("mos", ["MCA", "MCB"]),
     ("npn", ["D", "FA", "FB", "QB", "QA", "D"]),
-    ("npn", ["D", "T18B", "T13A", "T15B", "T10A", "T18B", "T13A", "D"]),
-    ("npn", ["D", "T17B", "T12A", "D", "T13A", "T11A", "T16B", "D"]),
-    ("npn", ["D", "D1", "D3", "T22", "D3", "T21", "D2", "D1", "D"]),
+    ("npn", ["D", "T18B", "T13A", "T15B", "T18S", "T10A", "T18B", "T13A", "D"]),
+    ("npn", ["D", "T17B", "T12A", "D", "T13A", "D", "T11A", "T16B", "D"]),
+    ("npn", ["D", "D3", "D1", "D3", "T22", "T21", "D1S", "D2", "D1", "D"]),
     ("mos", ["M13A", "MCR", "M18B"]),
     ("npn", ["D", "TR1", "DR1", "DR2", "D"]),
 ]
@@ -102,10 +113,12 @@ COMPLEMENT_SPACING = 8.0
 COMPLEMENT = {"XA": "XB", "XB": "XA", "EA": "EB", "EB": "EA", "OUTP": "OUTN", "OUTN": "OUTP", "CA": "CB", "CB": "CA"}
 
 # Spine side of every other net, inner spines first: A-side nets left, B-side nets right
-LEFT = ["CFA", "YA", "HA1", "HA2", "C13A", "C21", "VREFH", "LTOP", "L2", "GP", "VDDA"]
-RIGHT = ["CFB", "YB", "HB1", "HB2", "C18B", "C22", "VREFL", "L1", "CR", "R1", "RQ", "YR", "GQ", "ENAB", "VSS"]
+# The range gates stand right of the spines, so the nets they share come last on the right.
+LEFT = ["CFA", "YA", "HA1", "HA2", "C13A", "C21", "VREFH", "LTOP", "L2", "GP", "BA"]
+RIGHT = ["CFB", "YB", "HB1", "HB2", "C18B", "C22", "VREFL", "L1", "BB", "BD", "CR", "R1", "RQ", "YR", "GQ", "ENAB",
+         "VSS", "VDDA", "HOLD", "CON", "CONB"]
 PORTS = ["VDDA", "VSS", "VREFH", "VREFL", "EA", "EB", "OUTP", "OUTN", "XA", "XB", "YA", "YB", "LTOP", "RQ", "YR",
-         "GQ", "GP", "ENAB"]
+         "GQ", "GP", "ENAB", "CON", "CONB", "HOLD"]
 
 
 class Stub:
@@ -157,10 +170,11 @@ class Core:
         self.stubs.append(Stub(emitter, x + E_X, y, True, via1=False))
         self.stubs.append(Stub(base, x + B_X, y + B_STRIP[0] + 0.11, False))
 
-    # Substrate tie drawn plainly, so that both extractors read it as a wire
-    def tie(self, x, y):
+    # Substrate or well tie drawn plainly, so that both extractors read it as a wire
+    def tie(self, x, y, implant="pSD"):
         self.box("Activ", x, y, x + 0.78, y + 0.78)
-        self.box("pSD", x - 0.03, y - 0.03, x + 0.81, y + 0.81)
+        if implant:
+            self.box(implant, x - 0.03, y - 0.03, x + 0.81, y + 0.81)
         for cx in (0.14, 0.48):
             for cy in (0.14, 0.48):
                 self.box("Cont", x + cx, y + cy, x + cx + 0.16, y + cy + 0.16)
@@ -170,10 +184,10 @@ class Core:
         self.tie(x, y)
         self.stubs.append(Stub(net, x + 0.39, y + 0.39, True))
 
-    # nmosHV with a gate bar and pad below, sources joined under it and drains joined above
-    def mos(self, name, x, y):
+    # HV MOS with a gate bar and pad below, sources joined under it and drains joined above
+    def mos(self, name, x, y, kind="nmosHV"):
         drain, gate, source, width, length, fingers, _ = MOS[name]
-        cell = self.pcell("nmosHV", {"w": width, "l": length, "ng": fingers}, x, y)
+        cell = self.pcell(kind, {"w": width, "l": length, "ng": fingers}, x, y)
         strips = [(left + right) / 2 for left, _, right, _ in self.shapes(cell, "Metal1")]
         gates = [(left, right) for left, _, right, _ in self.shapes(cell, "GatPoly")]
         finger = float(width[:-1]) / fingers
@@ -378,6 +392,95 @@ class Core:
         for column in range(3):
             for line in range(2):
                 self.via("TopVia1", x - 7.0 + column * 1.0, y + 11.4 + line * 1.2, 0.42)
+        self.range_capacitor(x + side / 2, y)
+
+    # Via stack from a metal up to a Metal5 pad, two by two at every level
+    def stack(self, x, y, first=1):
+        for level in range(first, 5):
+            self.box(f"Metal{level}", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+            for dx in (-0.24, 0.24):
+                for dy in (-0.24, 0.24):
+                    self.via(f"Via{level}", x + dx, y + dy)
+        self.box("Metal5", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+    # Metal5 island with four TopVia1 under a TopMetal1 strap that runs to a plate edge
+    def top_strap(self, x, y, edge):
+        self.box("Metal5", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+        for dx in (-0.5, 0.5):
+            for dy in (-0.5, 0.5):
+                self.via("TopVia1", x + dx, y + dy, 0.42)
+        self.box("TopMetal1", x - 1.3, y - 1.3 if edge > y else y + 1.3, x + 1.3, edge)
+
+    # One side of the range gates, drawn left of x = 0: the PMOS in the well shared at the axis, then
+    # the NMOS and the hold device. The emitter takes the middle strip of each gate, the smaller
+    # diffusion, and the plate the outer ones.
+    def gate_side(self):
+        self.target = self.layout.create_cell("range_gate")
+        first = len(self.stubs)
+        self.mos("PA", -5.0, 0.0, "pmosHV")
+        self.mos("NA", -8.4, 5.0)
+        self.mos("HA", -13.4, 9.0)
+        pmos_gate, pmos_source, pmos_drain, nmos_gate, nmos_source, nmos_drain, hold_gate, hold_source, hold_drain = \
+            self.stubs[first:]
+        del self.stubs[first:]
+
+        # draw the well with its tap and the substrate tie
+        self.box("NWell", -5.65, -2.2, 0.0, 11.6)
+        self.tie(-2.0, 1.41, implant=None)
+        self.tie(-11.8, 5.8)
+        self.box("Metal1", -11.57, 6.3, -11.27, 7.55)
+
+        # join both drains and stack them up under C
+        self.box("Metal1", nmos_drain.x - 0.15, nmos_drain.y - 0.15, pmos_drain.x + 0.15, nmos_drain.y + 0.15)
+        self.stack(pmos_drain.x, pmos_drain.y + 0.3)
+
+        # take the sources and the hold drain down to a Metal2 bar, and stack it up over C2
+        for stub in (pmos_source, nmos_source, hold_drain):
+            self.via("Via1", stub.x, stub.y)
+            self.box("Metal2", stub.x - WIRE / 2, PLATE_BAR - WIRE / 2, stub.x + WIRE / 2, stub.y + 0.145)
+        self.box("Metal2", hold_drain.x - WIRE / 2, PLATE_BAR - WIRE / 2, pmos_source.x + WIRE / 2,
+                 PLATE_BAR + WIRE / 2)
+        self.stack(nmos_source.x, PLATE_BAR, first=2)
+
+        # land every gate, the hold source and the well tap on Metal3
+        landings = [(pmos_gate.net, pmos_gate.x, pmos_gate.y), (nmos_gate.net, nmos_gate.x, nmos_gate.y),
+                    (hold_gate.net, hold_gate.x, hold_gate.y), (hold_source.net, hold_source.x, hold_source.y),
+                    ("VDDA", -1.61, 1.8)]
+        for net, x, y in landings:
+            self.via("Via1", x, y)
+            self.box("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+            self.via("Via2", x, y)
+        cell, self.target = self.target, self.top
+        return cell, pmos_drain.x, pmos_drain.y + 0.3, nmos_source.x, landings
+
+    # Range capacitor C2 below C, its gates between the two and mirrored about C's centre line
+    def range_capacitor(self, axis, bottom):
+        base = bottom - 14.0
+        cell, emitter_x, emitter_y, plate_x, landings = self.gate_side()
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(axis, base)))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90, axis, base)))
+
+        # bring EA from the top plate through TopMetal1, EB from the bottom plate through Metal5
+        self.top_strap(axis + emitter_x, base + emitter_y, bottom + 2.0)
+        self.box("Metal5", axis - emitter_x - 1.0, base + emitter_y - 0.45, axis - emitter_x + 1.0, bottom)
+
+        # place C2 clear of the spines, PB on the top plate, so that its bottom plate loads EA as C's loads EB
+        side = 70.7
+        low = base + PLATE_BAR - 6.0 - side
+        self.pcell("cmim", {"w": "70.7u", "l": "70.7u"}, max(axis - side / 2, self.right + 3.0), low)
+        self.top_strap(axis - plate_x, base + PLATE_BAR, low + side - 2.0)
+        self.box("Metal5", axis + plate_x - 1.0, low + side, axis + plate_x + 1.0, base + PLATE_BAR + 0.45)
+        self.labels += [("PA", "Metal5", axis + plate_x, base + PLATE_BAR),
+                        ("PB", "Metal5", axis - plate_x, base + PLATE_BAR)]
+
+        # run the control lines across both sides and out to their spines
+        for net, x, y in landings:
+            level = base + y
+            self.box("Metal3", self.spine_x[net] - 0.25, level - WIRE / 2, axis - x + 0.25, level + WIRE / 2)
+            self.via("Via3", self.spine_x[net], level)
+            self.reach.setdefault(net, []).append(level)
+            if not any(label[0] == net for label in self.labels):
+                self.labels.append((net, "Metal3", axis + x, level))
 
 
 def picture(gds, path):
@@ -386,7 +489,7 @@ def picture(gds, path):
     view.load_layout(gds, True)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 600, 1150)
+    view.save_image(path, 640, 680)
 
 
 def main():

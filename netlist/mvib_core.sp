@@ -44,13 +44,13 @@ XT13A2 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A3 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A4 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
 XT13A5 C13A VREFH YA VSS npn13G2 Nx=4 selft=0
-* switched units, on in range 2 only
-* With C four times larger the delay's share falls to a quarter, so range 2 moves the product
-* to 8*2*2 / (2*2*2) = 4.00. Off, a unit's base sits on its own emitter. The switches carry
+* switched unit, on in range 2 only
+* With C four times larger the delay's share falls to a quarter, so range 2 needs less offset:
+* 6*2*2 / (2*2*2) = 3.00. Off, the unit's base sits on its own emitter. The switches carry
 * base current only.
+* On the extracted core with D1 switched as well, three switched units (4.00) left range 2 at
+* -52 ppm/C and one leaves it near zero (design notes, "Second range").
 XT13A6 C13A BA YA VSS npn13G2 Nx=4 selft=0
-XT13A7 C13A BA YA VSS npn13G2 Nx=4 selft=0
-XT13A8 C13A BA YA VSS npn13G2 Nx=4 selft=0
 XSA1 VREFH CON BA VSS sg13_hv_nmos w=0.6u l=0.45u
 XSA0 BA HOLD YA VSS sg13_hv_nmos w=0.6u l=0.45u
 XT10A1 XA XA HA1 VSS npn13G2 Nx=4 selft=0
@@ -70,8 +70,6 @@ XT18B3 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B4 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B5 C18B VREFH YB VSS npn13G2 Nx=4 selft=0
 XT18B6 C18B BB YB VSS npn13G2 Nx=4 selft=0
-XT18B7 C18B BB YB VSS npn13G2 Nx=4 selft=0
-XT18B8 C18B BB YB VSS npn13G2 Nx=4 selft=0
 XSB1 VREFH CON BB VSS sg13_hv_nmos w=0.6u l=0.45u
 XSB0 BB HOLD YB VSS sg13_hv_nmos w=0.6u l=0.45u
 XT15B1 XB XB HB1 VSS npn13G2 Nx=4 selft=0
@@ -133,9 +131,10 @@ XMCR VDDA GP CR VSS sg13_hv_nmos w=2u l=4u
 XC EA EB cap_cmim w=40.9u l=40.9u
 
 * range-2 capacitor
-* 3 C would be 70.8 um a side. The switched units widen the swing by about 2.5% and the gates
-* add their resistance to the delay, and 70 um puts range 2 at 250 kHz at typical.
-XC2 PA PB cap_cmim w=70u l=70u
+* 3 C would be 70.8 um a side. The switched units, the gates' resistance and the plates' wiring
+* leave 70.7 um for 250 kHz at typical. PB is on the top plate, so that C2's bottom plate loads
+* EA as C's loads EB.
+XC2 PB PA cap_cmim w=70.7u l=70.7u
 
 * transmission gates
 * The NMOS is weakest at the 1.6 V emitter peak, where the PMOS is strongest: about 240 and

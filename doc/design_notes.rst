@@ -154,7 +154,64 @@ V_LO stack about the pair
    (9.82, 18.10 and 5.63 before), with f rising with temperature at tt and slow and up to 60 C
    at fast, and ``osc`` gave 0.99169 MHz at tt (0.99213 MHz with the clamps alone), 0.90135 MHz
    at slow and 1.1006 MHz at fast. The offsets stay as they are (runs of ``signoff sim`` of
-   2026-12-21, commit 03c404c). Gradients are still outside every simulated figure.
+   2026-12-21, commit 03c404c). Gradients are still outside every simulated figure. The
+   switched D1 units of the second range now stand beside the axis, and the lone D2 and D3
+   units moved to the ends of the two rows, still each at the other's mirror point.
+
+Second range
+------------
+
+RANGE selects C2, about three times C, in parallel with C through hv transmission gates, and
+switches one more unit into each V_HI cell's top device and two more into D1. The range line
+reaches the core straight from its level shifter, so that it acts while the crystal is off.
+
+Offsets for the second range
+   In range 1, 4 t_d is about 4% of the period, and the deliberate offsets (products 2.50 and
+   4.50) cancel its temperature coefficient. With C2 the delay's share falls to about 1%, so
+   the same offsets would overshoot. Of the plan's levers, the switched offset units were
+   taken: they cost no current, hold at every code as the offsets of range 1 do, and leave
+   range 1 as it is. A shorter t_d costs current in both ranges, and a resistor per capacitor
+   branch is exact at one code only. Three switched units in each V_HI cell (product 4.00)
+   and two in D1 (6.75) left range 2 at 52.3 ppm/C at tt, with f falling from 250,749 Hz at
+   -40 C to 249,114 Hz at 85 C (``drift`` at range2=1 on the extracted core of 239b93c with the
+   range-2 devices of the schematic added unwired, scratch run of 2026-12-22). One unit of T13
+   is worth about 25 ppm/C at this product, so one switched unit (product 3.00) was tried on
+   the same netlist, and it gave 253,659, 253,666 and 253,668 Hz at -40, -15 and 10 C before
+   the run was stopped. The drawn core has one switched unit in each V_HI cell.
+
+Switch budget
+   The gates are an NMOS of 10/0.45 um and a PMOS of 20/0.45 um, two fingers each, with the
+   emitter on the middle strip. At 27 C and 1 V across them they are about 240 Ohm at 3.0 V and
+   180 Ohm at 3.6 V, so the range-2 supply sensitivity stays near range 1's (0.097 %/V at tt
+   against 0.3). In range 1 their drains load EA and EB. The kit deck gives each finger's
+   terminals half the diffusion, so the extracted junction area on the emitter is about 40%
+   larger than the drawn middle strip, and range 1's figures carry that load pessimistically.
+   Off, both plates of C2 are held at VSS, and the range switch delays its line through two
+   long inverters so that the hold devices open before the gates close and the gates open
+   before the hold devices close.
+
+C2 on the drawn core
+   The kit's LVS deck reads cap_cmim as polarised. The first drawing put C2's bottom plate on
+   PB, so that both bottom plates loaded side B in range 2. C2 is now written PB PA, and the
+   bottom plates load EA (58.7 fF on PA) and EB (C's own). The extraction gave XA 39.1, XB
+   36.5, EA 32.9, EB 41.9, OUTP 17.7, OUTN 18.5, CA 12.6 and CB 14.1 fF, and PB 24.0 fF. C2 at
+   70.7 um a side gave 0.24948 MHz at tt, and range 1 moved from 0.99169 to 0.98846 MHz, from
+   the gates' junctions and the longer straps to C. ``drift`` at range2=1 gave 1.48 ppm/C at
+   tt over its six temperatures, with f rising from 249,424.6 Hz at -40 C to 249,470.8 Hz at
+   85 C, each window settled, and a RANGE edge settled to 1% in 5.24 us going to range 2 and
+   1.37 us going back (runs of ``signoff sim`` of 2026-12-22 on commit aacb243).
+
+Range-2 drift run length
+   With six temperatures of 66.5 us, ``drift`` in range 2 took 32 minutes with six other runs
+   on the machine, over the 30-minute run limit. The row runs four temperatures (a step of
+   41.66667 C, which the deck accepts to within 1 mC of 85 C) and stops 9 us plus 11.5 periods
+   of 230 kHz after the start. In the six-temperature run f rose monotonically, so the box of
+   the four end and inner points is the box of the six to within the curve's bend.
+
+Tool fact: parameters in expressions
+   signoff refuses an ``at`` value that a deck uses only inside another expression: with
+   ``.csparam tstop={9u + 11.5/fmin}`` alone it reports that the deck of bench drift never
+   uses {fmin}. A line ``.csparam fmin={fmin}`` lets a row set it.
 
 Bias chain
 ----------

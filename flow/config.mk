@@ -26,8 +26,11 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Build the clock tree
 # The Liberty fanout limit of 8 binds the tree too, so clusters hold 8 sinks at most.
+# A buffer distance of 20 um puts a buffer at every branch of the tree. At 100 um the
+# branches were shorter than the distance, so one root buffer drove all 16 leaf buffers
+# of the 66 xtal sinks, twice the fanout limit.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 20
 
 # Repair timing on the built tree
 # The stock repair after the tree is skipped and runs from post_cts.tcl instead, once the SDC is reloaded with propagated clocks.

@@ -28,8 +28,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Bound the asynchronous inputs
-# cal, rst_n and en have no phase relation to xtal. The delays keep their paths to the first flops short next to the xtal period.
-set async_inputs [get_ports {cal rst_n en}]
+# cal, rst_n, en and range_select have no phase relation to xtal. The delays keep their paths to the first flops short next to the xtal period.
+# range_select also selects code through logic alone, because it changes while the crystal is off, and the same bounds keep that path short.
+set async_inputs [get_ports {cal rst_n en range_select}]
 set_input_delay -clock xtal -max [expr {$io_fraction * $xtal_period}] $async_inputs
 set_input_delay -clock xtal -min 0.0 $async_inputs
 

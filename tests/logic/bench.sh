@@ -16,7 +16,7 @@ case $bench in
     search)
         top=tb_trim_search
         sources="model/derelax_model.sv rtl/trim_ctrl.sv tests/logic/tb_trim_search.sv"
-        figures="code_error_max cases"
+        figures="code_error_max cases code_above code_below range_errors"
         ;;
     reset)
         top=tb_trim_reset

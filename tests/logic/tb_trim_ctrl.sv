@@ -5,13 +5,13 @@
 module tb_trim_ctrl;
 
     localparam real XTAL_PERIOD = 31.25;
-    localparam int  SEARCH_PERIODS = 8 + 7 * 18;
 
     logic       xtal = 1'b0;
     logic       clk_osc = 1'b0;
     logic       cal = 1'b0;
     logic       rst_n;
     logic       en;
+    logic       range_select = 1'b0;
     logic [6:0] code;
     logic       done;
 
@@ -49,21 +49,43 @@ module tb_trim_ctrl;
         end
     end
 
-    // Model the oscillator
-    //   linear:    f(code) = f_mid (0.733 + code/240) / (0.733 + 64/240)
-    //   staircase: 16 periods last exactly (stair_base + stair_code - code)
-    //              xtal periods, so the count at stair_code is stair_base
+    // Model the oscillator in the selected range
+    //   linear:    f(code) = f_mid (0.733 + code/240) / (0.733 + 64/240), with
+    //              f_mid_2 in place of f_mid in range 2
+    //   staircase: the window of 16 or 4 periods lasts exactly
+    //              (stair_base + stair_code - code) xtal periods below code 28
+    //              and half a period more from code 28 up, where the count
+    //              starts at the late copy of the opening edge, so the count at
+    //              stair_code is stair_base
     bit  staircase = 1'b0;
     real f_mid = 1.0e6;
+    real f_mid_2 = 0.26e6;
     int  stair_base = 511;
     int  stair_code = 64;
 
+    function automatic real target();
+        return range_select ? 0.25e6 : 1.0e6;
+    endfunction
+
+    function automatic int window_periods();
+        return range_select ? 4 : 16;
+    endfunction
+
+    // Count the periods from cal to done, settle wait and seven trials of wait and window
+    function automatic int search_periods();
+        return range_select ? 2 + 7 * (1 + 4) : 8 + 7 * (2 + 16);
+    endfunction
+
     function automatic real frequency(input int value);
-        return f_mid * (0.733 + value / 240.0) / (0.733 + 64 / 240.0);
+        return (range_select ? f_mid_2 : f_mid) * (0.733 + value / 240.0) / (0.733 + 64 / 240.0);
     endfunction
 
     function automatic real osc_period(input int value);
-        if (staircase) return (stair_base + stair_code - value) * XTAL_PERIOD / 16.0;
+        real window;
+        if (staircase) begin
+            window = stair_base + stair_code - value + ((value >= 28) ? 0.5 : 0.0);
+            return window * XTAL_PERIOD / window_periods();
+        end
         return 1.0e9 / frequency(value);
     endfunction
 
@@ -79,7 +101,7 @@ module tb_trim_ctrl;
         real error;
         real best_error = 1.0e9;
         for (int value = 0; value < 128; value++) begin
-            error = frequency(value) - 1.0e6;
+            error = frequency(value) - target();
             if (error < 0) error = -error;
             if (error < best_error) begin
                 best_error = error;
@@ -192,10 +214,11 @@ module tb_trim_ctrl;
         wait_us(2.0);
     endtask
 
-    // List the staircase cases as count, code and expected result
-    int  stair_bases[5]   = '{511, 512, 511, 511, 510};
-    int  stair_codes[5]   = '{37, 90, 64, 127, 0};
-    int  stair_answers[5] = '{37, 91, 64, 127, 0};
+    // List the staircase cases as range, count, code and expected result
+    bit  stair_ranges[11]  = '{0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1};
+    int  stair_bases[11]   = '{511, 512, 511, 511, 510, 511, 511, 511, 511, 512, 511};
+    int  stair_codes[11]   = '{37, 90, 64, 127, 0, 20, 27, 28, 64, 90, 20};
+    int  stair_answers[11] = '{37, 91, 64, 127, 0, 20, 27, 28, 64, 91, 20};
 
     bit  finished;
     real duration;
@@ -203,6 +226,10 @@ module tb_trim_ctrl;
     int  cycles;
     logic [6:0] saved;
     real        stop_time;
+    real        start_time;
+    real        trial_frequency;
+    int         code_1;
+    int         code_2;
     real        restore_periods;
 
     initial begin
@@ -220,15 +247,18 @@ module tb_trim_ctrl;
         $display("staircase oscillator, counts around 511");
         staircase = 1'b1;
         foreach (stair_bases[case_index]) begin
+            range_select = stair_ranges[case_index];
             stair_base = stair_bases[case_index];
             stair_code = stair_codes[case_index];
             search(finished, duration);
             check(finished && code === 7'(stair_answers[case_index]),
-                  $sformatf("count %0d at code %0d lands on code %0d", stair_base, stair_code, stair_answers[case_index]));
-            check(duration > SEARCH_PERIODS * shortest_period() && duration < 220.0e3,
+                  $sformatf("range %0d, count %0d at code %0d lands on code %0d", range_select + 1, stair_base,
+                            stair_code, stair_answers[case_index]));
+            check(duration > search_periods() * shortest_period() && duration < 220.0e3,
                   $sformatf("search took %0.1f us", duration / 1e3));
         end
         staircase = 1'b0;
+        range_select = 1'b0;
 
         // Run two searches in a row
         $display("two searches in a row");
@@ -261,7 +291,7 @@ module tb_trim_ctrl;
         search(finished, duration);
         check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
               $sformatf("restarted search lands on code %0d, best %0d", code, expected));
-        check(duration > SEARCH_PERIODS * 1.0e9 / frequency(127),
+        check(duration > search_periods() * 1.0e9 / frequency(127),
               $sformatf("restarted search took %0.1f us from the second cal", duration / 1e3));
 
         // Stop the crystal during the bit-4 step
@@ -399,6 +429,130 @@ module tb_trim_ctrl;
         check(idle_errors == 0, $sformatf("held code %0d and done low after the abort, %0d errors",
                                           saved, idle_errors));
         cal = 1'b0;
+        wait_us(2.0);
+
+        // Trim both ranges from reset
+        $display("range 2 after reset");
+        rst_n = 1'b0;
+        wait_us(1.0);
+        rst_n = 1'b1;
+        wait_us(2.0);
+        range_select = 1'b1;
+        f_mid_2 = 0.27e6;
+        expected = best_code();
+        search(finished, duration);
+        check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("range 2 search lands on code %0d, best %0d", code, expected));
+        check(duration > search_periods() * shortest_period() && duration < 200.0e3,
+              $sformatf("range 2 search took %0.1f us", duration / 1e3));
+        code_2 = int'(code);
+        range_select = 1'b0;
+        f_mid = 0.93e6;
+        expected = best_code();
+        search(finished, duration);
+        check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("range 1 search lands on code %0d, best %0d", code, expected));
+        code_1 = int'(code);
+
+        // Switch the range with the crystal stopped and then with en low
+        $display("range switched without the crystal");
+        xtal_run = 1'b0;
+        wait_us(5.0);
+        range_select = 1'b1;
+        #1;
+        check(code === 7'(code_2) && done === 1'b1, $sformatf("range 2 code %0d and done at once, crystal stopped", code_2));
+        range_select = 1'b0;
+        #1;
+        check(code === 7'(code_1) && done === 1'b1, $sformatf("range 1 code %0d and done at once, crystal stopped", code_1));
+        en = 1'b0;
+        wait_us(5.0);
+        range_select = 1'b1;
+        #1;
+        check(code === 7'(code_2) && done === 1'b1, "range 2 code and done at once, en low");
+        range_select = 1'b0;
+        en = 1'b1;
+        xtal_run = 1'b1;
+        wait_us(10.0);
+
+        // Change the range in the settle wait, so that the search trims range 2
+        $display("range changed in the settle wait");
+        f_mid_2 = 0.23e6;
+        start_time = $realtime;
+        fork
+            raise_cal();
+        join_none
+        wait_us(3.0);
+        check(done === 1'b0, "range 1 done low 3 us after cal");
+        range_select = 1'b1;
+        expected = best_code();
+        cycles = 0;
+        while (done !== 1'b0 && cycles < 100) begin
+            @(posedge xtal);
+            cycles++;
+            #1;
+        end
+        check(cycles <= 4, $sformatf("range 2 done, high from its last search, falls %0d xtal cycles after the change", cycles));
+        wait_done_high(finished);
+        duration = $realtime - start_time - 3.0e3;
+        check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("range 2 search lands on code %0d, best %0d", code, expected));
+        check(duration > search_periods() * shortest_period(),
+              $sformatf("range 2 search took %0.1f us from the range change", duration / 1e3));
+        code_2 = int'(code);
+        range_select = 1'b0;
+        #1;
+        check(code === 7'(code_1) && done === 1'b1, $sformatf("range 1 keeps code %0d and done", code_1));
+        wait_us(2.0);
+
+        // Stop the crystal during a range-2 search
+        $display("crystal stops in a range-2 search");
+        range_select = 1'b1;
+        f_mid_2 = 0.28e6;
+        fork
+            raise_cal();
+        join_none
+        wait_us(40.0);
+        check(code !== 7'(code_2) && done === 1'b0, $sformatf("range 2 trial code %0d running", code));
+        trial_frequency = frequency(code);
+        xtal_run = 1'b0;
+        stop_time = $realtime;
+        fork : wait_restore_2
+            begin
+                wait (code === 7'(code_2));
+                disable wait_restore_2;
+            end
+            begin
+                wait_us(40.0);
+                disable wait_restore_2;
+            end
+        join
+        restore_periods = ($realtime - stop_time) * trial_frequency / 1.0e9;
+        check(code === 7'(code_2) && done === 1'b0 && restore_periods <= 6.0,
+              $sformatf("range 2 code restored and done low %0.1f trial periods after the stop", restore_periods));
+        range_select = 1'b0;
+        #1;
+        check(code === 7'(code_1) && done === 1'b1, "range 1 code and done kept through the abort");
+        xtal_run = 1'b1;
+        wait_us(10.0);
+
+        // Change the range while en is low and a cal waits for the release
+        $display("range changed before en");
+        f_mid_2 = 0.25e6;
+        en = 1'b0;
+        wait_us(5.0);
+        cal = 1'b1;
+        wait_us(1.0);
+        range_select = 1'b1;
+        wait_us(1.0);
+        en = 1'b1;
+        expected = best_code();
+        wait_done_high(finished);
+        check(finished && (int'(code) - expected) <= 1 && (expected - int'(code)) <= 1,
+              $sformatf("range 2 search after en lands on code %0d, best %0d", code, expected));
+        cal = 1'b0;
+        range_select = 1'b0;
+        #1;
+        check(code === 7'(code_1) && done === 1'b1, "range 1 code and done kept");
         wait_us(2.0);
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -16,6 +16,7 @@ module tb_trim_reset;
     logic       clk_osc = 1'b0;
     logic       cal = 1'b0;
     logic       en = 1'b1;
+    logic       range_select = 1'b0;
     logic       rst_n;
     logic [6:0] code;
     logic       done;
@@ -33,11 +34,12 @@ module tb_trim_reset;
         end
     end
 
-    // Model the oscillator as f_mid (0.733 + code/240) / (0.733 + 64/240).
+    // Model the oscillator as f_mid (0.733 + code/240) / (0.733 + 64/240),
+    // a quarter of that in range 2.
     // An unknown code drives clk_osc unknown, so that a clean clock cannot
     // hide it from the logic.
     function automatic real half_period(input logic [6:0] value);
-        return 0.5e9 * (0.733 + 64 / 240.0) / (F_MID * (0.733 + value / 240.0));
+        return 0.5e9 * (0.733 + 64 / 240.0) / (F_MID * (0.733 + value / 240.0)) * (range_select ? 4.0 : 1.0);
     endfunction
 
     initial begin
@@ -61,14 +63,20 @@ module tb_trim_reset;
         string names = "";
         if ($isunknown(dut.state))             names = {names, " state"};
         if ($isunknown(dut.held))              names = {names, " held"};
+        if ($isunknown(dut.done_bits))         names = {names, " done_bits"};
+        if ($isunknown(dut.done_saved))        names = {names, " done_saved"};
+        if ($isunknown(dut.search_range))      names = {names, " search_range"};
+        if ($isunknown(dut.claimed))           names = {names, " claimed"};
         if ($isunknown(dut.trial))             names = {names, " trial"};
         if ($isunknown(dut.bit_index))         names = {names, " bit_index"};
         if ($isunknown(dut.periods))           names = {names, " periods"};
         if ($isunknown(dut.window_count))      names = {names, " window_count"};
         if ($isunknown(dut.searching))         names = {names, " searching"};
         if ($isunknown(dut.trial_active))      names = {names, " trial_active"};
-        if ($isunknown(dut.done))              names = {names, " done"};
         if ($isunknown(dut.osc_sync))          names = {names, " osc_sync"};
+        if ($isunknown(dut.osc_fall_sync))     names = {names, " osc_fall_sync"};
+        if ($isunknown(dut.osc_late))          names = {names, " osc_late"};
+        if ($isunknown(dut.range_sync))        names = {names, " range_sync"};
         if ($isunknown(dut.cal_sync))          names = {names, " cal_sync"};
         if ($isunknown(dut.cal_last))          names = {names, " cal_last"};
         if ($isunknown(dut.cal_pending))       names = {names, " cal_pending"};
@@ -118,16 +126,25 @@ module tb_trim_reset;
         end
     endtask
 
+    // Check both ranges, returning to the range selected before
     task automatic expect_reset_values(input string when);
-        if ($isunknown(code) || $isunknown(done)) begin
-            unknown_outputs++;
-            $display("  FAIL  %s: code %b, done %b", when, code, done);
-        end else if (code !== 7'd64 || done !== 1'b0) begin
-            failures++;
-            $display("  FAIL  %s: code %0d, done %b, expected code 64 and done low", when, code, done);
-        end else begin
-            $display("  pass  %s: code 64, done low", when);
+        logic selected = range_select;
+        for (int range_value = 0; range_value < 2; range_value++) begin
+            range_select = range_value[0];
+            #1;
+            if ($isunknown(code) || $isunknown(done)) begin
+                unknown_outputs++;
+                $display("  FAIL  %s, range %0d: code %b, done %b", when, range_value + 1, code, done);
+            end else if (code !== 7'd64 || done !== 1'b0) begin
+                failures++;
+                $display("  FAIL  %s, range %0d: code %0d, done %b, expected code 64 and done low", when,
+                         range_value + 1, code, done);
+            end else begin
+                $display("  pass  %s, range %0d: code 64, done low", when, range_value + 1);
+            end
         end
+        range_select = selected;
+        #1;
     endtask
 
     task automatic wait_us(input real microseconds);
@@ -160,39 +177,49 @@ module tb_trim_reset;
         #1;
         expect_known_state("at the release");
         watch_idle = 1'b1;
-        wait_us(IDLE_US);
+        wait_us(IDLE_US / 2);
+        range_select = 1'b1;
+        wait_us(IDLE_US / 2);
+        range_select = 1'b0;
         watch_idle = 1'b0;
         expect_reset_values($sformatf("idle %0.0f us after release", IDLE_US));
         if (idle_errors != 0) begin
             failures++;
-            $display("  FAIL  code 64 and done low at every crystal edge while idle, %0d errors", idle_errors);
+            $display("  FAIL  code 64 and done low at every crystal edge in either range while idle, %0d errors",
+                     idle_errors);
         end else begin
-            $display("  pass  code 64 and done low at every crystal edge while idle");
+            $display("  pass  code 64 and done low at every crystal edge in either range while idle");
         end
 
-        // Run the first search to done
-        $display("first search");
-        start = $realtime;
-        cal = 1'b1;
-        fork : wait_done
-            begin
-                wait_us(0.5);
-                cal = 1'b0;
-                wait (done === 1'b1);
-                finished = 1'b1;
-                disable wait_done;
+        // Run the first search of each range to done
+        for (int range_value = 0; range_value < 2; range_value++) begin
+            $display("first search in range %0d", range_value + 1);
+            range_select = range_value[0];
+            start = $realtime;
+            finished = 1'b0;
+            cal = 1'b1;
+            fork : wait_done
+                begin
+                    wait_us(0.5);
+                    cal = 1'b0;
+                    wait (done === 1'b1);
+                    finished = 1'b1;
+                    disable wait_done;
+                end
+                begin
+                    wait_us(TIMEOUT_US);
+                    disable wait_done;
+                end
+            join
+            if (finished) begin
+                $display("  pass  done after %0.1f us with code %0d", ($realtime - start) / 1.0e3, code);
+            end else begin
+                failures++;
+                $display("  FAIL  no done within %0.0f us of cal", TIMEOUT_US);
             end
-            begin
-                wait_us(TIMEOUT_US);
-                disable wait_done;
-            end
-        join
-        if (finished) begin
-            $display("  pass  done after %0.1f us with code %0d", ($realtime - start) / 1.0e3, code);
-        end else begin
-            failures++;
-            $display("  FAIL  no done within %0.0f us of cal", TIMEOUT_US);
+            wait_us(2.0);
         end
+        range_select = 1'b0;
         wait_us(2.0);
         watch = 1'b0;
 

@@ -382,3 +382,81 @@ review. Each names the run that covers it.
        replica's collector into saturation once GP cut its cascode; pd_switch now grounds NT.
        At the sign-off tolerance (grid of commit 6ae3b9a) period hops moved the fast corner's
        windows at -30 and -25 C by 55 and 47 ppm (design notes, "Drift over a finer grid").
+   * - RV22
+     - Around the model the search landed one code above the best code in 56 of 300 seeded
+       cases and one below in 2, so the trimmed frequency sat high by most of a step.
+     - bias of the trim
+     - Both edges of the count's window are taken on rising XTAL edges, so the count averages
+       the true window, and a count of 511 or more kept a bit already at 510.5 counts. The
+       window now opens on a copy of its first edge taken on the falling XTAL edge, which puts
+       the decision at 511 counts. Half a step is 1.46 counts at code 0 and 0.85 at code 127,
+       because the DAC adds steps of I0/240 to a fixed part, so trials below code 28 count
+       from the rising-edge copy, which decides at 510.5.
+     - The logic bench prints the cases one code above and one below the best code. Around a
+       stand-in of the model (range 2 as range 1 over four), 300 cases landed 17 above and 21
+       below, against 45 and 3 with the old count. The figures of the released model are in
+       the logic bench of CI_RUN.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section for the work beyond the specification (second range, power-down state,
+drawn blocks) was read against the specification and the built design, looking for faults in
+ordinary operation, at limits and at mode changes, and against the budgets. The cases DR12 to
+DR16 below came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - A 10/0.45 um NMOS pair alone in series with C2 is about 1 kOhm at 3.0 V and 0.5 kOhm at
+       3.6 V, which gives about 0.55 %/V of supply sensitivity in range 2, and making it small
+       by width puts over 100 fF on each emitter.
+     - misses range-2 supply sensitivity
+     - hv transmission gates (NMOS 10/0.45 um and PMOS 20/0.45 um, two fingers, the emitter on
+       the middle strip), about 240 and 180 Ohm at 3.0 and 3.6 V, recorded beside the devices
+       with their junction load in range 1; the row range2_supply.
+     - range2_supply in CI_RUN. ``supply`` at range2=1 on commit aacb243 gave 0.097 %/V at tt
+       (``signoff sim`` of 2026-12-22).
+   * - DR13
+     - Clamping the core's collector lines from pd_switch would load the loop nodes through
+       wires that no bench extracts; about 10 to 15 fF a node moves the drift by about
+       -25 ppm/C.
+     - risk to drift
+     - GQ and GP go to VSS in power-down, and four small clamps inside the core ground the
+       isolated-well sources CFA, CFB, C21 and C22. The 1 ms start-up runs at every corner.
+     - vce_powerdown, vce_powerdown_slow_hot and startup in CI_RUN.
+   * - DR14
+     - One DONE for two codes: after a range-1 search a RANGE change left DONE high over an
+       untrimmed code; RANGE and CAL written together reach the logic one XTAL cycle apart in
+       either order; a RANGE synchronised by XTAL would leave the DAC on the other range's code
+       while the crystal is off.
+     - wrong code or DONE
+     - trim_ctrl holds a code and a done bit for each range, chooses both from RANGE
+       combinationally, reads the range when the settle wait ends and aborts the search at once
+       when RANGE changes after it.
+     - logic_range (range checks of the logic bench, at most 0) and logic_code_error in CI_RUN;
+       the unit testbench covers RANGE with the crystal stopped and with EN low.
+   * - DR15
+     - The V_LO stack cannot be split into mirrored halves within 16 units; the split gives 4.0
+       and about +20 ppm/C at every corner.
+     - misses drift
+     - One shared stack in common-centroid order about the pair's centre row. In range 2, D1
+       switches from 4 to 6 units (6.75, the cell's 16 units).
+     - ``make lvs`` matches the drawn core with the switched units (82 devices); range2_drift
+       in CI_RUN.
+   * - DR16
+     - Range 2 at every corner does not fit the 30-minute run: its drift, search, mid-code
+       frequency, RANGE edge and model points at three corners add about 80 core-minutes.
+     - margin
+     - CI runs range 2's mid-code frequency at every corner, and its drift (four temperatures),
+       search, supply sensitivity and RANGE edge at typical. ``make range2-corners`` runs its
+       drift and search at slow and fast, and the design notes record them.
+     - CI_RUN, with each bench's time in the README; ``make range2-corners`` in the design notes,
+       section "Second range".

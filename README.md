@@ -11,6 +11,8 @@ capacitor is charged alternately from the two emitters by the current I0, and tr
 on the collectors fix the current ratio at regeneration, so the capacitor switches at the
 hysteresis reference VREFH - VREFL = 500 mV instead of at a V_BE. To first order
 f = I0 / (4 C V_H). A 7-bit successive-approximation search sets I0 against the crystal.
+RANGE = 1 switches a second capacitor C2 of about 3 C in parallel for 250 kHz, with the
+delay compensation following the range, and the logic keeps a trim code for each range.
 
 ```
  IREF ◄─ bias_bank ──PB/PC──► trim_dac ──IM──► core_bias ══ sinks, sources ══► mvib_core ──OUTP/OUTN──► out_stage ──► CLK (1.2 V)
@@ -138,6 +140,7 @@ the pending list `signoff/pending`.
 | `make drift-dc-check` | runs `drift` and `drift_dc` on the same eight mismatch samples and compares their signed slopes, outside CI |
 | `make drift-grid` | runs `drift` over a 5 C grid from -40 to 85 C at each corner in chunks of its own (`GRID_CORNERS`, `GRID_CHUNKS`, `GRID_JOBS`), at the bench's tight tolerance unless `GRID_TIGHT=0`, outside CI, and prints the fine grid's drift beside the bench's |
 | `make drift-crossings` | runs `drift` at ss with bcs passives and 3.0 V and at ff with 3.0 V, outside CI |
+| `make range2-corners` | runs range 2's `drift` (four temperatures) and its whole search at the slow and fast corners, outside CI (`RANGE2_CORNERS`, `RANGE2_JOBS`) |
 
 `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
 

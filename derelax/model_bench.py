@@ -15,20 +15,41 @@ from . import digest, measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-40.0, 27.0, 85.0)
+ROOM = 27.0
+KELVIN = 273.15
 SUPPLY_ENDS = (3.0, 3.6)
 CODES = 128
 MID_CODE = 64
 
-# Whole-circuit points, as code, temperature and supply. Each code end meets each temperature
-# end at one supply end, and mid-code meets 27 C at the high supply. The last two lie between
-# the temperatures and supplies that the parameters are taken at, where the model interpolates.
-POINTS = ((0, -40.0, 3.0), (127, -40.0, 3.6), (64, 27.0, 3.6), (0, 85.0, 3.6), (127, 85.0, 3.0),
-          (32, -5.0, 3.45), (96, 55.0, 3.15))
+# Whole-circuit points, as code, temperature, supply and range. In range 1 each code end meets
+# each temperature end at one supply end, and mid-code meets 27 C at the high supply. In range 2
+# the code ends meet the temperature and supply ends where the delay and the switch resistance
+# are largest and smallest. Codes 32 and 96 lie between the temperatures and supplies that the
+# parameters are taken at, where the model interpolates.
+POINTS = ((0, -40.0, 3.0, 1), (127, -40.0, 3.6, 1), (64, 27.0, 3.6, 1), (0, 85.0, 3.6, 1),
+          (127, 85.0, 3.0, 1), (32, -5.0, 3.45, 1), (96, 55.0, 3.15, 1),
+          (0, 85.0, 3.0, 2), (127, -40.0, 3.6, 2), (32, -5.0, 3.45, 2), (96, 55.0, 3.15, 2))
+RANGES = (1, 2)
 
 # The window of four periods opens 6 us after the enable edge at 0.4 us. The run ends five
-# and a half periods later at the lowest frequency that the corner and code can give.
+# and a half periods later at the lowest frequency that the corner, range and code can give,
+# the lower limit of each range's untrimmed row.
 WINDOW_START = 6e-6
-LOWEST_MID_FREQUENCY = 0.85e6
+LOWEST_MID_FREQUENCY = {1: 0.85e6, 2: 0.2125e6}
+
+# The running core in range 2 settles within its second period, and its period repeats to
+# a ppm, so two periods after the window opens are enough there.
+CORE_PERIODS = {1: 4, 2: 2}
+
+# A range-2 point costs about five of range 1 over four periods, so its window holds two.
+POINT_PERIODS = {1: 4, 2: 2}
+
+# Rough seconds on one core, only to queue the longest runs first. A simulated microsecond
+# of range 1 costs about twice one of range 2, for its four times as many regenerations, and
+# a fold sweep in the cold needs several times the Newton steps of a warm one.
+TRANSIENT_EFFORT = {1: 10e6, 2: 4.5e6}
+FOLD_EFFORT = {True: 300.0, False: 100.0}
+DAC_EFFORT = 50.0
 
 
 class ModelError(RuntimeError):
@@ -120,30 +141,68 @@ def simulate(corner, top, run):
     return folder
 
 
-def stop_time(code):
+def stop_time(code, number=1, periods=4):
     ratio = (0.733 + code / 240) / (0.733 + MID_CODE / 240)
-    return WINDOW_START + 5.5 / (LOWEST_MID_FREQUENCY * ratio)
+    return WINDOW_START + (periods + 1.5) / (LOWEST_MID_FREQUENCY[number] * ratio)
+
+
+def suffix(number):
+    return "_range2" if number == 2 else ""
+
+
+def point_name(code, celsius, vdda, number):
+    return f"point_{code}_{celsius:g}_{vdda:g}{suffix(number)}"
+
+
+def core_name(celsius, vdda, number):
+    return f"core_{celsius:g}" if number == 1 else f"core_{celsius:g}_{vdda:g}{suffix(number)}"
+
+
+def fold_name(celsius, vdda, number):
+    return f"fold_{celsius:g}_{vdda:g}{suffix(number)}"
+
+
+def effort(run):
+    if run.deck == "dac.sp":
+        return DAC_EFFORT
+    if run.deck == "model_fold.sp":
+        return FOLD_EFFORT[run.celsius < 0]
+    return run.params["stop"] * TRANSIENT_EFFORT[run.params["range2"] + 1]
 
 
 def plan(corner):
     """Every simulation of one corner: the whole-circuit points, the running core and the block sweeps."""
-    runs = {}
+    runs = []
+    for code, celsius, vdda, number in POINTS:
+        runs.append(Run(point_name(code, celsius, vdda, number), "model_point.sp", celsius, vdda,
+                        {"code": code, "range2": number - 1, "periods": POINT_PERIODS[number],
+                         "stop": stop_time(code, number, POINT_PERIODS[number])}))
 
-    def add(run):
-        runs.setdefault(run.name, run)
+    # Run the core over temperature, and in range 2 over supply too for the switch resistance
+    for number in RANGES:
+        conditions = [(celsius, corner.vdda) for celsius in TEMPERATURES]
+        if number == 2:
+            conditions += [(corner.celsius, vdda) for vdda in corner.supplies]
+        periods = CORE_PERIODS[number]
+        for celsius, vdda in conditions:
+            runs.append(Run(core_name(celsius, vdda, number), "model_core.sp", celsius, vdda,
+                            {"code": MID_CODE, "range2": number - 1, "periods": periods,
+                             "stop": stop_time(MID_CODE, number, periods)}))
 
-    # Queue the transients first, the longest first, because they set the bench's time
-    for code, celsius, vdda in sorted(POINTS, key=lambda point: -stop_time(point[0])):
-        add(Run(f"point_{code}_{celsius:g}_{vdda:g}", "model_point.sp", celsius, vdda,
-                {"code": code, "stop": stop_time(code)}))
-    for celsius in TEMPERATURES:
-        add(Run(f"core_{celsius:g}", "model_core.sp", celsius, corner.vdda, {"code": MID_CODE}))
+    # Sweep the folds and the DAC
     conditions = [(celsius, corner.vdda) for celsius in TEMPERATURES]
     conditions += [(corner.celsius, vdda) for vdda in corner.supplies]
     for celsius, vdda in conditions:
-        add(Run(f"fold_{celsius:g}_{vdda:g}", "model_fold.sp", celsius, vdda, {"code": MID_CODE}))
-        add(Run(f"dac_{celsius:g}_{vdda:g}", "dac.sp", celsius, vdda))
-    return list(runs.values())
+        runs.append(Run(fold_name(celsius, vdda, 1), "model_fold.sp", celsius, vdda, {"code": MID_CODE, "range2": 0}))
+        runs.append(Run(f"dac_{celsius:g}_{vdda:g}", "dac.sp", celsius, vdda))
+    runs.append(Run(fold_name(ROOM, corner.vdda, 2), "model_fold.sp", ROOM, corner.vdda,
+                    {"code": MID_CODE, "range2": 1}))
+
+    # Queue the longest first, because the last runs set the bench's time
+    unique = {}
+    for run in sorted(runs, key=lambda run: -effort(run)):
+        unique.setdefault(run.name, run)
+    return list(unique.values())
 
 
 def dac_ratios(folder):
@@ -170,10 +229,44 @@ def core_figures(period, current, rate_up, rate_down, swing):
     return capacitance, core_delay(period, current, capacitance, swing)
 
 
+def switch_resistance(rate_up, rate_down, lag_up, lag_down, capacitance_2):
+    """Series resistance of the C2 branch: the lag of its plates over the current that C2 takes."""
+    lag = 0.5 * (lag_up - lag_down)
+    if min(rate_up, rate_down, capacitance_2, lag) <= 0:
+        raise ModelError("the running core in range 2 gave a ramp rate, C2 or plate lag that is not positive")
+    return lag / (capacitance_2 * 0.5 * (rate_up + rate_down))
+
+
+def switch_shortening(resistance, capacitance, capacitance_2):
+    """What the lag of the C2 branch takes off a period: 2 R C2^2 / C_eff at each reversal."""
+    return 4 * resistance * capacitance_2 ** 2 / (capacitance + capacitance_2)
+
+
+def range2_figures(period, current, rate_up, rate_down, lag_up, lag_down, swing, capacitance,
+                   capacitance_2):
+    """The switch resistance and what the ramps and the switch leave of a range-2 period as delay."""
+    resistance = switch_resistance(rate_up, rate_down, lag_up, lag_down, capacitance_2)
+    shortening = switch_shortening(resistance, capacitance, capacitance_2)
+    return resistance, core_delay(period + shortening, current, capacitance + capacitance_2, swing)
+
+
+def threshold_shift(thresholds, room, room_2, celsius):
+    """Range-2 thresholds at a temperature from range 1's and the step that range 2 adds at room."""
+    scale = (celsius + KELVIN) / (ROOM + KELVIN)
+    return np.asarray(thresholds) + (np.asarray(room_2) - np.asarray(room)) * scale
+
+
+def core_point(folders, name, tag="core_point"):
+    core = measure.tagged(folders[name] / "run.log", tag, 4 if tag == "core_point" else 2)
+    if len(core) != 1:
+        raise ModelError(f"{name} printed {len(core)} lines of {tag}, one wanted")
+    return core[0]
+
+
 def parameters(corner, folders, sources):
     """The model's parameter file, from the folds, the DAC sweeps and the running core."""
-    def fold(celsius, vdda):
-        folder = folders[f"fold_{celsius:g}_{vdda:g}"]
+    def fold(celsius, vdda, number=1):
+        folder = folders[fold_name(celsius, vdda, number)]
         return post.fold_figures(folder / "fold_falling", folder / "fold_rising")
 
     def dac(celsius, vdda):
@@ -184,16 +277,37 @@ def parameters(corner, folders, sources):
     high_ref, low_ref, current_ref = fold(corner.celsius, corner.vdda)
 
     # Take the capacitance at the reference temperature and the delay at each temperature
-    cores = []
-    for celsius in TEMPERATURES:
-        core = measure.tagged(folders[f"core_{celsius:g}"] / "run.log", "core_point", 4)
-        if len(core) != 1:
-            raise ModelError(f"the core run at {celsius:g} C printed {len(core)} lines of figures, one wanted")
-        cores.append(core[0])
+    cores = [core_point(folders, core_name(celsius, corner.vdda, 1)) for celsius in TEMPERATURES]
     reference = TEMPERATURES.index(corner.celsius)
     capacitance, delay_ref = core_figures(*cores[reference], high_ref - low_ref)
     delays = [core_delay(period, current, capacitance, high - low)
               for (period, current, _, _), (high, low, _) in zip(cores, by_temperature)]
+
+    # Move range 1's thresholds by what the switched units add at room temperature, in
+    # proportion to absolute temperature like a V_T ln(ratio) step. At tt this came within
+    # 0.16 mV of range-2 folds at -40 and 85 C on each threshold, and it saves the cold fold,
+    # the longest run of the bench.
+    room = fold(ROOM, corner.vdda)
+    room_2 = fold(ROOM, corner.vdda, 2)
+    by_temperature_2 = np.array([threshold_shift(by_temperature[index, :2], room[:2], room_2[:2], celsius)
+                                 for index, celsius in enumerate(TEMPERATURES)])
+    swing_2 = dict(zip(TEMPERATURES, by_temperature_2[:, 0] - by_temperature_2[:, 1]))
+
+    # Take C2 as what range 2 adds to the ramp's capacitance at the reference point
+    period, current, rate_up, rate_down = core_point(folders, core_name(corner.celsius, corner.vdda, 2))
+    capacitance_2 = current / (0.5 * (rate_up + rate_down)) - capacitance
+    if not capacitance_2 > 0:
+        raise ModelError("range 2 adds no capacitance to the running core")
+
+    # Split each range-2 period into ramps, switch and delay
+    def range2(celsius, vdda):
+        name = core_name(celsius, vdda, 2)
+        return range2_figures(*core_point(folders, name), *core_point(folders, name, "core_lag"),
+                              swing_2[celsius], capacitance, capacitance_2)
+
+    by_temperature_r2 = np.array([range2(celsius, corner.vdda) for celsius in TEMPERATURES])
+    by_supply_r2 = np.array([range2(corner.celsius, vdda) for vdda in corner.supplies])
+    resistance_ref, delay_2_ref = range2(corner.celsius, corner.vdda)
 
     def values(numbers, form="{:.9e}"):
         return " ".join(form.format(number) for number in numbers)
@@ -214,6 +328,13 @@ def parameters(corner, folders, sources):
         f"current_supply {values(by_supply[:, 2])}",
         f"high_supply {values(by_supply[:, 0])}",
         f"low_supply {values(by_supply[:, 1])}",
+        f"capacitance_2 {capacitance_2:.9e}",
+        f"high_2 {values(by_temperature_2[:, 0])}",
+        f"low_2 {values(by_temperature_2[:, 1])}",
+        f"delay_2 {values(by_temperature_r2[:, 1])}",
+        f"resistance_2 {values(by_temperature_r2[:, 0])}",
+        f"delay_2_supply {values(by_supply_r2[:, 1])}",
+        f"resistance_2_supply {values(by_supply_r2[:, 0])}",
     ]
     for celsius in TEMPERATURES:
         lines.append(f"dac_T {celsius:g} {values(dac(celsius, corner.vdda))}")
@@ -223,13 +344,15 @@ def parameters(corner, folders, sources):
     path.write_text("\n".join(lines) + "\n")
     print(f"model: C {capacitance * 1e12:.4f} pF, delay {delay_ref * 1e9:.3f} ns, swing "
           f"{(high_ref - low_ref) * 1e3:.2f} mV and I0 {current_ref * 1e6:.4f} uA at the reference point")
+    print(f"model: range 2 adds C2 {capacitance_2 * 1e12:.4f} pF behind {resistance_ref:.1f} Ohm, with delay "
+          f"{delay_2_ref * 1e9:.3f} ns and swing {swing_2[corner.celsius] * 1e3:.2f} mV at the reference point")
     return path
 
 
 def run_model(corner, params):
     """Run the model at the whole-circuit points and over every code."""
     points = corner.folder / "model_points.txt"
-    points.write_text("".join(f"{code} {celsius:g} {vdda:g}\n" for code, celsius, vdda in POINTS))
+    points.write_text("".join(f"{code} {celsius:g} {vdda:g} {number}\n" for code, celsius, vdda, number in POINTS))
     binary = corner.folder / "tb_model.vvp"
     compile_model = ["iverilog", "-g2012", "-s", "tb_model", "-o", str(binary),
                      str(ROOT / "model" / "derelax_model.sv"), str(ROOT / "model" / "tb_model.sv")]
@@ -242,32 +365,36 @@ def run_model(corner, params):
     if result.returncode != 0:
         raise ModelError(f"the model run failed (exit {result.returncode}), see {corner.folder / 'model.log'}")
     log = corner.folder / "model.log"
-    return measure.tagged(log, "model_point", 4), measure.tagged(log, "model_code", 4)
+    return measure.tagged(log, "model_point", 5), measure.tagged(log, "model_code", 4)
 
 
 def compare(corner, folders, model_points):
+    """The model's error at every whole-circuit point, and the largest of each range."""
     rows = []
-    for code, celsius, vdda in POINTS:
-        name = f"point_{code}_{celsius:g}_{vdda:g}"
+    for code, celsius, vdda, number in POINTS:
+        name = point_name(code, celsius, vdda, number)
         transistors = measure.tagged(folders[name] / "run.log", "point_frequency", 1)
         if len(transistors) != 1:
             raise ModelError(f"{name}: {len(transistors)} frequencies in its log, one wanted")
         match = [row for row in model_points
-                 if int(row[0]) == code and abs(row[1] - celsius) < 1e-6 and abs(row[2] - vdda) < 1e-6]
+                 if int(row[0]) == code and abs(row[1] - celsius) < 1e-6 and abs(row[2] - vdda) < 1e-6
+                 and int(row[3]) == number]
         if len(match) != 1:
-            raise ModelError(f"the model gave {len(match)} frequencies at code {code}, {celsius:g} C and {vdda:g} V")
-        rows.append((code, celsius, vdda, transistors[0, 0], match[0][3]))
+            raise ModelError(f"the model gave {len(match)} frequencies at code {code}, {celsius:g} C and "
+                             f"{vdda:g} V in range {number}")
+        rows.append((code, celsius, vdda, number, transistors[0, 0], match[0][4]))
     rows = np.array(rows)
-    errors = 100 * (rows[:, 4] / rows[:, 3] - 1)
+    errors = 100 * (rows[:, 5] / rows[:, 4] - 1)
     print(f"model: {corner.name}, model against the whole circuit (extracted core)")
-    print("  code  temp (C)  VDDA (V)  transistors (MHz)  model (MHz)  error (%)")
-    for (code, celsius, vdda, transistors, model), error in zip(rows, errors):
-        print(f"  {int(code):4d}  {celsius:8g}  {vdda:8g}  {transistors / 1e6:17.5f}  {model / 1e6:11.5f}  {error:+9.3f}")
+    print("  range  code  temp (C)  VDDA (V)  transistors (MHz)  model (MHz)  error (%)")
+    for (code, celsius, vdda, number, transistors, model), error in zip(rows, errors):
+        print(f"  {int(number):5d}  {int(code):4d}  {celsius:8g}  {vdda:8g}  {transistors / 1e6:17.5f}  "
+              f"{model / 1e6:11.5f}  {error:+9.3f}")
     with open(corner.folder / "model_points.csv", "w") as table:
-        table.write("code,celsius,vdda,transistors_hz,model_hz,error_pct\n")
-        for (code, celsius, vdda, transistors, model), error in zip(rows, errors):
-            table.write(f"{int(code)},{celsius:g},{vdda:g},{transistors:.9e},{model:.9e},{error:.5f}\n")
-    return float(np.max(np.abs(errors)))
+        table.write("code,celsius,vdda,range,transistors_hz,model_hz,error_pct\n")
+        for (code, celsius, vdda, number, transistors, model), error in zip(rows, errors):
+            table.write(f"{int(code)},{celsius:g},{vdda:g},{int(number)},{transistors:.9e},{model:.9e},{error:.5f}\n")
+    return {number: float(np.max(np.abs(errors[rows[:, 3] == number]))) for number in RANGES}
 
 
 def records(corner, model_codes):
@@ -301,12 +428,14 @@ def main(argv=None):
                              "belong to no one tree")
         params = parameters(corner, folders, sources)
         model_points, model_codes = run_model(corner, params)
-        error = compare(corner, folders, model_points)
+        errors = compare(corner, folders, model_points)
         dnl, inl = records(corner, model_codes)
     except (ModelError, measure.MeasureError, digest.DigestError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
-    print(f"err_pct = {error:.6g}")
+    for number in RANGES:
+        print(f"err_range{number}_pct = {errors[number]:.6g}")
+    print(f"err_pct = {max(errors.values()):.6g}")
     print(f"dnl_max_lsb = {dnl:.6g}")
     print(f"inl_max_lsb = {inl:.6g}")
     return 0

@@ -4,6 +4,7 @@
 
 module derelax_model (
     input  logic       en,
+    input  logic       range_select,
     input  logic [6:0] code,
     output logic       clk
 );
@@ -35,6 +36,15 @@ module derelax_model (
     real   low_supply[3];
     real   dac_temperature[3][CODES];
     real   dac_supply[3][CODES];
+
+    // Hold the second range's own parameters
+    real   capacitance_2;
+    real   high_2[3];
+    real   low_2[3];
+    real   delay_2[3];
+    real   resistance_2[3];
+    real   delay_2_supply[3];
+    real   resistance_2_supply[3];
 
     task automatic set_conditions(input real celsius, input real vdda, input real spread);
         if (!(spread > 0.0))
@@ -74,53 +84,89 @@ module derelax_model (
         return y0 + (y1 - y0) * (vdda - x0) / (x1 - x0);
     endfunction
 
+    // Combine a temperature line with a supply line taken at the reference temperature
+
+    function automatic real shifted(input real celsius, input real vdda, input real cold,
+                                    input real room, input real hot, input real first,
+                                    input real second, input real third);
+        return over_temperature(celsius, cold, room, hot) + over_supply(vdda, first, second, third)
+             - over_supply(reference_vdda, first, second, third);
+    endfunction
+
+    function automatic real scaled(input real celsius, input real vdda, input real cold,
+                                   input real room, input real hot, input real first,
+                                   input real second, input real third);
+        return over_temperature(celsius, cold, room, hot) * over_supply(vdda, first, second, third)
+             / over_supply(reference_vdda, first, second, third);
+    endfunction
+
     // Compute the circuit quantities
 
     function automatic real dac_ratio(input int code_value, input real celsius, input real vdda);
-        real over_t, at_v, at_reference;
-        over_t = over_temperature(celsius, dac_temperature[0][code_value],
-                                  dac_temperature[1][code_value], dac_temperature[2][code_value]);
-        at_v = over_supply(vdda, dac_supply[0][code_value], dac_supply[1][code_value],
-                           dac_supply[2][code_value]);
-        at_reference = over_supply(reference_vdda, dac_supply[0][code_value],
-                                   dac_supply[1][code_value], dac_supply[2][code_value]);
-        return over_t * at_v / at_reference;
+        return scaled(celsius, vdda, dac_temperature[0][code_value], dac_temperature[1][code_value],
+                      dac_temperature[2][code_value], dac_supply[0][code_value],
+                      dac_supply[1][code_value], dac_supply[2][code_value]);
     endfunction
 
     function automatic real charging_current(input int code_value, input real celsius,
                                              input real vdda, input real spread);
-        real over_t, at_v, at_reference;
-        over_t = over_temperature(celsius, current[0], current[1], current[2]);
-        at_v = over_supply(vdda, current_supply[0], current_supply[1], current_supply[2]);
-        at_reference = over_supply(reference_vdda, current_supply[0], current_supply[1],
-                                   current_supply[2]);
-        return spread * over_t * at_v / at_reference * dac_ratio(code_value, celsius, vdda);
+        return spread * dac_ratio(code_value, celsius, vdda)
+             * scaled(celsius, vdda, current[0], current[1], current[2], current_supply[0],
+                      current_supply[1], current_supply[2]);
     endfunction
 
-    function automatic real swing(input real celsius, input real vdda);
-        real over_t, at_v, at_reference;
-        over_t = over_temperature(celsius, high[0], high[1], high[2])
-               - over_temperature(celsius, low[0], low[1], low[2]);
-        at_v = over_supply(vdda, high_supply[0], high_supply[1], high_supply[2])
-             - over_supply(vdda, low_supply[0], low_supply[1], low_supply[2]);
-        at_reference = over_supply(reference_vdda, high_supply[0], high_supply[1], high_supply[2])
-                     - over_supply(reference_vdda, low_supply[0], low_supply[1], low_supply[2]);
-        return over_t + at_v - at_reference;
+    // Range 2 takes range 1's supply shift, because its switched units sit in the same cells.
+    function automatic real swing(input real celsius, input real vdda, input bit second_range);
+        if (second_range)
+            return shifted(celsius, vdda, high_2[0], high_2[1], high_2[2], high_supply[0],
+                           high_supply[1], high_supply[2])
+                 - shifted(celsius, vdda, low_2[0], low_2[1], low_2[2], low_supply[0],
+                           low_supply[1], low_supply[2]);
+        return shifted(celsius, vdda, high[0], high[1], high[2], high_supply[0], high_supply[1],
+                       high_supply[2])
+             - shifted(celsius, vdda, low[0], low[1], low[2], low_supply[0], low_supply[1],
+                       low_supply[2]);
+    endfunction
+
+    function automatic real timing_capacitance(input bit second_range);
+        return second_range ? capacitance + capacitance_2 : capacitance;
+    endfunction
+
+    // Series resistance of the C2 branch, both transmission gates
+    function automatic real switch_resistance(input real celsius, input real vdda);
+        return scaled(celsius, vdda, resistance_2[0], resistance_2[1], resistance_2[2],
+                      resistance_2_supply[0], resistance_2_supply[1], resistance_2_supply[2]);
     endfunction
 
     // The capacitor takes the same charge during regeneration at every code, so the delay
     // scales with the inverse of the charging current. The process spread is left out
-    // because the measured delay already belongs to its corner.
+    // because the measured delay already belongs to its corner. Range 2's delay was measured
+    // at each supply, so there only the code's share of the current scales it.
     function automatic real switching_delay(input int code_value, input real celsius,
-                                            input real vdda);
+                                            input real vdda, input bit second_range);
+        if (second_range)
+            return scaled(celsius, vdda, delay_2[0], delay_2[1], delay_2[2], delay_2_supply[0],
+                          delay_2_supply[1], delay_2_supply[2])
+                 * charging_current(MID_CODE, celsius, vdda, 1.0)
+                 / charging_current(code_value, celsius, vdda, 1.0);
         return over_temperature(celsius, delay[0], delay[1], delay[2])
              * charging_current(MID_CODE, celsius, reference_vdda, 1.0)
              / charging_current(code_value, celsius, vdda, 1.0);
     endfunction
 
+    // The C2 branch lags the emitters by R i2, which hands it less charge at each end of a
+    // ramp than the swing asks for. That takes 2 R C2^2 / C_eff off every half period.
+    function automatic real switch_shortening(input real celsius, input real vdda,
+                                              input bit second_range);
+        if (!second_range)
+            return 0.0;
+        return 4.0 * switch_resistance(celsius, vdda) * capacitance_2 * capacitance_2
+             / timing_capacitance(1'b1);
+    endfunction
+
     function automatic real frequency(input int code_value, input real celsius, input real vdda,
-                                      input real spread);
-        real charging, voltage, period;
+                                      input real spread, input bit range_select);
+        real charging, voltage, effective, period;
         if (!loaded)
             load_plusarg();
         if (!loaded)
@@ -130,12 +176,16 @@ module derelax_model (
         if (!(spread > 0.0))
             $fatal(1, "derelax_model: spread must be positive, got %g", spread);
 
+        // f = I_M / (4 C_eff V_sw), with the delay and the switch added to the period
         charging = charging_current(code_value, celsius, vdda, spread);
-        voltage = swing(celsius, vdda);
-        period = 2.0 * capacitance * voltage / charging + 4.0 * switching_delay(code_value, celsius, vdda);
+        voltage = swing(celsius, vdda, range_select);
+        effective = timing_capacitance(range_select);
+        period = 2.0 * effective * voltage / charging
+               + 4.0 * switching_delay(code_value, celsius, vdda, range_select)
+               - switch_shortening(celsius, vdda, range_select);
         if (!(charging > 0.0 && voltage > 0.0 && period > 0.0))
-            $fatal(1, "derelax_model: no valid period at code %0d, %g C, %g V (I0 %g A, swing %g V)",
-                   code_value, celsius, vdda, charging, voltage);
+            $fatal(1, "derelax_model: no valid period in range %0d at code %0d, %g C, %g V (I0 %g A, swing %g V)",
+                   range_select + 1, code_value, celsius, vdda, charging, voltage);
         return 1.0 / period;
     endfunction
 
@@ -213,6 +263,9 @@ module derelax_model (
         int    seen_high, seen_low, seen_delay, seen_supplies, seen_current_supply;
         int    seen_high_supply, seen_low_supply;
         int    count_current_supply, count_high_supply, count_low_supply;
+        int    seen_capacitance_2, seen_high_2, seen_low_2, seen_delay_2, seen_resistance_2;
+        int    seen_delay_2_supply, seen_resistance_2_supply;
+        int    count_delay_2_supply, count_resistance_2_supply;
         int    dac_temperature_lines, dac_supply_lines;
         real   dac_temperature_label[3];
         real   dac_supply_label[3];
@@ -234,6 +287,13 @@ module derelax_model (
         seen_current_supply = 0;
         seen_high_supply = 0;
         seen_low_supply = 0;
+        seen_capacitance_2 = 0;
+        seen_high_2 = 0;
+        seen_low_2 = 0;
+        seen_delay_2 = 0;
+        seen_resistance_2 = 0;
+        seen_delay_2_supply = 0;
+        seen_resistance_2_supply = 0;
         dac_temperature_lines = 0;
         dac_supply_lines = 0;
 
@@ -292,11 +352,46 @@ module derelax_model (
                     $fatal(1, "derelax_model: %s: key reference needs 2 values, got %0d", where, count);
                 reference_celsius = values[0];
                 reference_vdda = values[1];
-            end else if (key == "capacitance") begin
-                seen_capacitance++;
+            end else if (key == "capacitance" || key == "capacitance_2") begin
                 if (count != 1)
-                    $fatal(1, "derelax_model: %s: key capacitance needs 1 value, got %0d", where, count);
-                capacitance = values[0];
+                    $fatal(1, "derelax_model: %s: key %s needs 1 value, got %0d", where, key, count);
+                if (key == "capacitance") begin
+                    seen_capacitance++;
+                    capacitance = values[0];
+                end else begin
+                    seen_capacitance_2++;
+                    capacitance_2 = values[0];
+                end
+            end else if (key == "high_2" || key == "low_2" || key == "delay_2" || key == "resistance_2") begin
+                if (count != 3)
+                    $fatal(1, "derelax_model: %s: key %s needs 3 values, got %0d", where, key, count);
+                if (key == "high_2") begin
+                    seen_high_2++;
+                    high_2 = '{values[0], values[1], values[2]};
+                end else if (key == "low_2") begin
+                    seen_low_2++;
+                    low_2 = '{values[0], values[1], values[2]};
+                end else if (key == "delay_2") begin
+                    seen_delay_2++;
+                    delay_2 = '{values[0], values[1], values[2]};
+                end else begin
+                    seen_resistance_2++;
+                    resistance_2 = '{values[0], values[1], values[2]};
+                end
+            end else if (key == "delay_2_supply" || key == "resistance_2_supply") begin
+                if (count != 2 && count != 3)
+                    $fatal(1, "derelax_model: %s: key %s needs 2 or 3 values, got %0d", where, key, count);
+                if (count == 2)
+                    values.push_back(values[1]);
+                if (key == "delay_2_supply") begin
+                    seen_delay_2_supply++;
+                    count_delay_2_supply = count;
+                    delay_2_supply = '{values[0], values[1], values[2]};
+                end else begin
+                    seen_resistance_2_supply++;
+                    count_resistance_2_supply = count;
+                    resistance_2_supply = '{values[0], values[1], values[2]};
+                end
             end else if (key == "temperatures" || key == "current" || key == "high" || key == "low"
                          || key == "delay") begin
                 if (count != 3)
@@ -381,6 +476,13 @@ module derelax_model (
         require_once(path, "current_supply", seen_current_supply);
         require_once(path, "high_supply", seen_high_supply);
         require_once(path, "low_supply", seen_low_supply);
+        require_once(path, "capacitance_2", seen_capacitance_2);
+        require_once(path, "high_2", seen_high_2);
+        require_once(path, "low_2", seen_low_2);
+        require_once(path, "delay_2", seen_delay_2);
+        require_once(path, "resistance_2", seen_resistance_2);
+        require_once(path, "delay_2_supply", seen_delay_2_supply);
+        require_once(path, "resistance_2_supply", seen_resistance_2_supply);
         if (dac_temperature_lines != 3)
             $fatal(1, "derelax_model: %s: key dac_T found on %0d lines, needs one a temperature (3)",
                    path, dac_temperature_lines);
@@ -398,6 +500,12 @@ module derelax_model (
         if (count_low_supply != supply_count)
             $fatal(1, "derelax_model: %s: key low_supply needs %0d values, got %0d", path,
                    supply_count, count_low_supply);
+        if (count_delay_2_supply != supply_count)
+            $fatal(1, "derelax_model: %s: key delay_2_supply needs %0d values, got %0d", path,
+                   supply_count, count_delay_2_supply);
+        if (count_resistance_2_supply != supply_count)
+            $fatal(1, "derelax_model: %s: key resistance_2_supply needs %0d values, got %0d", path,
+                   supply_count, count_resistance_2_supply);
 
         // Check the interpolation points
         if (!(temperatures[0] < temperatures[1] && temperatures[1] < temperatures[2]))
@@ -422,6 +530,8 @@ module derelax_model (
         // Check the physical values
         if (!(capacitance > 0.0))
             $fatal(1, "derelax_model: %s: key capacitance must be positive", path);
+        if (!(capacitance_2 > 0.0))
+            $fatal(1, "derelax_model: %s: key capacitance_2 must be positive", path);
         for (int index = 0; index < 3; index++) begin
             if (!(current[index] > 0.0))
                 $fatal(1, "derelax_model: %s: key current must be positive", path);
@@ -430,6 +540,13 @@ module derelax_model (
                        temperatures[index]);
             if (!(delay[index] >= 0.0))
                 $fatal(1, "derelax_model: %s: key delay must not be negative", path);
+            if (!(high_2[index] > low_2[index]))
+                $fatal(1, "derelax_model: %s: keys high_2 and low_2 must give high above low at %g C",
+                       path, temperatures[index]);
+            if (!(delay_2[index] >= 0.0))
+                $fatal(1, "derelax_model: %s: key delay_2 must not be negative", path);
+            if (!(resistance_2[index] >= 0.0))
+                $fatal(1, "derelax_model: %s: key resistance_2 must not be negative", path);
         end
         for (int index = 0; index < supply_count; index++) begin
             if (!(current_supply[index] > 0.0))
@@ -437,6 +554,12 @@ module derelax_model (
             if (!(high_supply[index] > low_supply[index]))
                 $fatal(1, "derelax_model: %s: keys high_supply and low_supply must give high above low at %g V",
                        path, supplies[index]);
+
+            // Both are divided by their value at the reference supply
+            if (!(delay_2_supply[index] > 0.0))
+                $fatal(1, "derelax_model: %s: key delay_2_supply must be positive", path);
+            if (!(resistance_2_supply[index] > 0.0))
+                $fatal(1, "derelax_model: %s: key resistance_2_supply must be positive", path);
         end
 
         // Order the DAC lines by temperature and by supply
@@ -504,22 +627,23 @@ module derelax_model (
     initial load_plusarg();
 
     // Run the clock
-    // Each half period takes the code and conditions at its start, so a new code acts within
-    // half a period. The model holds no start-up transient, so the first half period after
-    // en rises already has its settled length. An unknown code stops the clock at x until
-    // the code is known again.
+    // Each half period takes the code, range and conditions at its start, so a new code or
+    // range acts within half a period. The model holds no start-up transient, so the first
+    // half period after en rises or the range changes already has its settled length. An
+    // unknown code or range stops the clock at x until both are known again.
     logic phase = 1'b0;
 
     always begin : oscillator
         phase = 1'b0;
         wait (en === 1'b1);
         forever begin
-            if ($isunknown(code)) begin
+            // Test each input alone, because Icarus 13 finds a concatenation unknown.
+            if ($isunknown(code) || $isunknown(range_select)) begin
                 phase = 1'bx;
-                wait (!$isunknown(code));
+                wait (!$isunknown(code) && !$isunknown(range_select));
                 phase = 1'b0;
             end
-            #(0.5e9 / frequency(int'(code), run_celsius, run_vdda, run_spread));
+            #(0.5e9 / frequency(int'(code), run_celsius, run_vdda, run_spread, range_select));
             phase = ~phase;
         end
     end

@@ -11,6 +11,7 @@ module tb_model;
     localparam real CLOCK_LIMIT_PPM = 1.0;
 
     logic       en = 1'b0;
+    logic       range_select = 1'b0;
     logic [6:0] code = 7'(MID_CODE);
     logic       clk;
 
@@ -30,6 +31,7 @@ module tb_model;
         int    line_number;
         int    count;
         int    code_value;
+        int    range_value;
         real   celsius;
         real   vdda;
         string line;
@@ -53,14 +55,17 @@ module tb_model;
             if ($sscanf(text, "%s", extra) != 1)
                 continue;
 
-            if ($sscanf(text, "%d %f %f %s", code_value, celsius, vdda, extra) != 3)
-                $fatal(1, "tb_model: %s line %0d: needs 'code celsius vdda', got '%s'", path,
+            if ($sscanf(text, "%d %f %f %d %s", code_value, celsius, vdda, range_value, extra) != 4)
+                $fatal(1, "tb_model: %s line %0d: needs 'code celsius vdda range', got '%s'", path,
                        line_number, text);
             if (code_value < 0 || code_value >= CODES)
                 $fatal(1, "tb_model: %s line %0d: code %0d outside 0 to %0d", path, line_number,
                        code_value, CODES - 1);
-            $display("model_point %0d %.9g %.9g %.9e", code_value, celsius, vdda,
-                     model.frequency(code_value, celsius, vdda, 1.0));
+            if (range_value != 1 && range_value != 2)
+                $fatal(1, "tb_model: %s line %0d: range %0d is neither 1 nor 2", path, line_number,
+                       range_value);
+            $display("model_point %0d %.9g %.9g %0d %.9e", code_value, celsius, vdda, range_value,
+                     model.frequency(code_value, celsius, vdda, 1.0, range_value == 2));
             count++;
         end
         $fclose(file);
@@ -78,7 +83,8 @@ module tb_model;
         real inl_max;
 
         for (int code_value = 0; code_value < CODES; code_value++)
-            f[code_value] = model.frequency(code_value, model.reference_celsius, model.reference_vdda, 1.0);
+            f[code_value] = model.frequency(code_value, model.reference_celsius, model.reference_vdda, 1.0,
+                                            1'b0);
         lsb = (f[CODES - 1] - f[0]) / (CODES - 1);
         if (!(lsb > 0.0))
             $fatal(1, "tb_model: code %0d is not faster than code 0 (%g Hz, %g Hz)", CODES - 1,
@@ -100,7 +106,7 @@ module tb_model;
     endtask
 
     // Count clock periods at mid-code and compare them with the frequency function
-    task automatic check_clock();
+    task automatic check_clock(input bit second_range);
         realtime first_edge;
         real     expected_ns;
         real     measured_ns;
@@ -108,6 +114,7 @@ module tb_model;
 
         model.set_conditions(model.reference_celsius, model.reference_vdda, 1.0);
         code = 7'(MID_CODE);
+        range_select = second_range;
         #100;
         if (clk !== 1'b0)
             $fatal(1, "tb_model: clk is %b with en low", clk);
@@ -117,13 +124,15 @@ module tb_model;
         first_edge = $realtime;
         repeat (COUNTED_PERIODS) @(posedge clk);
         measured_ns = ($realtime - first_edge) / COUNTED_PERIODS;
-        expected_ns = 1.0e9 / model.frequency(MID_CODE, model.reference_celsius, model.reference_vdda, 1.0);
+        expected_ns = 1.0e9 / model.frequency(MID_CODE, model.reference_celsius, model.reference_vdda, 1.0,
+                                              second_range);
         error_ppm = (measured_ns / expected_ns - 1.0) * 1.0e6;
-        $display("tb_model: %0d periods of %.6f ns counted, %.6f ns expected", COUNTED_PERIODS,
-                 measured_ns, expected_ns);
-        $display("model_clock_error_ppm = %.6f", error_ppm);
+        $display("tb_model: range %0d, %0d periods of %.6f ns counted, %.6f ns expected",
+                 second_range + 1, COUNTED_PERIODS, measured_ns, expected_ns);
+        $display("model_clock_error_ppm_range%0d = %.6f", second_range + 1, error_ppm);
         if (!(magnitude(error_ppm) <= CLOCK_LIMIT_PPM))
-            $fatal(1, "tb_model: counted period is %.3f ppm off the frequency function", error_ppm);
+            $fatal(1, "tb_model: counted period in range %0d is %.3f ppm off the frequency function",
+                   second_range + 1, error_ppm);
 
         #(expected_ns / 4);
         en = 1'b0;
@@ -142,7 +151,8 @@ module tb_model;
         if ($value$plusargs("points=%s", points))
             print_points(points);
         print_codes();
-        check_clock();
+        check_clock(1'b0);
+        check_clock(1'b1);
         $finish;
     end
 

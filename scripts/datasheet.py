@@ -289,17 +289,23 @@ def model_records(spec):
 
 def model_points(spec):
     tables = {corner: read_csv(spec / "model" / corner / "model_points.csv") for corner in CORNERS}
-    lines = ["| Code | Temperature (C) | VDDA (V) | " + " | ".join(f"{corner}: transistors (MHz), model error (%)"
-                                                          for corner in CORNERS) + " |",
-             "|---|---|---|" + "---|" * len(CORNERS)]
+    for corner, table in tables.items():
+        if table and "range" not in table[0]:
+            raise SystemExit(f"the model points of {corner} have no range column; rerun the model bench")
+    lines = ["| Range | Code | Temperature (C) | VDDA (V) | "
+             + " | ".join(f"{corner}: transistors (MHz), model error (%)" for corner in CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
     for index, row in enumerate(tables["tt"]):
+        where = (row["range"], row["code"], row["celsius"], row["vdda"])
         cells = []
         for corner in CORNERS:
-            point = tables[corner][index]
-            if (point["code"], point["celsius"], point["vdda"]) != (row["code"], row["celsius"], row["vdda"]):
+            point = tables[corner][index] if index < len(tables[corner]) else {}
+            if (point.get("range"), point.get("code"), point.get("celsius"), point.get("vdda")) != where:
                 raise SystemExit(f"the model points of {corner} differ from those of tt")
             cells.append(f"{float(point['transistors_hz']) / 1e6:.5f}, {float(point['error_pct']):+.3f}")
-        lines.append(f"| {row['code']} | {row['celsius']} | {row['vdda']} | " + " | ".join(cells) + " |")
+        lines.append("| " + " | ".join(where) + " | " + " | ".join(cells) + " |")
+    if any(len(table) != len(tables["tt"]) for table in tables.values()):
+        raise SystemExit("the corners hold different numbers of model points")
     return "\n".join(lines)
 
 

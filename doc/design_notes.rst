@@ -1011,6 +1011,18 @@ Breakpoints of a pulse source
 Model
 -----
 
+Range 2 in the model
+   In range 2 the model takes C_eff = C + C2 and the period 2 C_eff V_sw / I + 4 t_d2 I_mid / I
+   - 4 R C2^2 / C_eff, where the last term is the time lost while C2 lags the emitters through
+   the gates' resistance R. The bench takes C2 from the running core's ramp rate, R from the lag
+   of C2's plates behind the emitters near each end of the ramp (at -40, 27 and 85 C and at both
+   supply ends), and the range-2 delay from what the ramps leave of the period. One range-2 fold
+   at 27 C gives the step that the switched units add to the thresholds, scaled with absolute
+   temperature onto range 1's; at tt this came within 0.16 mV of range-2 folds measured at -40
+   and 85 C (scratch runs of the model bench, 2026-12-22) and saved the cold fold, the slowest run
+   of the bench. A range-2 point over four periods cost about five range-1 points, so its window
+   holds two periods, and the bench compares four points in each range.
+
 Delay scaled with absolute temperature
    The first model bench measured the switching delay once, at the corner's own temperature,
    and scaled it with absolute temperature, as a regeneration time set by the thermal voltage

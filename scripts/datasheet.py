@@ -56,6 +56,25 @@ NO_CORNER = {"logic_code_error", "logic_cases", "logic_reset", "flow_slack_slow"
              "flow_violations"}
 UNITS = {"temp": "C", "vdd": "V"}
 
+# Switching delay of the running core at tt, from the model bench's block runs
+DELAY_TABLE = """\
+The switching delay t_d is what the two ramps between the DC switching thresholds leave of the
+period, a quarter of it for each of the four regenerations of a period. C2 does not shorten it,
+so its share of the period falls from about 3.8% in range 1 to 1.6% in range 2, and the offsets
+of the V_HI cells follow the range. In range 2 the gates' resistance R is taken out of t_d
+separately.
+
+| Mid-code, tt | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| t_d, range 1 (ns) | 6.63 | 9.56 | 12.22 |
+| t_d, range 2 (ns) | 10.48 | 16.14 | 21.48 |
+| R of the C2 gates at 3.3 V (Ohm) | 293 | 386 | 478 |
+
+These come from the model bench's run of the running core at tt (`signoff sim
+signoff/derelax.toml model` on commit 7b530f3, 2026-12-22). The design notes, section "Second
+range", give t_d at codes 0 and 127 as well.
+"""
+
 INTRODUCTION = """\
 derelax is a 1 MHz relaxation oscillator for IHP SG13G2. It is the sleep clock of a duty-cycled
 radio while the crystal is off. At every wake-up it trims itself against the 32 MHz crystal, and
@@ -93,12 +112,13 @@ PINS = """\
 | VREFH | 1.10 V | in | top of the hysteresis reference, base currents that step at each regeneration, decoupled with 10 pF |
 | VREFL | 0.60 V | in | bottom of the hysteresis reference, sinks I0 (about 5 uA), so it must be buffered and decoupled with 10 pF |
 | EN | VDDD | in | high runs the oscillator, low is power-down |
-| CAL | VDDD | in | a rising edge starts one search, with the crystal running |
+| RANGE | VDDD | in | low selects range 1 (1 MHz), high range 2 (250 kHz); acts with the crystal off |
+| CAL | VDDD | in | a rising edge starts one search of the selected range, with the crystal running |
 | XTAL | VDDD | in | 32 MHz crystal clock |
 | RST_N | VDDD | in | logic reset, the held code goes to 64 |
-| CLK | VDDD | out | 1 MHz clock, low in power-down |
-| DONE | VDDD | out | falls within four XTAL cycles of CAL rising, rises when a search completes |
-| CODE[6:0] | VDDD | out | the held trim code |
+| CLK | VDDD | out | 1 MHz or 250 kHz clock, low in power-down |
+| DONE | VDDD | out | the selected range's done bit: falls within four XTAL cycles of CAL rising, rises when a search of that range completes |
+| CODE[6:0] | VDDD | out | the held trim code of the selected range |
 """
 
 OPERATION = """\
@@ -110,11 +130,32 @@ low every bias line is clamped by the power-down switches, CLK is held low and t
 draws only leakage. The power-down current in the table is taken with IREF, VREFH and VREFL
 connected.
 
+### Ranges
+
+RANGE low runs the oscillator at 1 MHz, RANGE high at 250 kHz. RANGE reaches the analog side
+through its own level shifter, so it switches the range with the crystal off and with EN low.
+In range 2 a second capacitor of about three times the timing capacitor is connected across it,
+and one unit more in each V_HI cell and two more in the V_LO stack change the delay
+compensation to suit the longer period. The hold and connect switches break before they make,
+and after a RANGE edge the period is within 1% of the new range's settled period within the
+time in the table below.
+
+trim_ctrl keeps a code and a done bit for each range (64 and 0 after RST_N). The DAC takes the
+selected range's code, and DONE shows the selected range's done bit, both straight from RANGE,
+so a RANGE change between wake-ups switches the capacitor and the code together. Trim each
+range once with its own search. Both codes are kept while the other range is trimmed.
+
 ### Trimming
 
-Keep the crystal running and raise CAL. trim_ctrl waits 8 oscillator periods, then decides the
-code bit by bit from bit 6 down to bit 0. For each bit it drives the trial code, waits 2 periods
-and counts XTAL cycles over the next 16 periods. A count of 511 or more keeps the bit. DONE falls
+Keep the crystal running and raise CAL. trim_ctrl trims the range selected when its settle wait
+ends. In range 1 it waits 8 oscillator periods, then decides the code bit by bit from bit 6 down
+to bit 0. For each bit it drives the trial code, waits 2 periods and counts XTAL cycles over the
+next 16 periods. In range 2 the waits are 2 and 1 periods and the count runs over 4 periods, so
+every count window is 16 us and the search takes about as long in either range. A count of 511
+or more keeps the bit (510.5 on average for trial codes below 28, where a step is wider), which
+centres the result on the target within about half a step. A RANGE change after the settle wait
+aborts the search at once: both codes stay as they were, and the done bit of that range stays
+low. DONE falls
 within four XTAL cycles of CAL and rises after the seventh step, about 140 us after CAL, when the
 result becomes the held code on CODE[6:0]. DONE is a level, so wait for its next rising edge
 after CAL before you stop the crystal. A second CAL during a search restarts it.
@@ -173,7 +214,11 @@ def conditions(spec):
     if spec["name"] in NO_CORNER:
         return "one run, no analog corner"
     where = "tt" if "samples" in spec else ", ".join(spec.get("corners", CORNERS))
-    points = [f"{value:g} {UNITS.get(key, key)}" for key, value in spec.get("at", {}).items()]
+    # range 2 by name; fmin and tstep only size the run
+    settings = spec.get("at", {})
+    points = [f"{value:g} {UNITS.get(key, key)}" for key, value in settings.items() if key not in ("range2", "fmin", "tstep")]
+    if settings.get("range2"):
+        points.insert(0, "range 2")
     extra = [f"at {' and '.join(points)}"] if points else []
     if "samples" in spec:
         extra.append(f"{spec['samples']} mismatch samples, {spec.get('statistic', 'every sample')}")
@@ -207,13 +252,29 @@ def corner_table(limits):
     return "\n".join(lines)
 
 
+def drift_run(folder):
+    """Temperatures and frequencies of one drift run, offsets taken from the range's nominal frequency."""
+    plan = measure.tagged(folder / "run.log", "drift_plan", 2)
+    points = measure.tagged(folder / "run.log", "drift_point", 2)
+    return points[:, 0], plan[0, 1] + points[:, 1]
+
+
+def range2_drift_folder(spec):
+    folders = sorted((spec / "drift").glob("tt_*range2_1*"))
+    if len(folders) != 1:
+        raise SystemExit(f"{len(folders)} range-2 drift runs at tt in {spec / 'drift'}, one wanted")
+    return folders[0]
+
+
 def plot_drift(spec, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    for corner in CORNERS:
-        points = measure.tagged(spec / "drift" / corner / "run.log", "drift_point", 2)
-        frequency = 1e6 + points[:, 1]
+    runs = [(corner, spec / "drift" / corner, "o-") for corner in CORNERS]
+    runs.append(("tt", range2_drift_folder(spec), "s--"))
+    for corner, folder, style in runs:
+        celsius, frequency = drift_run(folder)
         change = (frequency / frequency.mean() - 1) * 1e6
-        axes.plot(points[:, 0], change, "o-", color=COLOURS[corner], label=f"{corner} ({frequency.mean() / 1e6:.4f} MHz)")
+        frequency_text = f"{frequency.mean() / 1e6:.4f} MHz" if frequency.mean() > 5e5 else f"{frequency.mean() / 1e3:.2f} kHz"
+        axes.plot(celsius, change, style, color=COLOURS[corner], label=f"{corner} ({frequency_text})")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("f against its mean (ppm)")
     axes.set_title("Mid-code frequency over temperature", fontsize=10)
@@ -237,9 +298,12 @@ def plot_code(spec, out):
         left.plot([int(row["code"]) for row in codes], [float(row["frequency_hz"]) / 1e6 for row in codes],
                   color=COLOURS[corner], label=f"model, {corner}")
         points = read_csv(folder / "model_points.csv")
-        labels = [f"{row['code']}, {float(row['celsius']):g} C, {float(row['vdda']):g} V" for row in points]
+        labels = [f"range {row['range']}: {row['code']}, {float(row['celsius']):g} C, {float(row['vdda']):g} V"
+                  for row in points]
         errors = [float(row["error_pct"]) for row in points]
-        left.plot([int(row["code"]) for row in points], [float(row["transistors_hz"]) / 1e6 for row in points],
+        # the left panel holds range 1 only, where the model line is drawn
+        first = [row for row in points if row["range"] == "1"]
+        left.plot([int(row["code"]) for row in first], [float(row["transistors_hz"]) / 1e6 for row in first],
                   "x", color=COLOURS[corner])
         right.plot(range(len(points)), errors, "o", color=COLOURS[corner], label=corner)
     right.set_xticks(range(len(labels)), labels, rotation=35, ha="right", fontsize=7)
@@ -387,22 +451,27 @@ blocks are schematics with estimated wire loads.
 ![Frequency over temperature](plots/frequency_temperature.png)
 
 The `drift` bench holds mid-code at each corner and measures the settled frequency at six
-temperatures from -40 to 85 C. The table gives the box-method drift.
+temperatures from -40 to 85 C in range 1 (solid lines) and at four in range 2 at tt (dashed).
+The table gives the box-method drift.
 
 ### Frequency over code
 
 ![Frequency over code](plots/frequency_code.png)
 
-The lines are the real-number model over all 128 codes at each corner's own temperature and
-supply, with its parameters taken from block simulations of the same run. The crosses and the
-right-hand panel are whole-circuit transients at other codes, temperatures and supplies, and the
-model's error against them.
+The lines are the real-number model over all 128 codes in range 1 at each corner's own
+temperature and supply, with its parameters taken from block simulations of the same run. The
+crosses are whole-circuit transients in range 1 at other codes, temperatures and supplies, and
+the right-hand panel gives the model's error against the transients of both ranges.
 
 {model_points(spec)}
 
 {model_records(spec)}
 
 DNL and INL are in steps of the end-point straight line through codes 0 and 127.
+
+### Switching delay
+
+{DELAY_TABLE}
 
 ### Start-up
 

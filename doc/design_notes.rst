@@ -165,6 +165,33 @@ RANGE selects C2, about three times C, in parallel with C through hv transmissio
 switches one more unit into each V_HI cell's top device and two more into D1. The range line
 reaches the core straight from its level shifter, so that it acts while the crystal is off.
 
+Switching delay against C, I0 and temperature
+   The delay t_d is taken as what the ramps between the DC switching thresholds leave of the
+   period, a quarter for each regeneration: t_d = (T - 2 C_eff (V_H - V_L) / I0) / 4, with C_eff
+   from the running core's ramp rate and the thresholds from the fold sweeps at mid-code.
+   On the drawn core at tt (``model_core`` runs of 2026-12-22 on commits 7b530f3 and 872b134,
+   ``signoff sim`` with ``--at code``, ``--at temp`` and ``--at range2``; mid-code in range 2
+   from the model bench's run of 7b530f3):
+
+   ====== ===== ============ ============ ============ ===========
+   Range  Code  t_d at -40 C t_d at 27 C  t_d at 85 C  share at 27 C
+   ====== ===== ============ ============ ============ ===========
+   1      0     9.53 ns      13.43 ns     16.98 ns     3.89%
+   1      64    6.66 ns      9.56 ns      12.18 ns     3.78%
+   1      127   4.97 ns      7.29 ns      9.39 ns      3.65%
+   2      0     15.87 ns     22.22 ns     28.13 ns     1.62%
+   2      64    8.82 ns      13.96 ns     18.78 ns     1.40%
+   2      127   5.43 ns      9.12 ns      12.51 ns     1.15%
+   ====== ===== ============ ============ ============ ===========
+
+   t_d scales nearly as 1/I0 in range 1 (t_d I0 is 46 to 49 fC at 27 C), so the offsets hold at
+   every code. Four times the capacitance does not leave t_d as it is: in range 2 it is about
+   1.5 to 1.7 times range 1's at the same code, because part of the residue scales with C (the
+   off transistor conducts before regeneration, which lengthens each half period by about
+   (C V_T / I0) ln(1/lambda)), and the gates' resistance adds R C2^2 / C_eff, 1.7 to 2.7 ns at
+   mid-code. Its share of the period still falls from about 3.8% to 1.4%, and its temperature
+   coefficient with it, so the offsets had to follow the range.
+
 Offsets for the second range
    In range 1, 4 t_d is about 4% of the period, and the deliberate offsets (products 2.50 and
    4.50) cancel its temperature coefficient. With C2 the delay's share falls to about 1%, so

@@ -59,20 +59,26 @@ UNITS = {"temp": "C", "vdd": "V"}
 # Switching delay of the running core at tt, from the model bench's block runs
 DELAY_TABLE = """\
 The switching delay t_d is what the two ramps between the DC switching thresholds leave of the
-period, a quarter of it for each of the four regenerations of a period. C2 does not shorten it,
+period, a quarter of it for each of the four regenerations of a period. It grows far less than C,
 so its share of the period falls from about 3.8% in range 1 to 1.6% in range 2, and the offsets
 of the V_HI cells follow the range. In range 2 the gates' resistance R is taken out of t_d
 separately.
 
-| Mid-code, tt | -40 C | 27 C | 85 C |
+| tt | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| t_d, range 1 (ns) | 6.63 | 9.56 | 12.22 |
-| t_d, range 2 (ns) | 10.48 | 16.14 | 21.48 |
+| t_d, range 1, code 0 (ns) | 9.53 | 13.43 | 16.98 |
+| t_d, range 1, code 64 (ns) | 6.63 | 9.56 | 12.22 |
+| t_d, range 1, code 127 (ns) | 4.97 | 7.29 | 9.39 |
+| t_d, range 2, code 0, gates included (ns) | 15.87 | 22.22 | 28.13 |
+| t_d, range 2, code 64, gates taken out (ns) | 10.48 | 16.14 | 21.48 |
+| t_d, range 2, code 127, gates included (ns) | 5.43 | 9.12 | 12.51 |
 | R of the C2 gates at 3.3 V (Ohm) | 293 | 386 | 478 |
 
-These come from the model bench's run of the running core at tt (`signoff sim
-signoff/derelax.toml model` on commit 7b530f3, 2026-12-22). The design notes, section "Second
-range", give t_d at codes 0 and 127 as well.
+The mid-code figures come from the model bench's run of the running core at tt (`signoff sim
+signoff/derelax.toml model` on commit 7b530f3, 2026-12-22), and the others from runs of the same
+running-core deck at codes 0 and 127 on the same circuit. With the gates included, range 2's
+mid-code delay is 8.82, 13.96 and 18.78 ns. The design notes, section "Second range", explain why
+range 2's delay exceeds range 1's.
 """
 
 INTRODUCTION = """\

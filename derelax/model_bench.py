@@ -409,7 +409,7 @@ def records(corner, model_codes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=4, help="simulations run at once, one thread each")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations run at once, one thread each")
     options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()

@@ -235,6 +235,21 @@ Range-2 drift run length
    of 230 kHz after the start. In the six-temperature run f rose monotonically, so the box of
    the four end and inner points is the box of the six to within the curve's bend.
 
+Run limit on a slower machine
+   A clean-clone run of ``.ci/run`` on commit 872b134 (2026-12-22, 8 cores of an Intel Xeon at
+   2.00 GHz, empty HOME) was stopped after 46 minutes. ``drift`` at tt, slow and fast reached
+   only 35 to 60 C before signoff's 30-minute run limit ended it, and the whole search at tt
+   took 29 minutes. The model bench then ran four simulations a corner, so three corners put
+   twelve runs beside the other benches. The circuit is not what costs more: on the same
+   machine with five runs at a time, the first temperature of ``drift`` at tt took 5.4 minutes
+   on the core of 239b93c and 5.9 minutes on the core with the range-2 devices, and without C2,
+   its gates and hold devices also 5.9 minutes (scratch runs of 2026-12-22). ``osc`` at tt took
+   364 s and 357 s. In the clean-clone runs of 239b93c on earlier machines a whole ``drift`` of
+   six temperatures took 17 to 19 minutes. The benches therefore have too little margin for this
+   machine: ``drift`` (six temperatures) and ``trim`` need to be split or shortened so that each
+   run stays well inside the limit here, and the model bench is back at three simulations a
+   corner.
+
 Tool fact: parameters in expressions
    signoff refuses an ``at`` value that a deck uses only inside another expression: with
    ``.csparam tstop={9u + 11.5/fmin}`` alone it reports that the deck of bench drift never

@@ -394,8 +394,8 @@ review. Each names the run that covers it.
        from the rising-edge copy, which decides at 510.5.
      - The logic bench prints the cases one code above and one below the best code. Around a
        stand-in of the model (range 2 as range 1 over four), 300 cases landed 17 above and 21
-       below, against 45 and 3 with the old count. The figures of the released model are in
-       the logic bench of CI_RUN.
+       below, against 45 and 3 with the old count. With the model's parameters of commit
+       7b530f3, ``make logic-search`` gave 120 cases, 7 above and 7 below (2026-12-22).
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -422,7 +422,7 @@ DR16 below came from that review.
      - hv transmission gates (NMOS 10/0.45 um and PMOS 20/0.45 um, two fingers, the emitter on
        the middle strip), about 240 and 180 Ohm at 3.0 and 3.6 V, recorded beside the devices
        with their junction load in range 1; the row range2_supply.
-     - range2_supply in CI_RUN. ``supply`` at range2=1 on commit aacb243 gave 0.097 %/V at tt
+     - range2_supply in a clean-clone CI run, which has not passed yet. ``supply`` at range2=1 on commit aacb243 gave 0.097 %/V at tt
        (``signoff sim`` of 2026-12-22).
    * - DR13
      - Clamping the core's collector lines from pd_switch would load the loop nodes through
@@ -431,7 +431,7 @@ DR16 below came from that review.
      - risk to drift
      - GQ and GP go to VSS in power-down, and four small clamps inside the core ground the
        isolated-well sources CFA, CFB, C21 and C22. The 1 ms start-up runs at every corner.
-     - vce_powerdown, vce_powerdown_slow_hot and startup in CI_RUN.
+     - vce_powerdown, vce_powerdown_slow_hot and startup in a clean-clone CI run, which has not passed yet.
    * - DR14
      - One DONE for two codes: after a range-1 search a RANGE change left DONE high over an
        untrimmed code; RANGE and CAL written together reach the logic one XTAL cycle apart in
@@ -441,7 +441,7 @@ DR16 below came from that review.
      - trim_ctrl holds a code and a done bit for each range, chooses both from RANGE
        combinationally, reads the range when the settle wait ends and aborts the search at once
        when RANGE changes after it.
-     - logic_range (range checks of the logic bench, at most 0) and logic_code_error in CI_RUN;
+     - logic_range (range checks of the logic bench, at most 0) and logic_code_error in a clean-clone CI run, which has not passed yet;
        the unit testbench covers RANGE with the crystal stopped and with EN low.
    * - DR15
      - The V_LO stack cannot be split into mirrored halves within 16 units; the split gives 4.0
@@ -450,7 +450,7 @@ DR16 below came from that review.
      - One shared stack in common-centroid order about the pair's centre row. In range 2, D1
        switches from 4 to 6 units (6.75, the cell's 16 units).
      - ``make lvs`` matches the drawn core with the switched units (82 devices); range2_drift
-       in CI_RUN.
+       in a clean-clone CI run, which has not passed yet.
    * - DR16
      - Range 2 at every corner does not fit the 30-minute run: its drift, search, mid-code
        frequency, RANGE edge and model points at three corners add about 80 core-minutes.
@@ -458,5 +458,5 @@ DR16 below came from that review.
      - CI runs range 2's mid-code frequency at every corner, and its drift (four temperatures),
        search, supply sensitivity and RANGE edge at typical. ``make range2-corners`` runs its
        drift and search at slow and fast, and the design notes record them.
-     - CI_RUN, with each bench's time in the README; ``make range2-corners`` in the design notes,
+     - A clean-clone CI run, which has not passed yet, with each bench's time in the README; ``make range2-corners`` in the design notes,
        section "Second range".

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from derelax import measure  # noqa: E402
+from derelax import measure, post  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -258,13 +258,6 @@ def corner_table(limits):
     return "\n".join(lines)
 
 
-def drift_run(folder):
-    """Temperatures and frequencies of one drift run, offsets taken from the range's nominal frequency."""
-    plan = measure.tagged(folder / "run.log", "drift_plan", 2)
-    points = measure.tagged(folder / "run.log", "drift_point", 2)
-    return points[:, 0], plan[0, 1] + points[:, 1]
-
-
 def range2_drift_folder(spec):
     folders = sorted((spec / "drift").glob("tt_*range2_1*"))
     if len(folders) != 1:
@@ -277,7 +270,7 @@ def plot_drift(spec, out):
     runs = [(corner, spec / "drift" / corner, "o-") for corner in CORNERS]
     runs.append(("tt", range2_drift_folder(spec), "s--"))
     for corner, folder, style in runs:
-        celsius, frequency = drift_run(folder)
+        celsius, frequency = post.drift_points(folder)
         change = (frequency / frequency.mean() - 1) * 1e6
         frequency_text = f"{frequency.mean() / 1e6:.4f} MHz" if frequency.mean() > 5e5 else f"{frequency.mean() / 1e3:.2f} kHz"
         axes.plot(celsius, change, style, color=COLOURS[corner], label=f"{corner} ({frequency_text})")

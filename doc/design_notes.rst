@@ -250,6 +250,13 @@ Run limit on a slower machine
    run stays well inside the limit here, and the model bench is back at three simulations a
    corner.
 
+Tool fact: corners of a bench
+   ``signoff sim CONFIG BENCH --corner ...`` runs every row of the bench at the corners given,
+   including rows that carry their own ``at``. ``drift --corner tt,slow,fast`` therefore also
+   ran range 2's drift at slow and fast, and ``--at range2=1`` on ``range_edge`` started that
+   bench in range 2, where its second edge has no time to settle. Give ``--at range2=0`` when
+   only range 1 is meant.
+
 Tool fact: parameters in expressions
    signoff refuses an ``at`` value that a deck uses only inside another expression: with
    ``.csparam tstop={9u + 11.5/fmin}`` alone it reports that the deck of bench drift never

@@ -68,7 +68,7 @@ if tight > 0
 end
 let celsius = tfirst + tstep*chunk
 * A step such as 41.66667 that does not divide the span exactly still reaches tlast.
-let planned = floor((tlast - celsius)/(tstep*chunks) + 1e-4) + 1
+let planned = floor((tlast + 1e-3 - celsius)/(tstep*chunks)) + 1
 * each frequency is printed as its offset from the range's nominal frequency
 let nominal = 1e6/(1 + 3*range2)
 echo drift_plan $&planned $&nominal

@@ -185,8 +185,8 @@ The second range has not yet passed a clean-clone run. Two runs of `.ci/run` wer
 2026-12-22 on a machine of 8 cores of an Intel Xeon at 2.00 GHz, on commits 872b134 and f8304e9,
 and neither finished. The run of 872b134 was stopped after 46 minutes of wall time. By then
 signoff's 30-minute run limit had stopped `drift` at tt, slow and fast at 35 to 60 C, and the
-search at tt had taken 29 minutes. The run of f8304e9, started at 21:30, was stopped at 21:55,
-25 minutes in. Its `drift` runs had reached -15 C at every corner after about 17 minutes, so they
+search at tt had taken 29 minutes. The run of f8304e9, started at 21:30, was stopped at 21:54,
+24 minutes in. Its `drift` runs had reached -15 C at every corner after about 17 minutes, so they
 too would have passed the limit. On this machine the first temperature of `drift` at tt took
 5.4 minutes on the core of 239b93c and 5.9 minutes on the present one (design notes, "Run limit
 on a slower machine"). The benches need more margin before a run can pass here.

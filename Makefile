@@ -44,11 +44,18 @@ build/lvs/mvib_core.match: build/layout/mvib_core.gds netlist/mvib_core.sp layou
 build/extracted/mvib_core.spice: build/lvs/mvib_core.match layout/extract.py
 	$(LAYOUT_PYTHON) layout/extract.py --gds build/layout/mvib_core.gds --lvsdb build/lvs/mvib_core.lvsdb --out $@
 
-# Copy the model's parameters from a sign-off run for the logic bench
+# Characterise the model at every corner, outside CI: block simulations, fresh parameters and
+# the model against the whole circuit. Needed whenever the digest of the model's sources
+# changes; CI's model bench then refuses the committed parameters until they are copied.
+.PHONY: model-run
+model-run: all
+	signoff sim bench/model_params.toml model --corner tt,slow,fast -j 3 --out build/model_run
+
+# Copy the model's parameters from a characterisation run into model/params
 # RUN_NAME, when given, names that run in the files' first line. The files keep
 # the digest of the sources that the run simulated, and a run of another tree
 # is refused before anything is copied.
-MODEL_RUN ?= build/signoff/derelax
+MODEL_RUN ?= build/model_run
 MODEL_BENCH ?= model
 MODEL_CORNERS ?= tt slow fast
 .PHONY: model-params
@@ -92,10 +99,13 @@ pending:
 	@echo "signoff/pending (figures not met yet, and parts not built yet):"
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-# Run at most six benches at a time
-# With all eight cores busy the whole search and the drift run took 27 to 29.5 minutes of
-# signoff's 30, because runs that share the machine slow each other down.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# Run at most five benches at a time
+# On a machine that reports 8 cores (2026-12-23, Intel Xeon at 2.00 GHz), one 3-us run of the
+# whole circuit took 40 s alone, 45 s each with four at once, 48 s with five, 63 s with six
+# and 188 s with eight (one thread each). Past five at once the machine does less work, not
+# more, so signoff runs five benches, and the model bench starts a simulation of its own
+# only while fewer than five run on the machine.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 
 signoff: all
 	@for config in $(CONFIGS); do \
@@ -118,6 +128,15 @@ opsweep: all
 # Each block's shortest bench at the crossings, outside CI
 crossings: all
 	signoff sim bench/crossings.toml osc startup pd dac -j 4 --out build/crossings
+
+# Hints for the first operating point of drift_dc's fold sweeps, outside CI
+# They come from the nominal circuit at tt, so rerun this when the circuit changes much; stale
+# hints cost time, never a wrong figure.
+.PHONY: drift-dc-nodesets
+drift-dc-nodesets: all
+	signoff sim signoff/derelax.toml drift_dc --corner tt --samples 0 --at dump=1 --out build/nodesets
+	$(PYTHON) -m derelax.nodesets build/nodesets/spec/drift_dc/tt_dump_1.0 > build/nodesets/drift_dc_nodeset.inc
+	cp build/nodesets/drift_dc_nodeset.inc bench/drift_dc_nodeset.inc
 
 # DC drift against transient drift for the same mismatch samples, outside CI
 drift-dc-check: all

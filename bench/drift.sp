@@ -11,9 +11,10 @@ derelax fixed-code drift over temperature
 .csparam tight={tight}
 
 * temperatures from tfirst to tlast in steps of tstep
-* A finer grid can be split into runs of its own: chunk c of n takes every n-th step from
-* the c-th on.
-.param tfirst=-40 tlast=85 tstep=25 chunk=0 chunks=1
+* The bench runs four temperatures, -40, 1.67, 43.33 and 85 C, to stay well inside the run
+* limit; make drift-grid runs the 5 C grid. A finer grid can be split into runs of its own:
+* chunk c of n takes every n-th step from the c-th on.
+.param tfirst=-40 tlast=85 tstep=41.66667 chunk=0 chunks=1
 .csparam tfirst={tfirst}
 .csparam tlast={tlast}
 .csparam tstep={tstep}
@@ -21,10 +22,10 @@ derelax fixed-code drift over temperature
 .csparam chunks={chunks}
 
 * run length from the lowest frequency the bench must measure
-* The window needs its first edge after 9 us and ten periods more. The default is the least
+* The window needs its first edge after 9 us and five periods more. The default is the least
 * mid-code frequency from which the DAC still reaches 1 MHz.
 .param fmin=0.8e6
-.csparam tstop={9u + 11.5/fmin}
+.csparam tstop={9u + 6.5/fmin}
 .csparam fmin={fmin}
 .csparam range2={range2}
 
@@ -44,7 +45,8 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 * print step those hops drifted one way for several periods and moved the window's period by
 * up to 19 ppm at the slow corner. With a 2 ns print step and a 10 ns maximum step they
 * alternate, and the period moved by 1.1 ppm at most over any 11 edges of 19, for the same run
-* time (slow corner, 10 C, 30 us, 2026-12-21: 173 s each).
+* time (slow corner, 10 C, 30 us, 2026-12-21: 173 s each). The window now holds 6 edges, where
+* the same hops move its period by at most twice as much.
 * At the fast corner's cold end the sign-off reltol of 1e-4 still let single edges hop by 30 to
 * 50 ps, which moved the window's period by up to 22 ppm: the capacitor ramps at about 2 mV/ns,
 * so the 0.1 mV that reltol allows on a 1 V node is 50 ps of an edge. Maximum steps of 5 and
@@ -75,10 +77,10 @@ echo drift_plan $&planned $&nominal
 while celsius <= tlast + 1e-3
   option temp=$&celsius
   tran 2n $&tstop 0 $maxstep
-  * the 11 rising CLK edges of the window, kept in full precision
-  let edges = vector(11)
+  * the 6 rising CLK edges of the window, kept in full precision
+  let edges = vector(6)
   let k = 0
-  while k < 11
+  while k < 6
     let rise = k + 1
     meas tran tedge when v(CLK)=0.5 rise=$&rise td=9u
     let edges[k] = tedge
@@ -87,9 +89,9 @@ while celsius <= tlast + 1e-3
   * echo keeps six digits, so print the offset from the nominal frequency in Hz, and each edge as its
   * distance in ps from the straight line through the first and last edges. A quadratic fit
   * of those distances gives the change of the period across the window (derelax/post.py):
-  * it takes all 11 edges, where the means of two halves take three.
-  let offset = 10/(edges[10] - edges[0]) - nominal
-  let bow = (edges - edges[0] - (edges[10] - edges[0])*vector(11)/10)*1e12
+  * it takes all 6 edges.
+  let offset = 5/(edges[5] - edges[0]) - nominal
+  let bow = (edges - edges[0] - (edges[5] - edges[0])*vector(6)/5)*1e12
   echo drift_point $&celsius $&offset
   echo drift_edges $&celsius $&bow
   destroy all

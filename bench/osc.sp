@@ -11,7 +11,7 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 * sink knee replica at the top code's current, its drain ramped slowly
 vkneesupply kneevdda 0 {vdd}
 ikneeim 0 kneeim 6.31u
-vkneesa kneesa 0 pwl(0 0.05 1u 0.05 23u 1.0)
+vkneesa kneesa 0 pwl(0 0.05 1u 0.05 15u 1.0)
 vkneesb kneesb 0 1
 vkneeba kneeba 0 1.5
 vkneebb kneebb 0 1.5
@@ -25,7 +25,10 @@ vkneeyr kneeyr 0 0.45
 xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb kneeya kneeyb
 + kneeltop kneerq kneeyr kneegq kneegp kneent core_bias
 
-* range 2 runs nine periods of 4 us after three for start-up
+* Range 1 takes eight periods after three for start-up, which end by 15.1 us at the row's
+* least frequency of 0.85 MHz. Range 2 takes five periods of 4 us after three, which end by
+* 44.2 us at its row's least 0.2125 MHz; nine periods ran past the 54 us run at the slow corner.
+* Range 2 ramps four times slower, so its steps may be twice as long (as in drift.sp).
 .csparam range2={range2}
 
 .save v(CLK) i(vdda) v(VDDA) v(VREFH) v(VREFL) v(kneesa) i(vkneesa) v(xdut.ltop)
@@ -37,15 +40,15 @@ xknee kneevdda 0 kneeim kneenm kneepm kneesa kneesb kneeba kneebb kneexa kneexb 
 
 .control
 if range2 > 0
-  tran 20n 54u 0 20n
+  tran 40n 46u 0 40n
   meas tran tstart when v(CLK)=0.5 rise=4
-  meas tran tstop when v(CLK)=0.5 rise=13
-  let f_mhz = 9/(tstop - tstart)/1e6
+  meas tran tstop when v(CLK)=0.5 rise=9
+  let f_mhz = 5/(tstop - tstart)/1e6
 else
-  tran 20n 24u 0 20n
+  tran 20n 16u 0 20n
   meas tran tstart when v(CLK)=0.5 rise=4
-  meas tran tstop when v(CLK)=0.5 rise=16
-  let f_mhz = 12/(tstop - tstart)/1e6
+  meas tran tstop when v(CLK)=0.5 rise=12
+  let f_mhz = 8/(tstop - tstart)/1e6
 end
 print f_mhz
 meas tran iddavg avg i(vdda) from=tstart to=tstop
@@ -54,7 +57,7 @@ print idd_ua
 
 * replica sink current against its drain ramp
 let isink = -i(vkneesa)
-meas tran isink_top find isink at=23u
+meas tran isink_top find isink at=15u
 let knee_level = 0.99*isink_top
 meas tran knee_v find v(kneesa) when isink=knee_level cross=1
 

@@ -13,18 +13,23 @@ xdut VDDA VDDD 0 IREF VREFH VREFL EN RANGE D0 D1 D2 D3 D4 D5 D6 CLK derelax
 .save v(CLK)
 
 .control
-* range 2 takes eight periods of 4 us
-set periods = 10
-set tstop = 22u
+* Five periods a window: the two ends differ by about 100 ppm, and a window of five periods
+* reads a frequency to a few ppm. Each run ends after the window's last edge at 0.85 MHz in
+* range 1 and 0.2125 MHz in range 2, the untrimmed rows' least frequencies. Range 2 ramps four
+* times slower, so its steps may be twice as long.
+set periods = 5
+set tstop = 17u
+set maxstep = 20n
 if range2 > 0
-  set periods = 8
-  set tstop = 48u
+  set periods = 4
+  set tstop = 34u
+  set maxstep = 40n
 end
 let last = $periods + 1
 * Each window starts 9 us in, after the bias settling that lengthens the first periods.
 * low end of the range
 alter vdda dc=3.0
-tran 20n $tstop 0 20n
+tran 20n $tstop 0 $maxstep
 meas tran tlowfirst when v(CLK)=0.5 rise=1 td=9u
 meas tran tlowlast when v(CLK)=0.5 rise=$&last td=9u
 let f_low_mhz = $periods/(tlowlast - tlowfirst)/1e6
@@ -34,7 +39,7 @@ destroy all
 
 * high end of the range
 alter vdda dc=3.6
-tran 20n $tstop 0 20n
+tran 20n $tstop 0 $maxstep
 meas tran thighfirst when v(CLK)=0.5 rise=1 td=9u
 meas tran thighlast when v(CLK)=0.5 rise=$&last td=9u
 let f_high_mhz = $periods/(thighlast - thighfirst)/1e6

@@ -68,8 +68,8 @@ def main(argv=None):
         print(f"drift_grid: {corner}, {temperatures.size} temperatures")
         for temperature, frequency in zip(temperatures, frequencies):
             print(f"  {temperature:6g} C  {frequency / 1e6:.6f} MHz")
-    print(f"| corner | box, {options.step:g} C grid (ppm/C) | box, bench's six (ppm/C) "
-          f"| slope, {options.step:g} C grid (ppm/C) | slope, bench's six (ppm/C) |")
+    print(f"| corner | box, {options.step:g} C grid (ppm/C) | box, six at 25 C steps (ppm/C) "
+          f"| slope, {options.step:g} C grid (ppm/C) | slope, six at 25 C steps (ppm/C) |")
     print("|---|---|---|---|---|")
     for corner, _, _, result in rows:
         print(f"| {corner} | {result['grid_box']:.2f} | {result['bench_box']:.2f} "

@@ -1,9 +1,17 @@
-"""Real-number model parameters from block simulations, and the model against the transistors"""
+"""The real-number model against the transistors, and its parameters from block simulations
+
+In CI the bench takes the committed parameters of its corner (model/params), refuses them
+unless they name the digest of the sources they would be simulated from, and compares the
+model with whole-circuit transients. With --characterise it first simulates the blocks and
+writes the parameters afresh, which `make model-run` does before `make model-params`.
+"""
 
 import argparse
+import fcntl
 import os
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -41,8 +49,9 @@ LOWEST_MID_FREQUENCY = {1: 0.85e6, 2: 0.2125e6}
 # a ppm, so two periods after the window opens are enough there.
 CORE_PERIODS = {1: 4, 2: 2}
 
-# A range-2 point costs about five of range 1 over four periods, so its window holds two.
-POINT_PERIODS = {1: 4, 2: 2}
+# The period repeats to a few ppm once the bias has settled, so two periods suffice against
+# the 1% that the model must meet. A range-2 point costs about five of range 1 over four periods.
+POINT_PERIODS = {1: 2, 2: 2}
 
 # Rough seconds on one core, only to queue the longest runs first. A simulated microsecond
 # of range 1 costs about twice one of range 2, for its four times as many regenerations, and
@@ -50,6 +59,14 @@ POINT_PERIODS = {1: 4, 2: 2}
 TRANSIENT_EFFORT = {1: 10e6, 2: 4.5e6}
 FOLD_EFFORT = {True: 300.0, False: 100.0}
 DAC_EFFORT = 50.0
+
+
+# Simulations that may run on the machine at once, the bench's own and signoff's together.
+# On an 8-core machine one run took 40 s alone, 48 s each with five at once, 63 s with six
+# and 188 s with eight (design notes, "Run limit on a slower machine"), so the bench starts a
+# simulation only while fewer than five run. Its three corners wait on one lock.
+MACHINE_RUNS = int(os.environ.get("DERELAX_MACHINE_RUNS", "5"))
+LOCK = Path(tempfile.gettempdir()) / "derelax_model_bench.lock"
 
 
 class ModelError(RuntimeError):
@@ -127,16 +144,40 @@ def write_deck(corner, top, run):
     return folder
 
 
+def running_simulations():
+    """ngspice processes on the machine."""
+    count = 0
+    for name in Path("/proc").glob("[0-9]*/comm"):
+        try:
+            count += name.read_text().strip() == "ngspice"
+        except OSError:
+            pass
+    return count
+
+
+def start_when_free(command, **options):
+    """Start a simulation once fewer than MACHINE_RUNS run, one starter at a time."""
+    with open(LOCK, "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        while running_simulations() >= MACHINE_RUNS:
+            time.sleep(2)
+        process = subprocess.Popen(command, **options)
+        # let the new process show before the next starter counts
+        time.sleep(1)
+    return process
+
+
 def simulate(corner, top, run):
     folder = write_deck(corner, top, run)
-    started = time.monotonic()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+        process = start_when_free(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=environment)
+        started = time.monotonic()
+        returncode = process.wait()
     text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "failed!" in text or "\nError" in text or "error:" in text.lower():
-        raise ModelError(f"{run.name}: ngspice failed (exit {result.returncode}), see {folder / 'run.log'}")
+    if returncode != 0 or "failed!" in text or "\nError" in text or "error:" in text.lower():
+        raise ModelError(f"{run.name}: ngspice failed (exit {returncode}), see {folder / 'run.log'}")
     print(f"model: {run.name} done in {time.monotonic() - started:.0f} s", flush=True)
     return folder
 
@@ -170,13 +211,28 @@ def effort(run):
     return run.params["stop"] * TRANSIENT_EFFORT[run.params["range2"] + 1]
 
 
-def plan(corner):
-    """Every simulation of one corner: the whole-circuit points, the running core and the block sweeps."""
-    runs = []
-    for code, celsius, vdda, number in POINTS:
-        runs.append(Run(point_name(code, celsius, vdda, number), "model_point.sp", celsius, vdda,
-                        {"code": code, "range2": number - 1, "periods": POINT_PERIODS[number],
-                         "stop": stop_time(code, number, POINT_PERIODS[number])}))
+def point_runs():
+    """The whole-circuit transients that the model is compared with."""
+    return [Run(point_name(code, celsius, vdda, number), "model_point.sp", celsius, vdda,
+                {"code": code, "range2": number - 1, "periods": POINT_PERIODS[number],
+                 "stop": stop_time(code, number, POINT_PERIODS[number])})
+            for code, celsius, vdda, number in POINTS]
+
+
+def longest_first(runs):
+    """One run a name, queued longest first, because the last runs set the bench's time."""
+    unique = {}
+    for run in sorted(runs, key=lambda run: -effort(run)):
+        unique.setdefault(run.name, run)
+    return list(unique.values())
+
+
+def plan(corner, characterise=True):
+    """Every simulation of one corner: the whole-circuit points, and to characterise, the running
+    core and the block sweeps."""
+    runs = point_runs()
+    if not characterise:
+        return longest_first(runs)
 
     # Run the core over temperature, and in range 2 over supply too for the switch resistance
     for number in RANGES:
@@ -198,11 +254,7 @@ def plan(corner):
     runs.append(Run(fold_name(ROOM, corner.vdda, 2), "model_fold.sp", ROOM, corner.vdda,
                     {"code": MID_CODE, "range2": 1}))
 
-    # Queue the longest first, because the last runs set the bench's time
-    unique = {}
-    for run in sorted(runs, key=lambda run: -effort(run)):
-        unique.setdefault(run.name, run)
-    return list(unique.values())
+    return longest_first(runs)
 
 
 def dac_ratios(folder):
@@ -407,26 +459,42 @@ def records(corner, model_codes):
     return float(np.max(np.abs(model_codes[:, 2]))), float(np.max(np.abs(model_codes[:, 3])))
 
 
+def committed(corner, folder):
+    """The committed parameter file of the corner, if it names the digest of this tree."""
+    path = Path(folder) / f"{corner.name}.params"
+    tree = digest.check([path])
+    print(f"model: parameters {path}, simulated from sources {tree[:12]}", flush=True)
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=3, help="simulations run at once, one thread each")
+    parser.add_argument("--jobs", type=int, default=3,
+                        help="simulations of the corner run at once, one thread each, within MACHINE_RUNS")
+    parser.add_argument("--characterise", action="store_true",
+                        help="simulate the blocks and write the parameters afresh")
+    parser.add_argument("--params", default=str(ROOT / "model" / "params"),
+                        help="folder of the committed parameters, one file a corner")
     options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
         sources = digest.digest()
         print(f"model: sources {sources[:12]}", flush=True)
+        if not options.characterise:
+            params = committed(corner, options.params)
         top = top_level(corner)
-        runs = plan(corner)
+        runs = plan(corner, options.characterise)
         print(f"model: {corner.name}, {len(runs)} simulations, {options.jobs} at a time", flush=True)
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             folders = dict(zip((run.name for run in runs),
                                pool.map(lambda run: simulate(corner, top, run), runs)))
 
-        # Refuse parameters from a tree that changed while the simulations ran
+        # Refuse a tree that changed while the simulations ran
         if digest.digest() != sources:
-            raise ModelError("the simulated sources changed during the run, so the parameters "
+            raise ModelError("the simulated sources changed during the run, so the figures "
                              "belong to no one tree")
-        params = parameters(corner, folders, sources)
+        if options.characterise:
+            params = parameters(corner, folders, sources)
         model_points, model_codes = run_model(corner, params)
         errors = compare(corner, folders, model_points)
         dnl, inl = records(corner, model_codes)

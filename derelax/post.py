@@ -17,7 +17,7 @@ def run_folder():
     return Path(folder)
 
 
-def drift_points(folder, edges=11, settled_ppm=20.0):
+def drift_points(folder, edges=6, settled_ppm=20.0):
     """Temperatures and frequencies of one drift run, each window checked for settling."""
     plan = measure.tagged(folder / "run.log", "drift_plan", 2)
     points = measure.tagged(folder / "run.log", "drift_point", 2)

@@ -236,19 +236,43 @@ Range-2 drift run length
    the four end and inner points is the box of the six to within the curve's bend.
 
 Run limit on a slower machine
-   A clean-clone run of ``.ci/run`` on commit 872b134 (2026-12-22, 8 cores of an Intel Xeon at
-   2.00 GHz, empty HOME) was stopped after 46 minutes. ``drift`` at tt, slow and fast reached
-   only 35 to 60 C before signoff's 30-minute run limit ended it, and the whole search at tt
-   took 29 minutes. The model bench then ran four simulations a corner, so three corners put
-   twelve runs beside the other benches. The circuit is not what costs more: on the same
-   machine with five runs at a time, the first temperature of ``drift`` at tt took 5.4 minutes
-   on the core of 239b93c and 5.9 minutes on the core with the range-2 devices, and without C2,
-   its gates and hold devices also 5.9 minutes (scratch runs of 2026-12-22). ``osc`` at tt took
-   364 s and 357 s. In the clean-clone runs of 239b93c on earlier machines a whole ``drift`` of
-   six temperatures took 17 to 19 minutes. The benches therefore have too little margin for this
-   machine: ``drift`` (six temperatures) and ``trim`` need to be split or shortened so that each
-   run stays well inside the limit here, and the model bench is back at three simulations a
-   corner.
+   A clean-clone run of ``.ci/run`` on commit 872b134 (2026-12-22, a machine that reports 8
+   cores of an Intel Xeon at 2.00 GHz, empty HOME) was stopped after 46 minutes, and the
+   project's own CI run of f0b610e ran out of its 7,200 s: ``drift``, ``trim`` and the model
+   bench passed the 30-minute run limit at every corner, and ``osc`` in range 2 at slow gave no
+   value.
+
+   Cause, found on 2026-12-23 on the same kind of machine. The machine does not do eight
+   simulations' work at once. One 3 us run of the whole circuit (``osc`` at tt, one thread)
+   took 40 s alone, 45 s each with four copies at once, 48 s with five, 63 s with six and
+   188 s with eight. The CI run held signoff's six benches and the model bench's three
+   simulations a corner, up to fifteen at once, so every run crawled. A census of the benches
+   at tt with four at a time then showed where the work is: a ``drift_dc`` sample took about
+   12 minutes, 8 of them at -40 C, where each half sweep started with dynamic gmin stepping
+   (about 9,000 Newton iterations, 45 s) and met two to four more points that needed it. The
+   model bench's own block simulations took about 80 minutes of one core a corner, and
+   ``drift`` at six temperatures of 23.4 us about 29 minutes.
+
+   Mends, none of which eases a limit or a row:
+
+   - signoff runs five benches at a time, and the model bench starts a simulation only while
+     fewer than five run on the machine (a lock and a count of ngspice processes).
+   - CI's model bench compares the model with its committed parameters, after refusing them
+     unless they name the digest of the tree (see "Committed parameters in CI" under Model).
+     ``make model-run`` characterises afresh; its points now take two periods instead of four.
+   - ``drift_dc`` starts each sweep from hints for every node outside the extracted core,
+     generated from the nominal circuit's operating points (``make drift-dc-nodesets``): the
+     first operating point then takes 65 Newton iterations in place of about 9,000, in another
+     mismatch sample than the hints came from. Steps of 1 mV (2.5 nA near the folds) met two
+     points a half that needed gmin stepping at -40 C, where 2 mV steps met four to five.
+   - ``drift`` runs four temperatures (-40, 1.67, 43.33 and 85 C) and a window of five periods,
+     9 us + 6.5/fmin a temperature. Over the 5 C grid of "Drift over a finer grid" the box of
+     the six temperatures at 25 C steps came within 3.4% of the grid's; a box of four
+     temperatures may miss more of a bend between them, which ``make drift-grid`` (the grid
+     beside the six 25 C steps) shows.
+   - ``osc`` takes eight periods in range 1 (16 us) and five in range 2 (46 us, ending by
+     44.2 us at the row's least 0.2125 MHz; the 54 us run had ended before its thirteenth
+     edge at slow), and ``supply`` five periods a window in range 1 and four in range 2.
 
 Tool fact: corners of a bench
    ``signoff sim CONFIG BENCH --corner ...`` runs every row of the bench at the corners given,
@@ -653,12 +677,13 @@ Long runs on a loaded machine
 Drift over a finer grid
    ``drift`` takes its temperatures from deck parameters: from ``tfirst`` to ``tlast`` in
    steps of ``tstep``, of which a run takes every ``chunks``-th step from the ``chunk``-th on.
-   The defaults give the bench's six temperatures. ``make drift-grid`` runs the 5 C grid
+   The defaults gave the bench six temperatures at 25 C steps until 2026-12-23 and give four
+   now (see "Run limit on a slower machine"). ``make drift-grid`` runs the 5 C grid
    (-40 to 85 C, 26 temperatures) at tt, slow and fast in six chunks a corner, each in its own
    run folder under ``build/drift_grid``, and ``derelax.drift_grid`` then refuses the grid
    unless every temperature has exactly one value with a settled window. It prints each
    corner's frequencies and the box figure and slope of the whole grid beside those of the
-   bench's own six temperatures, which lie on the grid. ``GRID_CORNERS``, ``GRID_CHUNK`` and
+   six temperatures at 25 C steps, which lie on the grid. ``GRID_CORNERS``, ``GRID_CHUNK`` and
    ``GRID_JOBS`` pick corners, chunks and parallel runs, so that the grid can be spread out.
    A temperature costs 3 to 3.5 minutes of one core, so the grid takes about 4 hours of one
    core, or about 90 minutes with three jobs. A chunk of two temperatures at the slow corner
@@ -1105,6 +1130,19 @@ Parameters of another tree
    that digest changed during the run. ``make model-params`` refuses a run whose digest differs
    from the tree's, and the logic bench stops before it compiles, naming ``make model-params``,
    when any parameter file's digest differs from the tree's.
+
+Committed parameters in CI
+   The model bench in CI took about 80 minutes of one core a corner, most of it in the block
+   simulations that write the parameters (running core, folds, DAC sweeps), which are the same
+   simulations of the same sources whenever the digest matches. CI's bench now takes the
+   committed file of its corner from ``model/params``, refuses it (and fails) unless it names
+   the digest of the tree, and compares the model with the eleven whole-circuit points alone.
+   ``make model-run`` runs the bench with ``--characterise`` at every corner
+   (``bench/model_params.toml``), which simulates the blocks, writes fresh parameters and
+   compares them with the same points; ``make model-params`` copies them. A change to any
+   source of the digest therefore stops CI's model and logic benches until both are run.
+   The points' windows hold two periods where they held four: the period repeats to a few ppm
+   once the bias has settled, against the 1% that the model must meet.
 
 Points between the calibration points
    Every whole-circuit point of the model bench sat at -40, 27 or 85 C and at 3.0 or 3.6 V,

@@ -22,7 +22,7 @@ def write_chunks(folder, corner="slow", chunks=6, skip=()):
         lines = [f"drift_plan {len(temperatures)} 1e6"]
         for celsius in temperatures:
             offset = frequency(celsius) - 1e6
-            lines += [f"drift_point {celsius:g} {offset:.6g}", f"drift_edges {celsius:g} " + " ".join(["0"] * 11)]
+            lines += [f"drift_point {celsius:g} {offset:.6g}", f"drift_edges {celsius:g} " + " ".join(["0"] * 6)]
         (run / "run.log").write_text("\n".join(lines) + "\n")
 
 

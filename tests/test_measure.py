@@ -196,7 +196,7 @@ DRIFT_OFFSETS = {-40: 8000, -15: 3000, 10: 0, 35: -1000, 60: 1000, 85: 5500}
 DRIFT_CHANGES = {-40: 3.1, -15: -2, 10: 0, 35: 12.5, 60: -19.5, 85: 1}
 
 
-def bow_ps(change_ppm, frequency, edges=11):
+def bow_ps(change_ppm, frequency, edges=6):
     """Edge distances from the chord, in ps, of a period that moves by change_ppm across the window."""
     square = change_ppm * 1e-6 / frequency / (2 * (edges - 2))
     k = np.arange(edges)

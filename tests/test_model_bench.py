@@ -260,3 +260,22 @@ def test_environment_without_a_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(model_bench.ModelError):
         model_bench.Corner.from_environment()
+
+
+# The CI comparison against the committed parameters
+
+def test_comparison_plan_runs_the_points_alone(tmp_path):
+    runs = model_bench.plan(corner(tmp_path, "tt", 27.0, 3.3), characterise=False)
+    assert sorted(run.name for run in runs) == sorted(model_bench.point_name(*point) for point in model_bench.POINTS)
+    assert all(run.deck == "model_point.sp" for run in runs)
+
+
+def test_committed_parameters_of_another_tree_are_refused(tmp_path):
+    (tmp_path / "tt.params").write_text("# sources sha256 " + "0" * 64 + "\ncorner tt\n")
+    with pytest.raises(model_bench.digest.DigestError):
+        model_bench.committed(corner(tmp_path, "tt", 27.0, 3.3), tmp_path)
+
+
+def test_committed_parameters_must_exist(tmp_path):
+    with pytest.raises(model_bench.digest.DigestError):
+        model_bench.committed(corner(tmp_path, "tt", 27.0, 3.3), tmp_path)

@@ -101,12 +101,14 @@ core's isolated wells, so that item stays open with its reason on the pending li
 lvs` runs the kit's KLayout deck in its place and reports a match. The crossings of the
 specification's ranges are in `doc/crossings.rst`.
 
-The `model` bench takes the real-number model's parameters from block simulations at each corner
-(the DAC's current over code, fold sweeps of both switching thresholds and the charging current,
-and the running core's capacitance and switching delay at -40, 27 and 85 C) and compares the
-model with seven whole-circuit transients. Five meet every code end with every temperature end and
-both supply ends, and two lie between those temperatures and supplies (code 32 at -5 C and 3.45 V,
-code 96 at 55 C and 3.15 V). In the run above its largest error was 0.286, 0.311 and 0.343% at
+The real-number model's parameters come from block simulations at each corner (the DAC's
+current over code, fold sweeps of both switching thresholds and the charging current, and the
+running core's capacitance and switching delay at -40, 27 and 85 C, in range 2 over supply too),
+which `make model-run` runs and `make model-params` copies into `model/params`. CI's `model`
+bench refuses those files unless they name the digest of the tree's sources, and compares the
+model with eleven whole-circuit transients. In range 1 five meet every code end with every
+temperature end and both supply ends, and two lie between those temperatures and supplies (code
+32 at -5 C and 3.45 V, code 96 at 55 C and 3.15 V); range 2 has four. In the run above its largest error was 0.286, 0.311 and 0.343% at
 fast, tt and slow, with the model slowest against the transistors at code 127. The committed
 parameters come from a model run of the same sources (`signoff sim signoff/derelax.toml model`
 on commit 7cb3a0d), and the logic bench's parameter files carry the digest of the sources that

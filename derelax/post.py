@@ -52,9 +52,10 @@ def drift(folder):
             "drift_slope_ppm_per_c": measure.drift_slope(celsius, frequencies)}
 
 
-def fold_table(*paths):
+def fold_table(*paths, joined=True):
     """A fold sweep in rising order of the drive current, from one whole sweep or from two
-    halves that both start at zero drive current, the falling half first."""
+    halves, the falling half first. Joined halves both start at zero drive current; halves
+    that are not joined start on either side of it, the falling half below the rising one."""
     # wrdata gives the sweep variable before each vector
     tables = [measure.table(path, 8) for path in paths]
     if len(tables) == 1:
@@ -62,15 +63,20 @@ def fold_table(*paths):
     if len(tables) != 2:
         raise measure.MeasureError(f"{len(tables)} fold sweeps given, one whole sweep or two halves wanted")
     falling, rising = tables
-    if not np.isclose(falling[0, 1], rising[0, 1], rtol=0, atol=1e-12):
+    if joined:
+        if not np.isclose(falling[0, 1], rising[0, 1], rtol=0, atol=1e-12):
+            raise measure.MeasureError(f"the halves of the fold sweep start at {falling[0, 1] * 1e6:.4f} and "
+                                       f"{rising[0, 1] * 1e6:.4f} uA, one point wanted")
+        return np.vstack([falling[::-1], rising[1:]])
+    if not falling[0, 1] < 0 < rising[0, 1]:
         raise measure.MeasureError(f"the halves of the fold sweep start at {falling[0, 1] * 1e6:.4f} and "
-                                   f"{rising[0, 1] * 1e6:.4f} uA, one point wanted")
-    return np.vstack([falling[::-1], rising[1:]])
+                                   f"{rising[0, 1] * 1e6:.4f} uA, below and above zero wanted")
+    return np.vstack([falling[::-1], rising])
 
 
-def fold_figures(*paths):
+def fold_figures(*paths, joined=True):
     """Both switching thresholds and the charging current from one fold sweep."""
-    data = fold_table(*paths)
+    data = fold_table(*paths, joined=joined)
     amps, volts, sinks = data[:, 1], data[:, 3], np.abs(data[:, 5]) + np.abs(data[:, 7])
     upper = measure.fold(amps, volts)
     lower = -measure.fold(amps, -volts)
@@ -82,7 +88,8 @@ def fold_figures(*paths):
 def drift_dc(folder, temperatures=(-40, 27, 85)):
     frequencies = []
     for celsius in temperatures:
-        upper, lower, current = fold_figures(folder / f"fold_falling_{celsius}", folder / f"fold_rising_{celsius}")
+        upper, lower, current = fold_figures(folder / f"fold_falling_{celsius}", folder / f"fold_rising_{celsius}",
+                                             joined=False)
         print(f"drift_dc: {celsius} C thresholds {upper * 1e3:.2f} and {lower * 1e3:.2f} mV, sink current {current * 1e6:.4f} uA")
         frequencies.append(current / (upper - lower))
     return {"drift_ppm_per_c": measure.box_drift(temperatures, frequencies),

@@ -260,11 +260,14 @@ Run limit on a slower machine
    - CI's model bench compares the model with its committed parameters, after refusing them
      unless they name the digest of the tree (see "Committed parameters in CI" under Model).
      ``make model-run`` characterises afresh; its points now take two periods instead of four.
-   - ``drift_dc`` starts each sweep from hints for every node outside the extracted core,
-     generated from the nominal circuit's operating points (``make drift-dc-nodesets``): the
-     first operating point then takes 65 Newton iterations in place of about 9,000, in another
-     mismatch sample than the hints came from. Steps of 1 mV (2.5 nA near the folds) met two
-     points a half that needed gmin stepping at -40 C, where 2 mV steps met four to five.
+   - ``drift_dc`` starts each half sweep at 1.08 uA of drive instead of zero, from hints for
+     every node outside the extracted core (``make drift-dc-nodesets``, generated from the
+     nominal circuit's operating points there). About zero drive the sweeps' Newton steps failed
+     into gmin stepping two to three times a half at -40 C, and the first operating point could
+     land on either side of the cell: in one sample at 27 C it put XA at 2.34 V against the
+     1.88 V of fold.inc's hint. A half started at -1.08 uA had its first operating point and
+     two more points in gmin stepping, where the whole half had five. The folds lie near 4 uA,
+     well outside the part left out.
    - ``drift`` runs four temperatures (-40, 1.67, 43.33 and 85 C) and a window of five periods,
      9 us + 6.5/fmin a temperature. Over the 5 C grid of "Drift over a finer grid" the box of
      the six temperatures at 25 C steps came within 3.4% of the grid's; a box of four

@@ -322,10 +322,33 @@ def write_halves(folder, name, amps, volts, current=5e-6):
     np.savetxt(folder / f"{name.format('rising')}", fold_columns(amps[zero:], volts[zero:], current))
 
 
+def write_apart(folder, name, amps, volts, current=5e-6, start=1.08e-6):
+    """The two halves as drift_dc writes them, each from `start` of drive current outwards."""
+    falling, rising = amps <= -start, amps >= start
+    np.savetxt(folder / f"{name.format('falling')}", fold_columns(amps[falling][::-1], volts[falling][::-1], current))
+    np.savetxt(folder / f"{name.format('rising')}", fold_columns(amps[rising], volts[rising], current))
+
+
 def write_folds(folder, heights, current=5e-6):
     for celsius, height in heights.items():
         amps, volts = s_curve(height=height)
-        write_halves(folder, f"fold_{{}}_{celsius}", amps, volts, current)
+        write_apart(folder, f"fold_{{}}_{celsius}", amps, volts, current)
+
+
+def test_fold_halves_apart_give_the_whole_sweep(tmp_path):
+    amps, volts = s_curve(height=0.47)
+    np.savetxt(tmp_path / "whole", fold_columns(amps, volts))
+    write_apart(tmp_path, "{}", amps, volts)
+    whole = post.fold_figures(tmp_path / "whole")
+    apart = post.fold_figures(tmp_path / "falling", tmp_path / "rising", joined=False)
+    assert apart == pytest.approx(whole, abs=1e-12)
+
+
+def test_fold_halves_apart_in_the_wrong_order_fail(tmp_path):
+    amps, volts = s_curve()
+    write_apart(tmp_path, "{}", amps, volts)
+    with pytest.raises(measure.MeasureError):
+        post.fold_figures(tmp_path / "rising", tmp_path / "falling", joined=False)
 
 
 def test_fold_halves_give_the_whole_sweep(tmp_path):

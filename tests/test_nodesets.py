@@ -6,8 +6,9 @@ from derelax import nodesets
 
 
 def write_points(folder, values):
-    for temperature, listing in zip(nodesets.TEMPERATURES, values):
-        (folder / f"op_{temperature:g}").write_text(listing)
+    for side, listings in zip(nodesets.SIDES, values):
+        for temperature, listing in zip(nodesets.TEMPERATURES, listings):
+            (folder / f"op_{side}_{temperature:g}").write_text(listing)
 
 
 def test_quadratic_passes_through_the_three_points():
@@ -17,18 +18,15 @@ def test_quadratic_passes_through_the_three_points():
         assert a + b * t + c * t * t == pytest.approx(value, abs=1e-12)
 
 
-def test_nodesets_leave_out_core_and_hinted_nodes(tmp_path):
-    listing = "xbias.nt = {}\nxcore.a_1_2# = 1\nxa = 2\n@m.x1[id] = 3\nv(vdda)#branch = 4\n"
-    write_points(tmp_path, [listing.format(value) for value in (0.4, 0.5, 0.7)])
-    fold = tmp_path / "fold.inc"
-    fold.write_text(".nodeset v(XA)=1.877 v(EA)=1.11\n")
-    lines = nodesets.nodesets(tmp_path, fold)
-    assert len(lines) == 1 and lines[0].startswith(".nodeset v(xbias.nt)={")
+def test_nodesets_leave_out_core_and_device_nodes(tmp_path):
+    listing = "xbias.nt = {}\nxcore.a_1_2 = 1\n@m.x1[id] = 3\nv(vdda)#branch = 4\n"
+    write_points(tmp_path, [[listing.format(value) for value in (0.4, 0.5, 0.7)],
+                            [listing.format(value) for value in (0.6, 0.5, 0.3)]])
+    lines = nodesets.nodesets(tmp_path)
+    assert len(lines) == 1 and lines[0].startswith(".nodeset v(xbias.nt)={side < 0 ? (")
 
 
-def test_nodesets_refuse_a_node_missing_at_one_temperature(tmp_path):
-    write_points(tmp_path, ["n1 = 1\nn2 = 2\n", "n1 = 1\n", "n1 = 1\nn2 = 2\n"])
-    fold = tmp_path / "fold.inc"
-    fold.write_text("")
+def test_nodesets_refuse_a_node_missing_on_one_side(tmp_path):
+    write_points(tmp_path, [["n1 = 1\nn2 = 2\n"] * 3, ["n1 = 1\n", "n1 = 1\nn2 = 2\n", "n1 = 1\nn2 = 2\n"]])
     with pytest.raises(nodesets.NodesetError):
-        nodesets.nodesets(tmp_path, fold)
+        nodesets.nodesets(tmp_path)

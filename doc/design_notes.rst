@@ -277,6 +277,28 @@ Run limit on a slower machine
      44.2 us at the row's least 0.2125 MHz; the 54 us run had ended before its thirteenth
      edge at slow), and ``supply`` five periods a window in range 1 and four in range 2.
 
+Search past the run limit under CI load
+   A clean-clone run of ``.ci/run`` on commit 9e7e95a (2026-12-23, five benches at a time) was
+   stopped after 34 minutes. ``osc`` took 4.9, 4.7 and 5.5 minutes at tt, slow and fast and
+   ``drift`` (four temperatures, five-period windows) 18.8 and 16.8 minutes at tt and slow, but
+   the three whole searches of ``trim`` reached the 30-minute run limit without DONE. Under
+   that load the whole circuit costs about 17 s of one core a simulated microsecond, and a
+   search runs about 150 us, so ``trim`` needs a simulation about twice as cheap.
+
+   Levers tried on the first 8 us of the search, four runs at a time (scratch runs of
+   2026-12-23, commit 9e7e95a): the crystal at 1 MHz instead of 32 MHz gave the same 3,682
+   accepted points, so its events force no analog steps; a 40 ns maximum step gave 3,621;
+   reltol 2e-4 cut the transient iterations by 17% (13,364 against 16,095); chgtol 1e-15 cut
+   them by 19% at tt and gave 12,296 and 13,311 at slow and fast, but the whole search at fast
+   then stopped at 30.1 us with 'timestep too small' at XDR2, and chgtol 1e-15 with reltol
+   2e-4 stopped at tt 1.4 us in at ENAB. Device loads are about 80% of a run, and the bias
+   bank's 90 and the DAC's 51 two-device units are 282 of the 483 hv PMOS. Written as single
+   instances with m, they cut a 6-us ``osc`` run by 38% (scratch, 2026-12-22), but such copies
+   share one mismatch draw (see "Reference copies drawn with m"), so that is no netlist for the
+   mismatch benches. The output stage's copy (30 units for IBO) needs no unit matching, and
+   fewer, wider devices there would take part of that saving without touching the DAC's
+   ratio; it changes the model's sources, so it waits for a characterisation run.
+
 Tool fact: corners of a bench
    ``signoff sim CONFIG BENCH --corner ...`` runs every row of the bench at the corners given,
    including rows that carry their own ``at``. ``drift --corner tt,slow,fast`` therefore also

@@ -183,12 +183,15 @@ benches; later commits change only documents, a Makefile comment and a pending r
 derelax `SIGNOFF PASS` and mvib_core `SIGNOFF OPEN` (LVS only) in 2,694 s (45 minutes) of wall
 time for `make test` and 272 core-minutes, with `drift` at fast its longest run (17.5 minutes).
 
-The second range has not yet passed a clean-clone run. Two runs of `.ci/run` were made on
-2026-12-22 on a machine of 8 cores of an Intel Xeon at 2.00 GHz, on commits 872b134 and f8304e9,
-and neither finished. The run of 872b134 was stopped after 46 minutes of wall time. By then
-signoff's 30-minute run limit had stopped `drift` at tt, slow and fast at 35 to 60 C, and the
-search at tt had taken 29 minutes. The run of f8304e9, started at 21:30, was stopped at 21:54,
-24 minutes in. Its `drift` runs had reached -15 C at every corner after about 17 minutes, so they
-too would have passed the limit. On this machine the first temperature of `drift` at tt took
-5.4 minutes on the core of 239b93c and 5.9 minutes on the present one (design notes, "Run limit
-on a slower machine"). The benches need more margin before a run can pass here.
+The second range has not yet passed a clean-clone run, and the project's own CI run of f0b610e
+ran out of its 7,200 s. On the present machines (8 reported cores of an Intel Xeon at 2.00 GHz)
+the work of eight simulations at once is less than that of five: one 3 us run of the whole
+circuit took 40 s alone, 48 s each with five at once and 188 s with eight (design notes, "Run
+limit on a slower machine"). signoff therefore runs five benches at a time, and the model bench
+starts its simulations only while fewer than five run. Even so, a clean-clone run of commit
+9e7e95a (2026-12-23) was stopped after 34 minutes: the three whole searches of `trim` had reached
+the 30-minute run limit without DONE, while `osc` took 4.7 to 5.5 minutes a corner and `drift`
+16.8 and 18.8 minutes at slow and tt. Under that load the whole circuit costs about 17 s of one
+core a simulated microsecond, and a search is about 150 us, so `trim` needs a whole-circuit
+simulation about twice as cheap before CI can pass here; the levers measured so far are in the
+design notes.

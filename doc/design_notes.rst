@@ -235,6 +235,14 @@ Range-2 drift run length
    of 230 kHz after the start. In the six-temperature run f rose monotonically, so the box of
    the four end and inner points is the box of the six to within the curve's bend.
 
+Range 2 at slow and fast
+   ``make range2-corners`` (``signoff sim`` of 2026-12-23 on commit 4d80073, four temperatures
+   and five-period windows) gave range 2's drift as 7.98 ppm/C at slow and 2.24 ppm/C at fast,
+   against 150. The whole search in range 2 at slow found code 88 and 0.24973 MHz, DONE at
+   152.94 us, within 1% of 250 kHz. At fast it stopped 111.0 us in with 'timestep too small' at
+   the replica diode XDR2, so range 2's search has no figure at fast yet; a run with a 20 ns
+   maximum step in place of 40 ns was started to tell whether the step is the cause.
+
 Run limit on a slower machine
    A clean-clone run of ``.ci/run`` on commit 872b134 (2026-12-22, a machine that reports 8
    cores of an Intel Xeon at 2.00 GHz, empty HOME) was stopped after 46 minutes, and the
@@ -283,7 +291,10 @@ Search past the run limit under CI load
    ``drift`` (four temperatures, five-period windows) 18.8 and 16.8 minutes at tt and slow, but
    the three whole searches of ``trim`` reached the 30-minute run limit without DONE. Under
    that load the whole circuit costs about 17 s of one core a simulated microsecond, and a
-   search runs about 150 us, so ``trim`` needs a simulation about twice as cheap.
+   search runs about 150 us, so ``trim`` needs a simulation about twice as cheap. The whole
+   search at tt alone with three or four other runs on the machine took 34.4 minutes and found
+   code 67, 1.00096 MHz, DONE at 137.13 us (scratch run of 2026-12-23 on the netlists of
+   9e7e95a).
 
    Levers tried on the first 8 us of the search, four runs at a time (scratch runs of
    2026-12-23, commit 9e7e95a): the crystal at 1 MHz instead of 32 MHz gave the same 3,682

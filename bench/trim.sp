@@ -7,7 +7,9 @@ derelax one full search with the trim logic co-simulated
 * the run ends this long after DONE rises, or at tlimit
 * Range 2's search waits 2 and 1 periods of 4 us where range 1 waits 8 and 2 of 1 us, and its
 * post needs nine periods of 4 us after DONE.
-.param tafter={13u + 29u*range2} tlimit={160u + 70u*range2} tmax={20n + 20n*range2}
+* A 40 ns maximum step in range 2 stopped the search at fast 111.0 us in with 'timestep too
+* small' at the replica diode XDR2; with 20 ns it found code 41 and 0.25028 MHz (2026-12-23).
+.param tafter={13u + 29u*range2} tlimit={160u + 70u*range2} tmax=20n
 .csparam range2={range2}
 .csparam tmax={tmax}
 .csparam tafter={tafter}

@@ -240,8 +240,14 @@ Range 2 at slow and fast
    and five-period windows) gave range 2's drift as 7.98 ppm/C at slow and 2.24 ppm/C at fast,
    against 150. The whole search in range 2 at slow found code 88 and 0.24973 MHz, DONE at
    152.94 us, within 1% of 250 kHz. At fast it stopped 111.0 us in with 'timestep too small' at
-   the replica diode XDR2, so range 2's search has no figure at fast yet; a run with a 20 ns
-   maximum step in place of 40 ns was started to tell whether the step is the cause.
+   the replica diode XDR2. With a 20 ns maximum step in place of range 2's 40 ns (``--at
+   tmax=2e-8``) the same search at fast found code 41 and 0.25028 MHz, DONE at 150.85 us, in
+   12.7 minutes, so ``trim`` now takes 20 ns steps in both ranges. With them the search in
+   range 2 found code 64 and 0.24948 MHz at tt (DONE at 145.72 us) and code 88 and 0.24974 MHz
+   at slow (152.94 us), in about 16 and 17 minutes with two to four other runs on the machine
+   (``signoff sim`` of 2026-12-23). Range 2's model points at tt gave 0.360% against the
+   committed parameters in CI's form of the model bench (0.314% in range 1), as in the
+   characterisation run of 7b530f3.
 
 Run limit on a slower machine
    A clean-clone run of ``.ci/run`` on commit 872b134 (2026-12-22, a machine that reports 8

@@ -458,5 +458,8 @@ DR16 below came from that review.
      - CI runs range 2's mid-code frequency at every corner, and its drift (four temperatures),
        search, supply sensitivity and RANGE edge at typical. ``make range2-corners`` runs its
        drift and search at slow and fast, and the design notes record them.
-     - A clean-clone CI run, which has not passed yet, with each bench's time in the README; ``make range2-corners`` in the design notes,
-       section "Second range".
+     - A clean-clone CI run, which has not passed yet: the run of 9e7e95a stopped with the
+       range-1 searches at the run limit (README, "Sign-off time"). ``make range2-corners`` in
+       the design notes, section "Second range" ("Range 2 at slow and fast"): drift at slow and
+       fast and the search at slow; the search at fast stopped at XDR2 and is on the pending
+       list.

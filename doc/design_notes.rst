@@ -312,9 +312,14 @@ Search past the run limit under CI load
    bank's 90 and the DAC's 51 two-device units are 282 of the 483 hv PMOS. Written as single
    instances with m, they cut a 6-us ``osc`` run by 38% (scratch, 2026-12-22), but such copies
    share one mismatch draw (see "Reference copies drawn with m"), so that is no netlist for the
-   mismatch benches. The output stage's copy (30 units for IBO) needs no unit matching, and
-   fewer, wider devices there would take part of that saving without touching the DAC's
-   ratio; it changes the model's sources, so it waits for a characterisation run.
+   mismatch benches. On the first 8 us of the trim deck (three runs at a time, the logic not
+   loaded in any of them, scratch runs of 2026-12-23), the output stage's 30 IBO units merged
+   into one instance took 4% off the device-load time, and the reference's 60 units merged as
+   well took 33% off (68 s against 102 s), at the same 13,000 Newton iterations. The output
+   stage's copy needs no unit matching; the reference's copy sets the DAC's ratio to IREF, so
+   drawing it with fewer, wider devices is a design change to weigh against the DAC's span and
+   its mismatch rows. Either changes the model's sources, so it waits for a characterisation
+   run (``make model-run``, about an hour with five runs at a time).
 
 Tool fact: corners of a bench
    ``signoff sim CONFIG BENCH --corner ...`` runs every row of the bench at the corners given,

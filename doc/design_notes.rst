@@ -321,6 +321,12 @@ Search past the run limit under CI load
    its mismatch rows. Either changes the model's sources, so it waits for a characterisation
    run (``make model-run``, about an hour with five runs at a time).
 
+Tool fact: threads of a scratch run
+   ngspice here is built with OpenMP and runs two threads unless ``set num_threads=1`` is in
+   its init file. signoff's own init sets it; the kit's ``.spiceinit`` does not, so a scratch
+   run started with the kit's init keeps two cores busy (seen with ``top -H`` on 2026-12-23).
+   Scratch timings here use an init file with ``set num_threads=1``.
+
 Tool fact: corners of a bench
    ``signoff sim CONFIG BENCH --corner ...`` runs every row of the bench at the corners given,
    including rows that carry their own ``at``. ``drift --corner tt,slow,fast`` therefore also

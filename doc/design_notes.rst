@@ -308,7 +308,11 @@ Search past the run limit under CI load
    reltol 2e-4 cut the transient iterations by 17% (13,364 against 16,095); chgtol 1e-15 cut
    them by 19% at tt and gave 12,296 and 13,311 at slow and fast, but the whole search at fast
    then stopped at 30.1 us with 'timestep too small' at XDR2, and chgtol 1e-15 with reltol
-   2e-4 stopped at tt 1.4 us in at ENAB. Device loads are about 80% of a run, and the bias
+   2e-4 stopped at tt 1.4 us in at ENAB. Over whole searches with three at a time (scratch
+   runs of 2026-12-23 on the netlists of 9e7e95a), reltol 2e-4 alone stopped at tt 33.6 us in
+   with 'timestep too small' at XDR2, and at slow and fast it found codes 91 and 43 (1.00046
+   and 1.00111 MHz) in 34.9 and 34.1 minutes, no shorter than the search at tt at the
+   sign-off tolerance. Device loads are about 80% of a run, and the bias
    bank's 90 and the DAC's 51 two-device units are 282 of the 483 hv PMOS. Written as single
    instances with m, they cut a 6-us ``osc`` run by 38% (scratch, 2026-12-22), but such copies
    share one mismatch draw (see "Reference copies drawn with m"), so that is no netlist for the

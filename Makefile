@@ -99,12 +99,9 @@ pending:
 	@echo "signoff/pending (figures not met yet, and parts not built yet):"
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-# Run at most five benches at a time
-# On a machine that reports 8 cores (2026-12-23, Intel Xeon at 2.00 GHz), one 3-us run of the
-# whole circuit took 40 s alone, 45 s each with four at once, 48 s with five, 63 s with six
-# and 188 s with eight (one thread each). Past five at once the machine does less work, not
-# more, so signoff runs five benches, and the model bench starts a simulation of its own
-# only while fewer than five run on the machine.
+# Run at most five benches at a time: past five simulations at once the machine did less
+# work, not more (design notes, "Run limit on a slower machine"); the model bench starts its
+# own only while fewer than five run.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 
 signoff: all

@@ -50,7 +50,7 @@ LOWEST_MID_FREQUENCY = {1: 0.85e6, 2: 0.2125e6}
 CORE_PERIODS = {1: 4, 2: 2}
 
 # The period repeats to a few ppm once the bias has settled, so two periods suffice against
-# the 1% that the model must meet. A range-2 point costs about five of range 1 over four periods.
+# the 1% that the model must meet.
 POINT_PERIODS = {1: 2, 2: 2}
 
 # Rough seconds on one core, only to queue the longest runs first. A simulated microsecond
@@ -61,10 +61,9 @@ FOLD_EFFORT = {True: 300.0, False: 100.0}
 DAC_EFFORT = 50.0
 
 
-# Simulations that may run on the machine at once, the bench's own and signoff's together.
-# On an 8-core machine one run took 40 s alone, 48 s each with five at once, 63 s with six
-# and 188 s with eight (design notes, "Run limit on a slower machine"), so the bench starts a
-# simulation only while fewer than five run. Its three corners wait on one lock.
+# Simulations that may run on the machine at once, the bench's own and signoff's together:
+# past five at once the machine did less work, not more (design notes, "Run limit on a slower
+# machine"). Its three corners wait on one lock.
 MACHINE_RUNS = int(os.environ.get("DERELAX_MACHINE_RUNS", "5"))
 LOCK = Path(tempfile.gettempdir()) / "derelax_model_bench.lock"
 

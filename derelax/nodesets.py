@@ -6,7 +6,8 @@ script fits each node's voltage on each side with the quadratic through the thre
 temperatures and writes one .nodeset line a node, a function of the deck's parameters side
 (-1 falling, +1 rising) and celsius. The hints only start Newton's method near the solution.
 Nodes inside the extracted core, whose names follow the extraction, are left out. The lines
-come after fold.inc's own hints, which they replace for the nodes that both name.
+come after fold.inc's own hints; which of two hints for one node ngspice applies was not
+checked, and either only starts Newton's method.
 """
 
 import argparse

@@ -331,6 +331,16 @@ Tool fact: threads of a scratch run
    run started with the kit's init keeps two cores busy (seen with ``top -H`` on 2026-12-23).
    Scratch timings here use an init file with ``set num_threads=1``.
 
+Outside-CI configurations without the range switch
+   bench/crossings.toml, bench/drift_check.toml and bench/op_sweep.toml listed the cells before
+   range_switch existed, so their runs would have had no range switch for derelax.sp. Cause: the
+   cell was added to signoff/derelax.toml alone. Fix: all three list it (2026-12-23).
+
+Tool fact: a variable followed by a dot
+   In an ngspice control block ``print all > op_$celsius.txt`` wrote a file named ``op_``:
+   ngspice read ``$celsius.txt`` as one variable name. ``op_$celsius`` with nothing after the
+   variable works.
+
 Tool fact: corners of a bench
    ``signoff sim CONFIG BENCH --corner ...`` runs every row of the bench at the corners given,
    including rows that carry their own ``at``. ``drift --corner tt,slow,fast`` therefore also

@@ -194,4 +194,5 @@ the 30-minute run limit without DONE, while `osc` took 4.7 to 5.5 minutes a corn
 16.8 and 18.8 minutes at slow and tt. Under that load the whole circuit costs about 17 s of one
 core a simulated microsecond, and a search is about 150 us, so `trim` needs a whole-circuit
 simulation about twice as cheap before CI can pass here; the levers measured so far are in the
-design notes.
+design notes. No clean-clone run was made on the commits after 9e7e95a, which change range 2's
+step in `trim`, documents, comments and the pending list.

@@ -366,12 +366,35 @@ Reference copies drawn with m
    m=60 and m=30. In the kit's hv MOS mismatch model only the threshold and current-factor terms
    shrink with the square root of m W L. The W and L draws are absolute, so such an instance
    keeps about four times the beta sigma of as many separate units, and a comment gave twice
-   the device's area. Both copies are now 60 and 30 separate units equal to the DAC's unit, so
-   that a DAC unit copies one sixtieth of IREF. ``dac`` at tt gave spans of -26.63% and +26.22%
+   the device's area. Both copies were then 60 and 30 separate units equal to the DAC's unit, so
+   that a DAC unit copies one sixtieth of IREF (they are fingers now, see "Parallel units as
+   fingers"). ``dac`` at tt gave spans of -26.63% and +26.22%
    and no non-monotonic step in any of 20 samples, the span's sigma over the samples 0.063 and
    0.079 points (``signoff sim signoff/derelax.toml dac --corner tt``, 2026-12-21, commit
    e69d1c8). A ``drift_dc`` sample then took 6.8 minutes against about 4 before, both on a
    loaded machine, so the 180 extra devices account for part of that at most.
+
+Parallel units as fingers
+   Device loads set the cost of a whole-circuit run, and the bias bank's 90 and the DAC's 51 unit
+   pairs were 282 of its 483 hv PMOS. The parallel units of each copy and bit are now the
+   fingers of one pair (w = n x 0.55 um, ng = n, l = 7.5 um): 60 for the reference, 30 for the
+   output stage, 22 for the DAC's fixed part and 8, 4 and 2 for bits 6, 5 and 4. The series
+   units of bits 0 to 2 stay separate. At nominal the two forms are one device: at
+   V_SG = 1.3 V a 60-finger pair gave 13.979399 uA, as did a pair of m=60, where one 33 um wide
+   finger gave 12.12 uA (scratch DC run of 2026-12-23). Over the first 8 us of the trim deck at
+   tt, three runs at a time, the analysis took 55.8 s against 118.3 s (71.4 s with the bank's
+   fingers alone), at the same 16,100 Newton iterations and 3,680 time points (scratch runs of
+   2026-12-23 on the netlists of 941520f). The nominal ``drift_dc`` figure stayed at
+   195.02 ppm/C.
+
+   The kit draws an instance's W and L mismatch once, on its whole W and L, so the W term of n
+   fingers falls as 1/n and the L term stays at 0.04%, where n separate units give 1/sqrt(n)
+   for both. The threshold and current-factor terms are the same in both forms. From the kit's
+   parameters (3 nm for W and L, 0.4% um for the current factor) the beta terms of bit 6 come to
+   0.105% against 0.205% for eight units, and those of the reference to 0.048% against 0.075%.
+   The simulated mismatch of the upper bits is therefore lower than the units gave. Units spread
+   about the array's centre draw their W apart, so the separate-unit figures stay the ones to
+   compare a drawn DAC with.
 
 Stacked I0 mirrors
    The I0-chain mirrors were single devices of L = 22 um, beyond the 10 um that the kit's models

@@ -342,7 +342,9 @@ review. Each names the run that covers it.
      - The bias bank's m=60 and m=30 copies drew one mismatch each, while the kit's W and L
        draws do not shrink with m, and a comment gave twice the device's area.
      - matching
-     - Each copy is 60 or 30 separate units equal to the DAC's, and the comment is corrected.
+     - Each copy was made 60 or 30 separate units equal to the DAC's, and the comment is
+       corrected. Each copy is now one pair of 60 or 30 fingers of the DAC's unit, whose W is
+       drawn on the whole width (design notes, "Parallel units as fingers").
      - ``dac`` at tt over 20 samples (scratch run of 2026-12-21): span -26.63% and +26.22%,
        monotonic in every sample. In the run of ``.ci/run`` of 2026-12-21 (commit b50fab8) all
        20 samples of ``drift_dc`` gave a value, with a sample sigma of 20.2 ppm/C against 31.4

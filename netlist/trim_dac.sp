@@ -2,9 +2,11 @@
 
 * current unit
 * Every unit is two stacked devices because L stops at 10 um and the pair needs 8 um2 for matching.
-.subckt trim_dac_unit D G S B
-XA mid G S B sg13_hv_pmos w=0.55u l=7.5u   ; 8.25 um2 a unit, Vov 0.5 V, 8 LSB
-XB D G mid B sg13_hv_pmos w=0.55u l=7.5u
+* The parallel units of a bit are fingers of one pair. Use fingers rather than m, because the kit
+* draws W and L mismatch once an instance, and m would give its copies one draw on a narrow W.
+.subckt trim_dac_unit D G S B fingers=1
+XA mid G S B sg13_hv_pmos w={0.55u*fingers} l=7.5u ng={fingers}   ; 8.25 um2 a finger, Vov 0.5 V, 8 LSB
+XB D G mid B sg13_hv_pmos w={0.55u*fingers} l=7.5u ng={fingers}
 .ends trim_dac_unit
 
 * bit cascode and steering pair
@@ -17,51 +19,19 @@ XDUMP VSS D steer VDDA sg13_hv_pmos w=1u l=0.5u
 .subckt trim_dac VDDA VSS PB PC IM D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
 
 * source the fixed 176 LSB
-XFIXED01 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED02 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED03 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED04 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED05 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED06 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED07 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED08 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED09 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED10 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED11 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED12 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED13 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED14 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED15 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED16 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED17 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED18 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED19 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED20 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED21 fixed_cascode PB VDDA VDDA trim_dac_unit
-XFIXED22 fixed_cascode PB VDDA VDDA trim_dac_unit
+XFIXED fixed_cascode PB VDDA VDDA trim_dac_unit fingers=22
 XFIXEDC IM PC fixed_cascode VDDA sg13_hv_pmos w=2u l=1u m=22   ; current density of the reference cascode
 
 * steer bit 6 (64 LSB)
-XBIT6U1 bit6_cascode PB VDDA VDDA trim_dac_unit
-XBIT6U2 bit6_cascode PB VDDA VDDA trim_dac_unit
-XBIT6U3 bit6_cascode PB VDDA VDDA trim_dac_unit
-XBIT6U4 bit6_cascode PB VDDA VDDA trim_dac_unit
-XBIT6U5 bit6_cascode PB VDDA VDDA trim_dac_unit
-XBIT6U6 bit6_cascode PB VDDA VDDA trim_dac_unit
-XBIT6U7 bit6_cascode PB VDDA VDDA trim_dac_unit
-XBIT6U8 bit6_cascode PB VDDA VDDA trim_dac_unit
+XBIT6U bit6_cascode PB VDDA VDDA trim_dac_unit fingers=8
 XBIT6 VDDA VSS PC IM bit6_cascode D6 DB6 trim_dac_steer cascodes=8
 
 * steer bit 5 (32 LSB)
-XBIT5U1 bit5_cascode PB VDDA VDDA trim_dac_unit
-XBIT5U2 bit5_cascode PB VDDA VDDA trim_dac_unit
-XBIT5U3 bit5_cascode PB VDDA VDDA trim_dac_unit
-XBIT5U4 bit5_cascode PB VDDA VDDA trim_dac_unit
+XBIT5U bit5_cascode PB VDDA VDDA trim_dac_unit fingers=4
 XBIT5 VDDA VSS PC IM bit5_cascode D5 DB5 trim_dac_steer cascodes=4
 
 * steer bit 4 (16 LSB)
-XBIT4U1 bit4_cascode PB VDDA VDDA trim_dac_unit
-XBIT4U2 bit4_cascode PB VDDA VDDA trim_dac_unit
+XBIT4U bit4_cascode PB VDDA VDDA trim_dac_unit fingers=2
 XBIT4 VDDA VSS PC IM bit4_cascode D4 DB4 trim_dac_steer cascodes=2
 
 * steer bit 3 (8 LSB)

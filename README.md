@@ -110,8 +110,8 @@ model with eleven whole-circuit transients. In range 1 five meet every code end 
 temperature end and both supply ends, and two lie between those temperatures and supplies (code
 32 at -5 C and 3.45 V, code 96 at 55 C and 3.15 V); range 2 has four. In the run above its largest error was 0.286, 0.311 and 0.343% at
 fast, tt and slow, with the model slowest against the transistors at code 127. The committed
-parameters come from a model run of the same sources (`signoff sim signoff/derelax.toml model`
-on commit 7cb3a0d), and the logic bench's parameter files carry the digest of the sources that
+parameters come from a model run of the same sources (`make model-run` on commit 8e5bc99, with
+largest errors of 0.343, 0.359 and 0.367% at fast, tt and slow), and the logic bench's parameter files carry the digest of the sources that
 the model bench simulated, so the logic bench stops while it differs from the tree's. The logic
 bench gave 120 cases with a largest code error of 1, the reset test no unknown output or state,
 and the logic unit testbench passes 36 checks, including CAL raised before EN and with it. The

@@ -392,9 +392,12 @@ Parallel units as fingers
    for both. The threshold and current-factor terms are the same in both forms. From the kit's
    parameters (3 nm for W and L, 0.4% um for the current factor) the beta terms of bit 6 come to
    0.105% against 0.205% for eight units, and those of the reference to 0.048% against 0.075%.
-   The simulated mismatch of the upper bits is therefore lower than the units gave. Units spread
-   about the array's centre draw their W apart, so the separate-unit figures stay the ones to
-   compare a drawn DAC with.
+   The simulated mismatch of the upper bits is therefore lower than the units gave. ``dac`` at tt
+   over 20 samples gave spans of -26.63% and +26.22% at nominal and a span sigma of 0.057 and
+   0.062 points against 0.063 and 0.079 with the units, and no non-monotonic step (``signoff
+   sim signoff/derelax.toml dac --corner tt``, 2026-12-23, commit b125b32). Units spread about
+   the array's centre draw their W apart, so the separate-unit figures stay the ones to compare
+   a drawn DAC with.
 
 Stacked I0 mirrors
    The I0-chain mirrors were single devices of L = 22 um, beyond the 10 um that the kit's models

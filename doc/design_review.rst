@@ -346,7 +346,9 @@ review. Each names the run that covers it.
        corrected. Each copy is now one pair of 60 or 30 fingers of the DAC's unit, whose W is
        drawn on the whole width (design notes, "Parallel units as fingers").
      - ``dac`` at tt over 20 samples (scratch run of 2026-12-21): span -26.63% and +26.22%,
-       monotonic in every sample. In the run of ``.ci/run`` of 2026-12-21 (commit b50fab8) all
+       monotonic in every sample; with fingers (2026-12-23, commit b125b32) span sigma 0.057 and
+       0.062 points against 0.063 and 0.079, monotonic in every sample. In the run of
+       ``.ci/run`` of 2026-12-21 (commit b50fab8) all
        20 samples of ``drift_dc`` gave a value, with a sample sigma of 20.2 ppm/C against 31.4
        in the sign-off run of commit ec0134a.
    * - RV19

@@ -1,8 +1,9 @@
 """Wall time of each bench run in a sign-off folder, from the times of its files
 
 signoff writes each run's deck or command line first and its log last, so the span between
-the oldest and the newest file of a run folder is that run's wall time. The table shows, longest
-first, how close each run came to signoff's 30-minute run limit.
+the oldest and the newest file of a run folder is that run's wall time. Links are left out,
+since a link to the co-simulated logic carries the time of the logic's build. The table shows,
+longest first, how close each run came to signoff's 30-minute run limit.
 """
 
 import argparse
@@ -18,7 +19,8 @@ def runs(folder):
     for run in sorted(Path(folder, "spec").glob("*/*")):
         if not run.is_dir():
             continue
-        times = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
+        times = [path.stat().st_mtime for path in run.rglob("*")
+                 if path.is_file() and not path.is_symlink()]
         if times:
             found.append((run.parent.name, run.name, (max(times) - min(times)) / 60))
     return found

@@ -325,6 +325,21 @@ Search past the run limit under CI load
    its mismatch rows. Either changes the model's sources, so it waits for a characterisation
    run (``make model-run``, about an hour with five runs at a time).
 
+   Fix: the parallel units of the bias bank's copies and of the DAC's upper bits became the
+   fingers of one pair each (see "Parallel units as fingers"). ``make model-run`` then took
+   37 minutes. In the clean-clone run of ``.ci/run`` on commit 55d2610 (2026-12-23, five benches
+   at a time) the searches took 18.0, 18.4 and 19.5 minutes at tt, slow and fast and found codes
+   67, 91 and 43 (1.00095, 1.00022 and 1.00073 MHz), range 2's search at tt 6.5 minutes, the
+   model bench 12.3 to 13.8 minutes a corner, ``drift`` 9.5 to 11.7 and a ``drift_dc`` sample
+   about 6. ``make test`` took 4,894 s and 336 core-minutes, inside CI's 7,200 s but not the
+   30 minutes aimed at.
+
+Run times through a link
+   ``.ci/run``'s run-time table gave range 2's search at tt 61.8 minutes, over the run limit,
+   where its files spanned 6.5 minutes. Cause: each ``trim`` run folder holds a link to the
+   co-simulated logic, and the table read the time of the link's target, the logic's build at
+   the start of CI. Fix: ``derelax.run_times`` leaves links out, with a test.
+
 Tool fact: threads of a scratch run
    ngspice here is built with OpenMP and runs two threads unless ``set num_threads=1`` is in
    its init file. signoff's own init sets it; the kit's ``.spiceinit`` does not, so a scratch

@@ -426,8 +426,8 @@ DR16 below came from that review.
      - hv transmission gates (NMOS 10/0.45 um and PMOS 20/0.45 um, two fingers, the emitter on
        the middle strip), about 240 and 180 Ohm at 3.0 and 3.6 V, recorded beside the devices
        with their junction load in range 1; the row range2_supply.
-     - range2_supply in a clean-clone CI run, which has not passed yet. ``supply`` at range2=1 on commit aacb243 gave 0.097 %/V at tt
-       (``signoff sim`` of 2026-12-22).
+     - range2_supply: 0.0961 %/V at tt in the clean-clone run of ``.ci/run`` on commit 55d2610
+       (2026-12-23).
    * - DR13
      - Clamping the core's collector lines from pd_switch would load the loop nodes through
        wires that no bench extracts; about 10 to 15 fF a node moves the drift by about
@@ -435,7 +435,9 @@ DR16 below came from that review.
      - risk to drift
      - GQ and GP go to VSS in power-down, and four small clamps inside the core ground the
        isolated-well sources CFA, CFB, C21 and C22. The 1 ms start-up runs at every corner.
-     - vce_powerdown, vce_powerdown_slow_hot and startup in a clean-clone CI run, which has not passed yet.
+     - In the clean-clone run of ``.ci/run`` on commit 55d2610 (2026-12-23): vce_powerdown
+       13.2, 25.7 and 86.8 mV at tt, slow and fast, vce_powerdown_slow_hot 20.8 mV, and
+       startup from 1.05 ms of power-down 2.50, 2.62 and 3.29 us.
    * - DR14
      - One DONE for two codes: after a range-1 search a RANGE change left DONE high over an
        untrimmed code; RANGE and CAL written together reach the logic one XTAL cycle apart in
@@ -445,8 +447,9 @@ DR16 below came from that review.
      - trim_ctrl holds a code and a done bit for each range, chooses both from RANGE
        combinationally, reads the range when the settle wait ends and aborts the search at once
        when RANGE changes after it.
-     - logic_range (range checks of the logic bench, at most 0) and logic_code_error in a clean-clone CI run, which has not passed yet;
-       the unit testbench covers RANGE with the crystal stopped and with EN low.
+     - logic_range (range checks of the logic bench) 0 and logic_code_error 1 in the clean-clone
+       run of ``.ci/run`` on commit 55d2610 (2026-12-23); the unit testbench covers RANGE with
+       the crystal stopped and with EN low.
    * - DR15
      - The V_LO stack cannot be split into mirrored halves within 16 units; the split gives 4.0
        and about +20 ppm/C at every corner.
@@ -454,7 +457,7 @@ DR16 below came from that review.
      - One shared stack in common-centroid order about the pair's centre row. In range 2, D1
        switches from 4 to 6 units (6.75, the cell's 16 units).
      - ``make lvs`` matches the drawn core with the switched units (82 devices); range2_drift
-       in a clean-clone CI run, which has not passed yet.
+       1.50 ppm/C at tt in the clean-clone run of ``.ci/run`` on commit 55d2610 (2026-12-23).
    * - DR16
      - Range 2 at every corner does not fit the 30-minute run: its drift, search, mid-code
        frequency, RANGE edge and model points at three corners add about 80 core-minutes.
@@ -462,8 +465,8 @@ DR16 below came from that review.
      - CI runs range 2's mid-code frequency at every corner, and its drift (four temperatures),
        search, supply sensitivity and RANGE edge at typical. ``make range2-corners`` runs its
        drift and search at slow and fast, and the design notes record them.
-     - A clean-clone CI run, which has not passed yet: the run of 9e7e95a stopped with the
-       range-1 searches at the run limit (README, "Sign-off time"). ``make range2-corners`` in
-       the design notes, section "Second range" ("Range 2 at slow and fast"): drift at slow and
-       fast and the search at slow; the search at fast stopped at XDR2 and is on the pending
-       list.
+     - The clean-clone run of ``.ci/run`` on commit 55d2610 (2026-12-23): ``make test`` in
+       4,894 s, the longest run a range-1 search at fast (19.5 minutes), range 2's search at tt
+       6.5 minutes. ``make range2-corners`` in the design notes, section "Second range" ("Range
+       2 at slow and fast"): drift and search at slow and fast, the search at fast with 20 ns
+       steps after 40 ns stopped at XDR2.

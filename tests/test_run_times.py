@@ -23,3 +23,12 @@ def test_span_of_each_run_folder(tmp_path):
 def test_no_runs_fails(tmp_path, capsys):
     assert run_times.main([str(tmp_path)]) == 1
     assert "no run folders" in capsys.readouterr().err
+
+
+def test_links_are_left_out(tmp_path):
+    logic = tmp_path / "trim_ctrl.vvp"
+    touch(logic, 100)
+    touch(tmp_path / "spec" / "trim" / "tt" / "run.sp", 4000)
+    touch(tmp_path / "spec" / "trim" / "tt" / "run.log", 4000 + 7 * 60)
+    (tmp_path / "spec" / "trim" / "tt" / "cosim1").symlink_to(logic)
+    assert run_times.runs(tmp_path) == [("trim", "tt", 7.0)]

@@ -24,10 +24,10 @@ delay compensation following the range, and the logic keeps a trim code for each
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit dbd37ab, started on
-2026-12-22 with an empty HOME on a machine of 8 cores, each from its bench's own log in that
-run. `signoff run signoff/derelax.toml` ended `SIGNOFF PASS`: all 24 rows were met at every
-corner they name, and the three planted faults were caught. `signoff run
+The figures below come from the run of `.ci/run` on a clean clone of commit 55d2610, started on
+2026-12-23 with an empty HOME on a machine of 8 reported cores, each from its bench's own log in
+that run. `signoff run signoff/derelax.toml` ended `SIGNOFF PASS`: all 30 rows were met at every
+corner they name, and the four planted faults were caught. `signoff run
 signoff/mvib_core.toml` ended `SIGNOFF OPEN`, with only its LVS item open (the `tool:` row of
 the pending list). The multivibrator core is simulated from its drawn and extracted netlist in
 every bench, and the other blocks from their schematics with estimated wire loads. The
@@ -38,18 +38,17 @@ raised at 6 us, gave:
 
 | Corner | Final code | DONE at | Trimmed frequency |
 |---|---|---|---|
-| tt | 66 | 136.7 us | 0.99995 MHz |
-| slow | 90 | 142.7 us | 0.99940 MHz |
-| fast | 42 | 137.6 us | 0.99945 MHz |
+| tt | 67 | 137.1 us | 1.00095 MHz |
+| slow | 91 | 143.1 us | 1.00022 MHz |
+| fast | 43 | 138.0 us | 1.00073 MHz |
 
 The crystal clock reaches the logic in `trim` as an ideal digital clock, not through a real
 source impedance as the specification asks. An analog crystal node behind 1 kOhm and a logic
 input's 3 fF took 2.2 to 3 times the time points of the first 26 us of the search (scratch runs
-of 2026-12-21), so one search would take 45 minutes to an hour of one core, beyond the sign-off
-tool's 30-minute run limit. The deviation stands on the pending list. The search's cost was cut
-by 17.5% of its accepted time points and 19.0% of its Newton iterations at tt, short of the third
-that was sought, and that figure stands on the pending list too (design notes, "Time points of
-the CLK edges").
+of 2026-12-21), so one search would take about 40 to 60 minutes under CI load, beyond the
+sign-off tool's 30-minute run limit. The deviation stands on the pending list. Each search took 18.0 to
+19.5 minutes of that limit in this run, since the bias bank's copies and the DAC's parallel
+units are drawn as the fingers of one pair (design notes, "Parallel units as fingers").
 
 The `osc` bench of that run gives these headroom figures. The least VCE is taken while the device
 carries at least half of its largest collector current, so a clamp's floating collector in its
@@ -57,45 +56,54 @@ off half period does not count.
 
 | Figure | tt | slow (3.0 V, -40 C) | fast |
 |---|---|---|---|
-| least VCE of the followers FA and FB while conducting | 0.440 V | 0.359 V | 0.433 V |
-| least VCE of the clamps T21 and T22 while conducting | 0.347 V | 0.150 V | 0.446 V |
-| emitter-sink margin above the replica's knee | 166.0 mV | 210.0 mV | 125.0 mV |
-| stack-top margin (VDDA - LTOP) | 774 mV | 163.2 mV | 1361 mV |
+| least VCE of the followers FA and FB while conducting | 0.438 V | 0.360 V | 0.431 V |
+| least VCE of the clamps T21 and T22 while conducting | 0.342 V | 0.143 V | 0.442 V |
+| emitter-sink margin above the replica's knee | 169.8 mV | 213.7 mV | 129.3 mV |
+| stack-top margin (VDDA - LTOP) | 774 mV | 162.9 mV | 1362 mV |
 
-At mid-code `osc` gave 0.9916, 0.9013 and 1.1005 MHz at tt, slow and fast, 94.73 uA from the
-analog rail at tt, and a largest VCE of 1.119 V at the fast corner's 3.6 V (1.153 V at ss, 3.6 V
+At mid-code `osc` gave 0.9885, 0.8986 and 1.0968 MHz at tt, slow and fast, 94.73 uA from the
+analog rail at tt, and a largest VCE of 1.120 V at the fast corner's 3.6 V (1.154 V at ss, 3.6 V
 and 85 C).
 
 In power-down pd_switch grounds the cascode gate lines GQ and GP, and four small devices inside
 the core ground the isolated-well cascode sources, so every line has a defined level and every
 npn13G2 keeps its collector at or below its emitter. The `pd` bench prints the largest VCE at the
 end of 20 ms of power-down, and `startup` enables after 1.05 ms of power-down. In the run above
-the largest power-down VCE at 3.6 V was 13.2, 25.7 and 126.6 mV at tt, slow and fast (51.1 mV at
-ss, 3.6 V and 85 C), the power-down current at 85 C 3.06, 2.30 and 7.25 nA, and the start-up
-from 1.05 ms of power-down 3.00, 3.17 and 2.82 us. Before the clamps the followers reached
+the largest power-down VCE at 3.6 V was 13.2, 25.7 and 86.8 mV at tt, slow and fast (20.8 mV at
+ss, 3.6 V and 85 C), the power-down current at 85 C 2.81, 1.97 and 7.95 nA, and the start-up
+from 1.05 ms of power-down 2.50, 2.62 and 3.29 us. Before the clamps the followers reached
 1.39 V of VCE in power-down at tt, 3.6 V and 85 C, and 1.76 V at slow. pd_switch also grounds the
 tail line NT, ahead of GP, so that no tail goes on sinking from a collector whose cascode is
 already cut (design notes, "Drift over a finer grid"). Runs before commit 7cb3a0d printed a
 wrong largest power-down VCE, a sum of some of the values, since ngspice's compose read a
 negative value as a subtraction (design notes, "Negative values in a compose list").
 
-The drift left by the V_HI and V_LO offsets rises with temperature, by 8.9, 16.5 and 4.9 ppm/C
-at tt, slow and fast in the run above (signed slopes +9.1, +16.4 and +4.7 ppm/C), and the window
-of every `drift` run moved by 4.0 ppm at most, against the 20 ppm that its post script allows.
+The drift left by the V_HI and V_LO offsets rises with temperature, by 10.2, 17.6 and 5.7 ppm/C
+at tt, slow and fast in the run above (signed slopes +10.3, +17.6 and +5.8 ppm/C, at four
+temperatures), and the window of every `drift` run moved by 16.4 ppm at most (fast, 85 C),
+against the 20 ppm that its post script allows.
 `drift` runs at reltol 5e-5, since at the sign-off tolerance of 1e-4 single edges at the fast
 corner's cold end hopped by up to 50 ps (design notes, "Period hops in the drift window"). Over
 the 5 C grid of `make drift-grid` (reltol 2e-5; run of 2026-12-22 on commit 7cb3a0d) every
 temperature gave a settled value, and the box figure was 8.96, 15.86 and 4.93 ppm/C (design notes, "Drift over a finer grid").
-All 20 mismatch samples of `drift_dc` gave a value, with a sample sigma of 37.2 ppm/C. The
-samples before the tail-line clamp gave 20.2 ppm/C (clean-clone run of commit 6ae3b9a): the clamp shifted every later device's
-mismatch draw, and with the draws kept each sample moved by at most 0.001 ppm/C, so the two are
-two sets of 20 samples, 29.6 ppm/C pooled over both runs (design notes, "Mismatch draws after the tail-line
-clamp"). The
+All 20 mismatch samples of `drift_dc` gave a value, with a sample sigma of 25.2 ppm/C. Earlier
+device lists drew other samples, 20.2 ppm/C in the clean-clone run of commit 6ae3b9a and 37.2 in
+that of dbd37ab: each change of the device list shifts every later device's mismatch draw
+(design notes, "Mismatch draws after the tail-line clamp"). The
 decoupled reference pins lower f by about 110 ppm at tt in every bench (design notes,
-"Reference pins at the onset of a regeneration"). The supply sensitivity at tt was 0.0109 %/V.
+"Reference pins at the onset of a regeneration"). The supply sensitivity at tt was 0.0182 %/V.
 
-The drawn core (`signoff/mvib_core.toml`, 46,387 um2 with the power-down clamps and the V_LO
-stack about the pair) has no DRC error, and its own row, the frequency of the core with its bias
+In range 2 (RANGE = 1) `osc` gave 0.2495, 0.2268 and 0.2770 MHz at mid-code at tt, slow and
+fast. At tt the search ended on code 64 with DONE at 145.7 us and 0.24948 MHz, the drift was
+1.50 ppm/C at four temperatures (signed slope +1.47 ppm/C), the supply sensitivity 0.0961 %/V,
+and the first period within 1% of the new range's settled period came 5.24 us after the RANGE
+edge into range 2 and 1.37 us after the edge back. At slow and fast `make range2-corners` gave range-2 drifts of
+7.98 and 2.24 ppm/C and searches ending on codes 88 and 41 (0.24974 and 0.25028 MHz), on the
+netlists before the finger pairs, which are the same devices at nominal (design notes, "Range 2
+at slow and fast" and "Parallel units as fingers").
+
+The drawn core (`signoff/mvib_core.toml`, 62,331 um2 with C2 and its gates, the power-down
+clamps and the V_LO stack about the pair) has no DRC error, and its own row, the frequency of the core with its bias
 and output stage, holds at every corner on the extracted netlist. signoff's LVS cannot read the
 core's isolated wells, so that item stays open with its reason on the pending list, and `make
 lvs` runs the kit's KLayout deck in its place and reports a match. The crossings of the
@@ -108,14 +116,15 @@ which `make model-run` runs and `make model-params` copies into `model/params`. 
 bench refuses those files unless they name the digest of the tree's sources, and compares the
 model with eleven whole-circuit transients. In range 1 five meet every code end with every
 temperature end and both supply ends, and two lie between those temperatures and supplies (code
-32 at -5 C and 3.45 V, code 96 at 55 C and 3.15 V); range 2 has four. In the run above its largest error was 0.286, 0.311 and 0.343% at
+32 at -5 C and 3.45 V, code 96 at 55 C and 3.15 V); range 2 has four. In the run above its largest error was 0.343, 0.359 and 0.367% at
 fast, tt and slow, with the model slowest against the transistors at code 127. The committed
 parameters come from a model run of the same sources (`make model-run` on commit 8e5bc99, with
 largest errors of 0.343, 0.359 and 0.367% at fast, tt and slow), and the logic bench's parameter files carry the digest of the sources that
 the model bench simulated, so the logic bench stops while it differs from the tree's. The logic
 bench gave 120 cases with a largest code error of 1, the reset test no unknown output or state,
-and the logic unit testbench passes 36 checks, including CAL raised before EN and with it. The
-flow closes trim_ctrl with 0.3078 and 0.1002 ns of slack at its slow and fast corners and no
+and the logic unit testbench passes 64 checks, including CAL raised before EN and with it and
+RANGE changed before EN, during a search and with the crystal stopped. The
+flow closes trim_ctrl with 0.2971 and 0.0965 ns of slack at its slow and fast corners and no
 violation.
 
 ## Use
@@ -169,30 +178,16 @@ The pins, their levels and the enable, CAL and DONE sequence are given in the da
 
 ## Sign-off time
 
-The run of `.ci/run` above took 2,919 s (49 minutes) of wall time for `make test` and used 298
-core-minutes, on a machine of 8 cores with `signoff run` holding six benches at a time and
-nothing else running. The longest runs, against signoff's 30-minute run limit, were `drift` at
-fast (19.4 minutes), tt (17.1) and slow (15.5), and the three whole searches (15.7 to 16.3).
-`drift` costs about a fifth more than before since it runs at reltol 5e-5; the run of commit
-4c83692, the same circuit with `drift` at reltol 1e-4, took 2,788 s and 284 core-minutes, with
-`drift` at fast 15.0 minutes. `.ci/run` prints the number of cores, the wall time, the
-core-minutes and the longest runs at its end. The core-minutes lie over the 200 aimed at for the
-whole run (design notes, "Benches near the run limit in CI"); on a machine of 2 cores the run
-would take over two hours. A confirming clean-clone run of commit 266e37d (the same circuit and
-benches; later commits change only documents, a Makefile comment and a pending row) ended
-derelax `SIGNOFF PASS` and mvib_core `SIGNOFF OPEN` (LVS only) in 2,694 s (45 minutes) of wall
-time for `make test` and 272 core-minutes, with `drift` at fast its longest run (17.5 minutes).
-
-The second range has not yet passed a clean-clone run, and the project's own CI run of f0b610e
-ran out of its 7,200 s. On the present machines (8 reported cores of an Intel Xeon at 2.00 GHz)
-the work of eight simulations at once is less than that of five: one 3 us run of the whole
-circuit took 40 s alone, 48 s each with five at once and 188 s with eight (design notes, "Run
-limit on a slower machine"). signoff therefore runs five benches at a time, and the model bench
-starts its simulations only while fewer than five run. Even so, a clean-clone run of commit
-9e7e95a (2026-12-23) was stopped after 34 minutes: the three whole searches of `trim` had reached
-the 30-minute run limit without DONE, while `osc` took 4.7 to 5.5 minutes a corner and `drift`
-16.8 and 18.8 minutes at slow and tt. Under that load the whole circuit costs about 17 s of one
-core a simulated microsecond, and a search is about 150 us, so `trim` needs a whole-circuit
-simulation about twice as cheap before CI can pass here; the levers measured so far are in the
-design notes. No clean-clone run was made on the commits after 9e7e95a, which change range 2's
-step in `trim`, documents, comments and the pending list.
+The run of `.ci/run` above took 4,894 s (82 minutes) of wall time for `make test` and used 336
+core-minutes. Its machine reports 8 cores (an Intel Xeon at 2.00 GHz), but does no more than
+about five simulations' work at once: one 3 us run of the whole circuit took 40 s alone, 48 s
+each with five at once and 188 s with eight (design notes, "Run limit on a slower machine").
+signoff therefore runs five benches at a time, and the model bench starts its simulations only
+while fewer than five run. The longest runs, against signoff's 30-minute run limit, were the
+three whole searches (18.0, 18.4 and 19.5 minutes at tt, slow and fast), the model bench (12.3
+to 13.8 minutes a corner) and `drift` (9.5 to 11.7 minutes). The specification rows took
+3,756 s and the four planted faults 1,071 s. The searches fit the limit since the bias bank's
+copies and the DAC's parallel units are drawn as the fingers of one pair, which took about 45%
+off a whole search (design notes, "Parallel units as fingers"). The whole run stays over the
+30 minutes that CI aims at, and that figure stands on the pending list. `.ci/run` prints the
+number of cores, the wall time, the core-minutes and the longest runs at its end.

@@ -228,6 +228,24 @@ C2 on the drawn core
    85 C, each window settled, and a RANGE edge settled to 1% in 5.24 us going to range 2 and
    1.37 us going back (runs of ``signoff sim`` of 2026-12-22 on commit aacb243).
 
+Range 1's drift with the range-2 gates
+   Range 1's drift was 8.87, 16.51 and 4.87 ppm/C at tt, slow and fast before the second range
+   (clean-clone run of ``.ci/run`` on commit dbd37ab) and is 10.18, 17.60 and 5.71 ppm/C with it
+   (run of 55d2610). At tt the off transmission gates account for the rise: ``drift`` at -40
+   and 85 C on the extracted core with XNA, XPA, XNB and XPB taken out gave 8.08 ppm/C (f from
+   989,290 to 990,289 Hz), and with the switched offset units and their switches taken out as
+   well 8.18 ppm/C, against 10.18 ppm/C (987,429 to 988,686 Hz) with everything in (scratch runs
+   of 2026-12-23 on the cells of 55d2610's run). The gates lower f by about 1,860 ppm at -40 C
+   and 1,600 ppm at 85 C. Holding the off plates at VREFH instead of VSS, which takes the off
+   gates' drain-source voltage from about 1.3 V to about 0.3 V, gave 10.09 ppm/C (same runs), so
+   the off current into the plates is not the cause, and the gates' junctions and overlaps on
+   the emitters are what is left. With both gates at 0.4 of their width (junction areas scaled
+   alike) range 1 gave 8.86 ppm/C, and with the PMOS halves taken out 8.98 ppm/C, so most of
+   the rise is the PMOS drains' junction to their VDDA well (same runs). Gates of 0.4 width have
+   2.5 times the resistance, whose cost to range 2's supply sensitivity (0.096 %/V now, against
+   0.3) and delay has not been run. Not mended yet: the change is to the drawn core, its
+   extraction and the model's parameters.
+
 Range-2 drift run length
    With six temperatures of 66.5 us, ``drift`` in range 2 took 32 minutes with six other runs
    on the machine, over the 30-minute run limit. The row runs four temperatures (a step of

@@ -427,7 +427,8 @@ DR16 below came from that review.
        the middle strip), about 240 and 180 Ohm at 3.0 and 3.6 V, recorded beside the devices
        with their junction load in range 1; the row range2_supply.
      - range2_supply: 0.0961 %/V at tt in the clean-clone run of ``.ci/run`` on commit 55d2610
-       (2026-12-23).
+       (2026-12-23). In range 1 the off gates add about 2.1 ppm/C to the drift at tt
+       (design notes, "Range 1's drift with the range-2 gates"), on the pending list.
    * - DR13
      - Clamping the core's collector lines from pd_switch would load the loop nodes through
        wires that no bench extracts; about 10 to 15 fF a node moves the drift by about

@@ -30,8 +30,10 @@ that run. `signoff run signoff/derelax.toml` ended `SIGNOFF PASS`: all 30 rows w
 corner they name, and the four planted faults were caught. `signoff run
 signoff/mvib_core.toml` ended `SIGNOFF OPEN`, with only its LVS item open (the `tool:` row of
 the pending list). The multivibrator core is simulated from its drawn and extracted netlist in
-every bench, and the other blocks from their schematics with estimated wire loads. The
-datasheet, `doc/datasheet.md`, was generated from the same run.
+every bench, and the other blocks from their schematics with estimated wire loads. A confirming
+clean-clone run of commit e686219 (the same circuit and benches) gave every figure of that run
+to the last digit and the same verdicts, and the datasheet, `doc/datasheet.md`, was generated
+from it.
 
 In that run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
 raised at 6 us, gave:
@@ -81,7 +83,9 @@ negative value as a subtraction (design notes, "Negative values in a compose lis
 The drift left by the V_HI and V_LO offsets rises with temperature, by 10.2, 17.6 and 5.7 ppm/C
 at tt, slow and fast in the run above (signed slopes +10.3, +17.6 and +5.8 ppm/C, at four
 temperatures), and the window of every `drift` run moved by 16.4 ppm at most (fast, 85 C),
-against the 20 ppm that its post script allows.
+against the 20 ppm that its post script allows. Before the second range these figures were
+8.87, 16.51 and 4.87 ppm/C. The off range-2 gates add about 2 ppm/C at tt, which stands on the
+pending list (design notes, "Range 1's drift with the range-2 gates").
 `drift` runs at reltol 5e-5, since at the sign-off tolerance of 1e-4 single edges at the fast
 corner's cold end hopped by up to 50 ps (design notes, "Period hops in the drift window"). Over
 the 5 C grid of `make drift-grid` (reltol 2e-5; run of 2026-12-22 on commit 7cb3a0d) every
@@ -190,4 +194,6 @@ to 13.8 minutes a corner) and `drift` (9.5 to 11.7 minutes). The specification r
 copies and the DAC's parallel units are drawn as the fingers of one pair, which took about 45%
 off a whole search (design notes, "Parallel units as fingers"). The whole run stays over the
 30 minutes that CI aims at, and that figure stands on the pending list. `.ci/run` prints the
-number of cores, the wall time, the core-minutes and the longest runs at its end.
+number of cores, the wall time, the core-minutes and the longest runs at its end. The confirming
+run of e686219 took 5,478 s, with two or three scratch simulations beside it for part of its
+length.

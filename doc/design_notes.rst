@@ -242,9 +242,11 @@ Range 1's drift with the range-2 gates
    the emitters are what is left. With both gates at 0.4 of their width (junction areas scaled
    alike) range 1 gave 8.86 ppm/C, and with the PMOS halves taken out 8.98 ppm/C, so most of
    the rise is the PMOS drains' junction to their VDDA well (same runs). Gates of 0.4 width have
-   2.5 times the resistance, whose cost to range 2's supply sensitivity (0.096 %/V now, against
-   0.3) and delay has not been run. Not mended yet: the change is to the drawn core, its
-   extraction and the model's parameters.
+   2.5 times the resistance: on the same cells range 2 then gave 0.204 %/V of supply
+   sensitivity against 0.096 (limit 0.3), 250.53 kHz at 3.0 V against 249.58, and 10.15 ppm/C
+   of drift at -40 and 85 C against 1.50 (scratch ``supply`` and ``drift`` runs at tt and
+   range2=1, 2026-12-23). Slow and fast were not run. Not mended yet: the change is to the drawn
+   core, its extraction and the model's parameters.
 
 Range-2 drift run length
    With six temperatures of 66.5 us, ``drift`` in range 2 took 32 minutes with six other runs

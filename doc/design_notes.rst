@@ -360,6 +360,12 @@ Run times through a link
    co-simulated logic, and the table read the time of the link's target, the logic's build at
    the start of CI. Fix: ``derelax.run_times`` leaves links out, with a test.
 
+Datasheet behind its generator
+   The committed datasheet still came from the run of dbd37ab, before the second range, while
+   its generator already wrote RANGE into the pins, the operation and the rows. Cause: no
+   clean-clone run had passed since range 2 was added, so it was never regenerated. Fix: it is
+   generated from the confirming clean-clone run of e686219 (2026-12-23).
+
 Tool fact: threads of a scratch run
    ngspice here is built with OpenMP and runs two threads unless ``set num_threads=1`` is in
    its init file. signoff's own init sets it; the kit's ``.spiceinit`` does not, so a scratch
@@ -419,8 +425,11 @@ Parallel units as fingers
    finger gave 12.12 uA (scratch DC run of 2026-12-23). Over the first 8 us of the trim deck at
    tt, three runs at a time, the analysis took 55.8 s against 118.3 s (71.4 s with the bank's
    fingers alone), at the same 16,100 Newton iterations and 3,680 time points (scratch runs of
-   2026-12-23 on the netlists of 941520f). The nominal ``drift_dc`` figure stayed at
-   195.02 ppm/C.
+   2026-12-23 on the netlists of 941520f). The whole search at tt then took 19.3 minutes with
+   four or five other runs on the machine, against 34.4, and found the same code 67 and
+   1.00095 MHz (``signoff sim signoff/derelax.toml trim --corner tt --at range2=0``,
+   2026-12-23, on the netlists of 8e5bc99). The nominal ``drift_dc`` figure stayed at
+   195.02 ppm/C (``make drift-dc-nodesets``, same netlists).
 
    The kit draws an instance's W and L mismatch once, on its whole W and L, so the W term of n
    fingers falls as 1/n and the L term stays at 0.04%, where n separate units give 1/sqrt(n)

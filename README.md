@@ -84,8 +84,8 @@ The drift left by the V_HI and V_LO offsets rises with temperature, by 10.2, 17.
 at tt, slow and fast in the run above (signed slopes +10.3, +17.6 and +5.8 ppm/C, at four
 temperatures), and the window of every `drift` run moved by 16.4 ppm at most (fast, 85 C),
 against the 20 ppm that its post script allows. Before the second range these figures were
-8.87, 16.51 and 4.87 ppm/C. The off range-2 gates add about 2 ppm/C at tt, which stands on the
-pending list (design notes, "Range 1's drift with the range-2 gates").
+8.87, 16.51 and 4.87 ppm/C (clean-clone run of commit dbd37ab). The off range-2 gates add about
+2 ppm/C at tt (scratch runs of 2026-12-23), which stands on the pending list (design notes, "Range 1's drift with the range-2 gates").
 `drift` runs at reltol 5e-5, since at the sign-off tolerance of 1e-4 single edges at the fast
 corner's cold end hopped by up to 50 ps (design notes, "Period hops in the drift window"). Over
 the 5 C grid of `make drift-grid` (reltol 2e-5; run of 2026-12-22 on commit 7cb3a0d) every

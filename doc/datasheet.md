@@ -262,4 +262,4 @@ The items below stand on the pending list `signoff/pending`, with their reasons:
 | `mvib_core:lvs` | tool: signoff's LVS does not read the isolbox of the schematic ("XWFA uses isolbox, which is neither a defined subcircuit nor a device of the kit"), which the four isolated-well cascodes need; make lvs (the kit's KLayout LVS deck, with the isolbox tub tied to its ring) stands in and reports a match |
 | `xtal_source_impedance` | the crystal clock reaches the logic in trim as an ideal digital clock, not through a real source impedance; an analog crystal node behind 1 kOhm and a logic input's 3 fF took 2.2 to 3 times the time points of the first 26 us of the search (51,211 against 12,311 accepted points with a pulse source, 27,475 against 10,884 with a sine), so one search, 18.0 to 19.5 minutes under CI load in the clean-clone run of commit 55d2610, would take about 40 to 60 minutes, beyond the 30-minute run limit |
 | `range1_drift` | range 1's drift was to stay as it was before the second range (8.87, 16.51 and 4.87 ppm/C at tt, slow and fast in the clean-clone run of commit dbd37ab); with the range-2 devices it is 10.18, 17.60 and 5.71 ppm/C (clean-clone run of commit 55d2610), and at tt the off transmission gates XNA, XPA, XNB and XPB add 2.1 ppm/C of it (8.08 ppm/C with them taken out, scratch runs); scratch runs at tt: the off plates held at VREFH instead of VSS gave 10.09 ppm/C, both gates at 0.4 of their width 8.86 (range 2 then 0.204 %/V and 10.15 ppm/C at tt), the PMOS halves taken out 8.98; not mended yet, since the change is to the drawn core, its extraction and the model's parameters (design notes, "Range 1's drift with the range-2 gates") |
-| `ci_time` | CI aims at 30 minutes; the clean-clone run of commit 55d2610 took 4,894 s (82 minutes) of make test and 336 core-minutes, five benches at a time on 8 reported cores that do about five simulations' work at once, its longest runs the three searches (18.0 to 19.5 minutes of the 30-minute run limit) and the model bench (12.3 to 13.8 minutes a corner); attempts recorded: fewer time points at the CLK edges (17.5% fewer accepted points at tt), looser tolerances (reltol 2e-4, chgtol 1e-15 and trap each stopped a search with 'timestep too small', at XDR2 or ENAB or XD2_1), and the parallel units of the bias bank and the DAC as fingers of one pair (a search at tt 19.3 minutes against 34.4) (design notes, "Search past the run limit under CI load" and "Parallel units as fingers") |
+| `ci_time` | CI aims at 30 minutes; the clean-clone run of commit 55d2610 took 4,894 s (82 minutes) of make test and 336 core-minutes, five benches at a time on 8 reported cores that do about five simulations' work at once, its longest runs the three searches (18.0 to 19.5 minutes of the 30-minute run limit) and the model bench (12.3 to 13.8 minutes a corner); attempts recorded: fewer time points at the CLK edges (17.5% fewer accepted points at tt), looser tolerances (reltol 2e-4, chgtol 1e-15 and trap each stopped a search with 'timestep too small', at XDR2 or ENAB or XD2_1), and the parallel units of the bias bank and the DAC as fingers of one pair (a search at tt 19.3 minutes against 34.4, signoff sim of 2026-12-23 on the netlists of 8e5bc99) (design notes, "Search past the run limit under CI load" and "Parallel units as fingers") |

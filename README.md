@@ -31,9 +31,10 @@ corner they name, and the four planted faults were caught. `signoff run
 signoff/mvib_core.toml` ended `SIGNOFF OPEN`, with only its LVS item open (the `tool:` row of
 the pending list). The multivibrator core is simulated from its drawn and extracted netlist in
 every bench, and the other blocks from their schematics with estimated wire loads. A confirming
-clean-clone run of commit e686219 (the same circuit and benches) gave every figure of that run
-to the last digit and the same verdicts, and the datasheet, `doc/datasheet.md`, was generated
-from it.
+clean-clone run of commit e686219 (the same circuit and benches) gave the same verdicts and, in
+every row compared (the trimmed frequencies, drift and its sigma, start-up, model error, supply
+sensitivity, power-down VCE, range 2's search and the RANGE edge), the same figures to the last
+digit. The datasheet, `doc/datasheet.md`, was generated from it.
 
 In that run the `trim` bench, one whole search from reset with the logic co-simulated and CAL
 raised at 6 us, gave:

@@ -471,3 +471,9 @@ DR16 below came from that review.
        6.5 minutes. ``make range2-corners`` in the design notes, section "Second range" ("Range
        2 at slow and fast"): drift and search at slow and fast, the search at fast with 20 ns
        steps after 40 ns stopped at XDR2.
+   * - DR17
+     - No power-up order was given: EN high during a 1 us supply ramp, or VDDA before VDDD,
+       takes npn13G2 VCE above 1.2 V.
+     - overstress
+     - Datasheet: EN low during power-up, VDDD not after VDDA.
+     - Power-up runs outside CI; no bench.

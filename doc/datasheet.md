@@ -35,7 +35,7 @@ searches its code against the crystal.
 | IREF | about 0.4 V | current out | 10 uA drawn out by the system's bias generator |
 | VREFH | 1.10 V | in | top of the hysteresis reference, base currents that step at each regeneration, decoupled with 10 pF |
 | VREFL | 0.60 V | in | bottom of the hysteresis reference, sinks I0 (about 5 uA), so it must be buffered and decoupled with 10 pF |
-| EN | VDDD | in | high runs the oscillator, low is power-down |
+| EN | VDDD | in | high runs the oscillator, low is power-down; low during power-up |
 | RANGE | VDDD | in | low selects range 1 (1 MHz), high range 2 (250 kHz); acts with the crystal off |
 | CAL | VDDD | in | a rising edge starts one search of the selected range, with the crystal running |
 | XTAL | VDDD | in | 32 MHz crystal clock |
@@ -53,6 +53,11 @@ period lies within 1% of the settled period within the start-up time in the tabl
 low every bias line is clamped by the power-down switches, CLK is held low and the analog rail
 draws only leakage. The power-down current in the table is taken with IREF, VREFH and VREFL
 connected.
+
+Hold EN low while VDDA and VDDD come up, with VDDD before or together with VDDA, and raise EN
+once both rails are within their ranges. With EN high during a supply ramp of about 1 us, or
+with VDDA up while VDDD is off, the core's followers and clamps exceed 1.2 V of
+collector-emitter voltage.
 
 ### Ranges
 

@@ -394,6 +394,12 @@ Tool fact: parameters in expressions
    ``.csparam tstop={9u + 11.5/fmin}`` alone it reports that the deck of bench drift never
    uses {fmin}. A line ``.csparam fmin={fmin}`` lets a row set it.
 
+Tool fact: the lock beside a clean clone
+   A clean clone made in /tmp ran ``signoff run`` with "N/A lock ... nothing was compared",
+   since signoff looks for the locked limits one folder above the checkout. Cause: the scratch
+   folder had no such neighbour. Fix: clean clones are made beside the project's checkout,
+   where the run of 6f7cbe2 (2026-12-23) printed "PASS lock 2 of 2 items passed".
+
 Bias chain
 ----------
 

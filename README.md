@@ -198,3 +198,12 @@ off a whole search (design notes, "Parallel units as fingers"). The whole run st
 number of cores, the wall time, the core-minutes and the longest runs at its end. The confirming
 run of e686219 took 5,478 s, with two or three scratch simulations beside it for part of its
 length.
+
+The clean-clone run of `.ci/run` on commit 6f7cbe2 (2026-12-23), which changed only the
+datasheet's power-up order and one design-review row after 36a4656, took 2,682 s (45 minutes)
+of wall time for `make test` and used 179 core-minutes, on a machine that reports 8 cores (an
+AMD EPYC), with nothing else running. It ended with the same verdicts: derelax SIGNOFF PASS with
+30 of 30 rows and 4 of 4 faults, and mvib_core SIGNOFF OPEN on its LVS item alone. Its longest
+runs were the three searches (8.7 to 8.9 minutes) and the model bench (6.7 to 7.3 minutes a
+corner); the specification rows took 1,994 s and the faults 643 s. Its figures were not compared
+with the run of 55d2610, which the results above come from.
